@@ -1,0 +1,49 @@
+# ==============================================================================
+# Makefile : alftiles netlists, tiles, tests and sign-off
+# ==============================================================================
+
+KIT      ?= sky130A
+PDK_ROOT ?= /opt/pdk
+BUILD    ?= build
+MAGICRC  := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
+MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
+
+TILES    := alf_ring_ptap alf_ring_ntap alf_finger_n alf_finger_p
+SOURCES  := $(wildcard layout/*.tcl layout/tiles/*.tcl)
+NETLISTS := $(patsubst netlists/%.spice,$(BUILD)/netlists/%.spice,$(wildcard netlists/*.spice))
+LAYOUTS  := $(patsubst %,$(BUILD)/mag/%.mag,$(TILES))
+
+export PDK_ROOT
+
+.PHONY: all netlists tiles test signoff clean
+
+all: netlists tiles signoff
+
+# ------------------------------------------------------------------------------
+# Netlists and tiles
+# ------------------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+$(BUILD)/netlists/%.spice: netlists/%.spice scripts/netlists.tcl layout/defaults.tcl
+	tclsh scripts/netlists.tcl $< $@
+
+tiles: $(LAYOUTS)
+
+$(BUILD)/mag/%.mag: $(SOURCES)
+	@mkdir -p $(BUILD)/log
+	ALF_CELL=$* ALF_KIT=$(KIT) ALF_OUT=$(BUILD) $(MAGIC) layout/build.tcl \
+		> $(BUILD)/log/$*.log 2>&1 || { tail -20 $(BUILD)/log/$*.log; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: netlists tiles
+	tclsh tests/run.tcl
+
+signoff: netlists tiles
+	signoff run signoff/pfm.toml
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,247 @@
+=======================
+alftiles design review
+=======================
+
+1 Scope
+=======
+
+The architecture plan was reviewed by reviewers who worked by reading and
+arithmetic on the plan alone. The table of section 2 follows each of their
+findings to the test or run that covers it in this project. A row whose test is
+not written yet says so plainly.
+
+2 Findings of the plan review
+=============================
+
+The following table lists the thirteen findings of the plan review, where this
+project so far holds only its skeleton, the finger tiles alf_finger_n and
+alf_finger_p, and the tap rings alf_ring_ptap and alf_ring_ntap, with their Tcl
+tests under ``make test`` and a signoff run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 30 26 22
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1 Trim legs sink current
+     - high
+     - The first plan put the trim as an NMOS mirror on the node that feeds
+       the NMOS ring diode, so its legs took code x Iu away from the ring.
+       With the plan's figures f(ENV min) dropped to about 155 MHz, the ring
+       stopped at ENV max, and a higher code gave a lower frequency.
+     - The trim is a mirror tile whose reference diode carries IS. Its base
+       leg of B units and its switched legs of 1, 2 and 4 units deliver
+       IS x (B + code)/B to the ring bias, so a higher code raises f.
+     - The cover bench, which prints the chosen code, and a test of the trim
+       search that checks f rises with the code at tt. Not written yet.
+   * - R2 Span ignores the resistor corner and the trim step
+     - high
+     - The span goes as 1/Rin, and ss is paired with res high, where
+       res_high_po is 370 instead of 325 ohm/sq and its temperature
+       coefficient adds 3% at 85 C. Rin is then 1.175 times nominal at ss_hot
+       and 1.10 times at ss_cold. A tt span of 180 MHz with a ring 17% slow
+       kept only 127 to 135 MHz against the 150 MHz that coverage needs,
+       before any trim quantization.
+     - The trim scales the whole control current, so it restores span and
+       centre together. Only the Rin share and half a trim step remain, and
+       the tt span target is 240 MHz (-600 MHz/V).
+     - The coverage row at ss_hot and ss_cold, on schematic and after
+       extraction. Not written yet.
+   * - R3 Trim range too short
+     - high
+     - Seven steps of 4% gave a range of 28%. Recentring a ring that is 17%
+       slow or fast takes about 35% plus one step.
+     - Code 0 to code 7 spans at least 1.6 to 1, and no step exceeds 9%.
+     - The cover bench at all seven corners, with the chosen code printed.
+       Not written yet.
+   * - R4 The 40% starve rule and 550 MHz at ss cannot both hold
+     - high
+     - The first feasibility ring peaked near 0.7 to 1.0 GHz at ss, -40 C,
+       1.08 V, so the 40% starve rule held it to about 290 MHz. Without the
+       rule the ring runs compressed, and the 1% linearity figure of the
+       first plan had nothing behind it.
+     - The rule is dropped. The plan carries the measured ceilings (1.02 GHz
+       at ss, -40 C, 1.08 V and 1.30 GHz at 1.2 V) and a wide-starve f(I)
+       table. The ring topology is chosen from measured f(I) curves. The
+       linearity budget puts the ring alone near 3% and asks for a higher
+       ceiling or a controlled even-order term in IS, with no more than 2%
+       shown on schematic before layout.
+     - The f(I) characterisation run and the linearity row on schematic at
+       every 1.2 V corner. Not written yet.
+   * - R5 The CMFB holds gate voltage, not current
+     - medium
+     - With the OTA output common mode held fixed, IA + IB grows with the
+       square of Vid. The single-ended copy MA' carried this bow of 2.3 to
+       4.2% of span into the ring.
+     - The control current is IF + k x (IA - IB), with MB' folded through an
+       NMOS mirror. The even-order term cancels to the matching of the
+       mirror.
+     - The linearity figure of the sweep bench and a converter-only sweep of
+       IS against Vid with a line fit. Not written yet.
+   * - R6 Probe and ota benches cannot cut a loop inside the extracted block
+     - high
+     - Signoff simulates the flat extracted netlist of alf_pfm. A deck can
+       instantiate it and read its inner nets but cannot place a probe inside
+       it, and an ideal element in the schematic fails LVS. So
+       ``probe.loop_pm_deg``, ``probe.cmfb_pm_deg`` and ``ota.gain_db`` had no
+       bench that could run.
+     - The probe bench is a tclsh command bench. It copies
+       ``$SIGNOFF_NETLIST``, moves the gates of the loop receivers to new
+       nets, inserts a Middlebrook probe and runs AC. OTA gain is read in
+       closed loop as (VOP - VON)/(XA - XB) from AC driven at ENVP and ENVN.
+     - The probe bench's own test, which cuts and measures a fixture netlist
+       whose loop gain and phase margin are known by hand. Not written yet.
+   * - R7 A stopped ring passes rows bounded on the other side
+     - high
+     - A stopped ring printed a frequency of 0. The settle time then came out
+       as 0 ns and passed its maximum, the coverage margin at ENV max came
+       out as 400 MHz, and a Monte Carlo sample stalled at ENV max counted as
+       covered.
+     - A bench that sees fewer than four edges prints values that fail its
+       own row. These are a margin of -550 MHz, covered 0, settle and recover
+       times equal to the run length, and a supply current of 99 mA. The
+       startup and step benches also require a final frequency from 400 to
+       550 MHz.
+     - Tests of the edge counting of each bench with a ring held stopped.
+       Not written yet.
+   * - R8 The cm bench cannot see its nets under a layout fault
+     - high
+     - Under a layout fault a bench can probe only nets labelled in the top
+       cell. The cm figure reads the OTA outputs and the CM reference, which
+       were unlabelled inner nets. The crossed-CMFB run would end in an
+       ngspice error, and a crash does not count as a catch.
+     - XA, XB, VOP, VON, VREP, VCMREF, VCMSENSE, node S, VGN, VGP and every
+       ring stage output are labelled on metal in the top cell.
+     - The cmfb_crossed_cm fault entry, run after extraction. Not written
+       yet.
+   * - R9 The crossed-CMFB duty entry is predicted to miss
+     - high
+     - With the CMFB crossed, the control current stays near IF at either
+       rail and the ring runs near its centre frequency. The buffer then sets
+       the duty, so the duty row still passes.
+     - None. The design is not weakened to catch a fault. If the entry is not
+       caught, it stays in as a pending row under ``pfm:faults`` that gives
+       this analysis, and it holds the release while it stands.
+     - The cmfb_crossed_duty fault entry, on schematic and after extraction.
+       Not written yet.
+   * - R10 CI time does not close
+     - medium
+     - Startup, step and cm were costed at one 20 ns transient each, while
+       their rows need 200 to 600 ns. The fault rebuilds and the Monte Carlo
+       at the corner rate were left out. The recount comes to about 150
+       core-minutes, which is 76 minutes on 2 cores against a limit of 60.
+     - Cost is counted in simulated ns. Long benches stop once their figure
+       is decided, and the Monte Carlo runs one transient per sample with
+       TRIM stepped inside it. The cost per ns is measured on the converter
+       schematic, before the block layout exists.
+     - A timed whole signoff run on 2 cores. Not written yet.
+   * - R11 CMFB amplifier tail room at ff, 85 C
+     - medium
+     - The drop of the native follower falls from 0.13 V at ss, -40 C to
+       about 0 V at ff, 85 C. A CMFB pair sized at the cold corner keeps only
+       0.04 to 0.06 V of tail room when hot, so the CMFB gain falls where the
+       OTA gain is also lowest.
+     - The headroom budget has an ff, 85 C column. The follower bias and the
+       CMFB pair are sized for 0.15 V of tail room at both corners.
+     - The cm_error and cmfb_loop_gain rows at ff_hot. Not written yet.
+   * - R12 The Monte Carlo row narrowed its corners without a reason
+     - low
+     - The sign-off tool asks for a reason when a row names fewer corners
+       than the corner table. The Monte Carlo row names only ss_cold and
+       ss_hot and gave none.
+     - The locked row gives its reason, and the locked specification table
+       passes ``signoff validate``.
+     - Done. The project's sign-off configuration includes the locked
+       specification table, and every signoff run reads and checks it, with
+       its lock check passing. ``signoff validate`` on the locked table
+       reported "The keys, types and limits are valid."
+   * - R13 Faults came after their parts
+     - medium
+     - The starve and CMFB faults were planned for the sixth step of the
+       order of work, after the ring and the CMFB that they test were due in
+       the fourth and third steps.
+     - Each fault comes with its part. The guard-ring fault comes with the
+       pair tile, the CMFB faults with the CMFB, the starve fault with the
+       ring, and the ring short with the block layout.
+     - The faults check of every signoff run. No ``[[fault]]`` entry exists
+       yet. The first, ring_guard_deleted, comes with the pair tile and the
+       layout check.
+
+3 Second review cases
+=====================
+
+A second review of the plan, made by reading alone with nothing simulated,
+found the four cases in the following table, and each holds for the plan as
+written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 38 28 20
+
+   * - Case
+     - Failing case
+     - Rule for the part
+     - State
+   * - S1 No power-up test at ENV max
+     - The architecture plan, section 7.3, sets the start limit at 15 uA,
+       but the table of section 9 shows no start at 20 uA in every ss column.
+       At ss, 85 C, 400 MHz takes about 23 uA (450 MHz at 30 uA and a slope of
+       7 MHz/uA), so ENV max sits just above a known failure. The startup
+       bench asks for a final frequency of 400 to 550 MHz while coverage asks
+       for f(ENV max) <= 400 MHz. A good block would fail the bench at ENV
+       max, so the bench will be run near Vid = 0. A ring that keeps running
+       at 23 uA but cannot start there passes every row, and a user who
+       powers up at ENV max gets no output.
+     - Run startup at both envelope ends at the chosen code. Compare the
+       final frequency with the sweep frequency at that input instead of
+       with 400 to 550 MHz. Set the start current limit per corner.
+     - Not built yet. The rule stands in the pending row
+       ``pfm:spec:startup*``.
+   * - S2 Ring and span chosen without ss_hot at 1.08 V
+     - The mc_coverage row runs at ss_hot and 1.08 V. The budgets take Rin
+       from ss_hot but the ring from ss, -40 C, and no f(I) curve is planned
+       at ss_hot, 1.08 V. Scaling the ss, 85 C column by the loss from 1.2 to
+       1.08 V seen at -40 C gives 415, 500, 546 and 583 MHz at 30, 45, 60 and
+       80 uA. 400 to 550 MHz then needs about 28 to 62 uA, a ratio of 2.2.
+       The converter swing is 0.38/1.175 = 0.32 of IF, a ratio of only 1.95,
+       and the trim cannot change a ratio.
+     - Add ss_hot at 1.08 V to the measured f(I) curves. Set k/Rin, IF and
+       the trim range from the current ratio needed there, with margin for
+       mismatch, before layout.
+     - Not built yet. The rule stands in the pending row
+       ``pfm:spec:mc_coverage*``.
+   * - S3 Stop rule takes drift as settled
+     - The startup and step benches stop when two frequency windows agree.
+       After a VDD step, a frequency 6% off that recovers with a 250 ns time
+       constant comes within 2% only after 250 x ln 3 = 275 ns and misses the
+       200 ns row. Two adjacent 20 ns windows still differ by less than 0.5%,
+       so the bench stops at once and takes a value about 5% off as settled.
+       It prints a few tens of ns and the row passes. Startup has the same
+       fault against its 500 ns limit.
+     - Take the settled frequency from a separate run at the constant final
+       VDD, started from the settled bias point. Stop early only when the
+       windows lie within 2% of that value.
+     - Not built yet. The rule stands in the pending rows
+       ``pfm:spec:supply_step*`` and ``pfm:spec:startup*``.
+   * - S4 Zero-current state of the V-to-I converter
+     - At ss, -40 C, with VDD and IBIAS on and the envelope source still at
+       0 V, XA and XB are too low for the NMOS pair. The load pulls VOP and
+       VON to VDD and turns MA and MB off. When the envelope rises to its
+       0.45 V common mode, no current flows in Rin, so XA and XB sit at
+       0.45 V while the pair needs 0.55 V plus its tail voltage. The CMFB
+       drives only the load and cannot pull the outputs down. IS stays at IF
+       and OUT runs near its centre frequency whatever the envelope. The
+       planned benches ramp VDD from 0 with the gates discharged, which turns
+       MA and MB on, so none of them enters this state.
+     - Add a start device that pulls VOP and VON down while XA and XB are
+       low, or a CMFB that can cut the load fully. Add a startup case that
+       applies the envelope after VDD.
+     - Not built yet. The rule stands in the pending row
+       ``pfm:spec:loop_phase_margin*``.
+
+None of the four cases could be simulated, because the parts they concern are
+not built yet.

@@ -1,0 +1,11 @@
+# ==============================================================================
+# defaults.tcl : tile parameters until the sizing script writes them
+# ==============================================================================
+# Lengths in um. W and H of a ring are the sides of its inner box.
+
+array set tile {
+    alf_ring_ptap    {W 2.0   H 2.0}
+    alf_ring_ntap    {W 2.0   H 2.0}
+    alf_finger_n     {W 1.0   L 0.35   NF 4}
+    alf_finger_p     {W 2.0   L 0.35   NF 4}
+}

@@ -1,0 +1,59 @@
+# ==============================================================================
+# param.tcl : tile parameter reading and refusal
+# ==============================================================================
+
+namespace eval param {}
+
+proc param::value {cell params name} {
+    if {![dict exists $params $name]} {
+        error "$cell: parameter $name is missing"
+    }
+    set value [dict get $params $name]
+    if {![string is double -strict $value]} {
+        error "$cell: parameter $name = '$value' is not a number"
+    }
+    return $value
+}
+
+# a length in um, returned in nm on the 5 nm grid, at least min_um
+proc param::length {cell params name min_um} {
+    set value [value $cell $params $name]
+    set nm [expr {round($value * 1000.0)}]
+    if {abs($value * 1000.0 - $nm) > 1e-6 || $nm % 5 != 0} {
+        error "$cell: parameter $name = $value um is off the 5 nm grid"
+    }
+    if {$nm < round($min_um * 1000.0)} {
+        error "$cell: parameter $name = $value um is below [format %g $min_um] um"
+    }
+    return $nm
+}
+
+proc param::count {cell params name min} {
+    set value [value $cell $params $name]
+    if {![string is integer -strict $value]} {
+        error "$cell: parameter $name = $value is not a whole number"
+    }
+    if {$value < $min} {
+        error "$cell: parameter $name = $value is below $min"
+    }
+    return $value
+}
+
+# the kit must be installed under PDK_ROOT with its Magic technology
+proc param::kit {cell params} {
+    if {![dict exists $params kit]} {
+        error "$cell: parameter kit is missing"
+    }
+    set kit [dict get $params kit]
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "$cell: PDK_ROOT is not set, so kit $kit cannot be found"
+    }
+    set tech [file join $::env(PDK_ROOT) $kit libs.tech magic $kit.tech]
+    if {![file readable $tech]} {
+        error "$cell: parameter kit = $kit is not installed under $::env(PDK_ROOT)"
+    }
+    if {![string match sky130* $kit]} {
+        error "$cell: parameter kit = $kit is not a sky130 kit"
+    }
+    return $kit
+}

@@ -1,0 +1,73 @@
+# ==============================================================================
+# lib.tcl : helpers shared by the test files
+# ==============================================================================
+
+proc expect_error {script pattern} {
+    if {![catch {uplevel 1 $script} message]} {
+        error "expected an error matching '$pattern', got none"
+    }
+    if {![string match $pattern $message]} {
+        error "error '$message' does not match '$pattern'"
+    }
+}
+
+proc expect_equal {what got want} {
+    if {$got != $want} {
+        error "$what is $got, expected $want"
+    }
+}
+
+proc scratch_dir {name} {
+    global root
+    set dir [file join $root build tests $name]
+    file delete -force $dir
+    file mkdir $dir
+    return $dir
+}
+
+# runs Magic in batch with the kit's rc file, returns {exit_code output}
+proc run_magic {script vars} {
+    global env root
+    set kit sky130A
+    set rc [file join $env(PDK_ROOT) $kit libs.tech magic $kit.magicrc]
+    foreach {name value} $vars {
+        set env($name) $value
+    }
+    set code [catch {exec magic -dnull -noconsole -rcfile $rc $script < /dev/null 2>@1} output options]
+    foreach {name value} $vars {
+        unset env($name)
+    }
+    if {$code != 0 && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+        error "magic did not run: $output"
+    }
+    return [list $code $output]
+}
+
+# builds one tile with parameter overrides into a scratch folder
+proc build_tile {cell params dir} {
+    global root
+    return [run_magic [file join $root layout build.tcl] \
+        [list ALF_CELL $cell ALF_KIT sky130A ALF_OUT $dir ALF_PARAMS $params]]
+}
+
+# devices of an ext2spice netlist as a list of {terminals model w l}
+proc spice_devices {path} {
+    set channel [open $path]
+    set devices {}
+    foreach line [split [read $channel] \n] {
+        if {![string match X* $line]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        set w ""
+        set l ""
+        foreach word $words {
+            regexp {^w=(\S+)$} $word -> w
+            regexp {^l=(\S+)$} $word -> l
+        }
+        set model [lindex $words 5]
+        lappend devices [list [lrange $words 1 4] $model $w $l]
+    }
+    close $channel
+    return $devices
+}

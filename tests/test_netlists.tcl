@@ -1,0 +1,30 @@
+# ==============================================================================
+# test_netlists.tcl : placeholder filling of tile netlists
+# ==============================================================================
+
+source [file join $root scripts netlists.tcl]
+
+test netlist_fills_numbers {
+    set text "XM D G S B model w={W} l={L} m={NF}"
+    expect_equal "filled line" \
+        [expr {[fill alf_finger_n $text {W 1.0 L 0.35 NF 4}] eq "XM D G S B model w=1.0 l=0.35 m=4"}] 1
+}
+test netlist_unknown_placeholder {
+    expect_error {fill alf_finger_n "w={WIDTH}" {W 1.0}} \
+        "alf_finger_n: placeholder {WIDTH} has no value*"
+}
+test netlist_stray_brace {
+    expect_error {fill alf_finger_n "w=\{W\} l=\{L" {W 1.0 L 0.35}} \
+        "alf_finger_n: a brace is left*"
+}
+test netlist_built_finger_is_numeric {
+    set channel [open [file join $root build netlists alf_finger_n.spice]]
+    set text [read $channel]
+    close $channel
+    if {[regexp {[{}]} $text]} {
+        error "the built netlist still holds a placeholder"
+    }
+    if {![regexp {XM\s+D\s+G\s+S\s+B\s+sky130_fd_pr__nfet_01v8_lvt\s+w=1.0\s+l=0.35\s+m=4} $text]} {
+        error "the built netlist does not hold the default finger row"
+    }
+}
