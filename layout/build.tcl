@@ -34,7 +34,6 @@ proc build_tile {} {
 
 if {[catch build_tile message]} {
     puts stderr "build.tcl: $message"
-    puts stderr $::errorInfo
     exit 1
 }
 quit -noprompt

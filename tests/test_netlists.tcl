@@ -28,3 +28,9 @@ test netlist_built_finger_is_numeric {
         error "the built netlist does not hold the default finger row"
     }
 }
+test netlist_missing_source {
+    set dir [scratch_dir netlist_missing]
+    expect_error {write_netlist [file join $dir alf_nothing.spice] [file join $dir out.spice]} \
+        "couldn't open*alf_nothing.spice*"
+    expect_equal "output written" [file exists [file join $dir out.spice]] 0
+}

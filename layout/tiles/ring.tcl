@@ -2,8 +2,10 @@
 # ring.tcl : closed substrate and n-well tap rings
 # ==============================================================================
 
+# The tap strip takes the butting-tap width, which leaves 0.06 um of tap on
+# each side of a contact.
 namespace eval ring {
-    variable tap_width 290
+    variable tap_width [rule::nm diff/tap.4]
 }
 
 proc ring::check {cell params} {
@@ -17,81 +19,82 @@ proc ring::check {cell params} {
 # Ring around an inner box
 # ------------------------------------------------------------------------------
 
-# Draws tap, contacts, li and met1 as four strips each, with the inner edge of
-# the tap on the inner box. Returns the outer box of the drawing, n-well
-# included.
+# Draws tap, li and met1 as four strips each with the inner edge of the tap on
+# the inner box. Returns the outer box of the drawing, n-well included.
 proc ring::draw {kind x0 y0 x1 y1} {
     variable tap_width
     switch -- $kind {
-        ptap    { set tap psd; set cut psc }
-        ntap    { set tap nsd; set cut nsc }
+        ptap    { set tap psd; set contact psc }
+        ntap    { set tap nsd; set contact nsc }
         default { error "ring kind $kind is neither ptap nor ntap" }
     }
-    set t     $tap_width
-    set cont  [rule::nm licon.1]
-    set space [rule::nm licon.2]
-    set along [rule::nm licon.7]
-    set mcon  [rule::nm ct.1]
-    set mspc  [rule::nm ct.2]
-    set menc  [rule::nm m1.5]
-    set minset [expr {($t - $mcon) / 2 - [rule::nm m1.4]}]
-    set X0 [expr {$x0 - $t}]
-    set Y0 [expr {$y0 - $t}]
-    set X1 [expr {$x1 + $t}]
-    set Y1 [expr {$y1 + $t}]
-    set middle [expr {($t - $cont) / 2}]
+    set cut         [rule::nm licon.1]
+    set cut_space   [rule::nm licon.2]
+    set tap_end     [rule::nm licon.7]
+    set mcon        [rule::nm ct.1]
+    set mcon_space  [rule::nm ct.2]
+    set m1_side     [rule::nm m1.4]
+    set m1_end      [rule::nm m1.5]
+    set inset       [expr {($tap_width - $mcon) / 2 - $m1_side}]
+    set middle      [expr {($tap_width - $cut) / 2}]
+    set outer_x0    [expr {$x0 - $tap_width}]
+    set outer_y0    [expr {$y0 - $tap_width}]
+    set outer_x1    [expr {$x1 + $tap_width}]
+    set outer_y1    [expr {$y1 + $tap_width}]
 
-    # tap and li frames
+    # tap and li
     foreach layer [list $tap li] {
-        draw::rect $layer $X0 $Y0 $X1 $y0
-        draw::rect $layer $X0 $y1 $X1 $Y1
-        draw::rect $layer $X0 $y0 $x0 $y1
-        draw::rect $layer $x1 $y0 $X1 $y1
+        draw::rect $layer $outer_x0 $outer_y0 $outer_x1 $y0
+        draw::rect $layer $outer_x0 $y1 $outer_x1 $outer_y1
+        draw::rect $layer $outer_x0 $y0 $x0 $y1
+        draw::rect $layer $x1 $y0 $outer_x1 $y1
     }
 
-    # tap contacts, rows across the full width and columns between them
-    foreach ybase [list $Y0 $y1] {
-        draw::cut_row $cut [expr {$X0 + $along}] [expr {$X1 - $along}] \
-            [expr {$ybase + $middle}] $cont $space
+    # tap contacts, rows over the full width and columns between them
+    foreach base [list $outer_y0 $y1] {
+        draw::cut_row $contact [expr {$outer_x0 + $tap_end}] [expr {$outer_x1 - $tap_end}] \
+            [expr {$base + $middle}] $cut $cut_space
     }
-    set ylow  [expr {$y0 - $middle + $space}]
-    set yhigh [expr {$y1 + $middle - $space}]
-    if {[draw::fit [expr {$yhigh - $ylow}] $cont $space] > 0} {
-        foreach xbase [list $X0 $x1] {
-            draw::cut_column $cut $ylow $yhigh [expr {$xbase + $middle}] $cont $space
+    set column_y0 [expr {$y0 - $middle + $cut_space}]
+    set column_y1 [expr {$y1 + $middle - $cut_space}]
+    if {[draw::fit [expr {$column_y1 - $column_y0}] $cut $cut_space] > 0} {
+        foreach base [list $outer_x0 $x1] {
+            draw::cut_column $contact $column_y0 $column_y1 [expr {$base + $middle}] $cut $cut_space
         }
     }
 
-    # met1 frame and mcons
-    draw::rect m1 [expr {$X0 + $minset}] [expr {$Y0 + $minset}] [expr {$X1 - $minset}] [expr {$y0 - $minset}]
-    draw::rect m1 [expr {$X0 + $minset}] [expr {$y1 + $minset}] [expr {$X1 - $minset}] [expr {$Y1 - $minset}]
-    draw::rect m1 [expr {$X0 + $minset}] [expr {$y0 - $minset}] [expr {$x0 - $minset}] [expr {$y1 + $minset}]
-    draw::rect m1 [expr {$x1 + $minset}] [expr {$y0 - $minset}] [expr {$X1 - $minset}] [expr {$y1 + $minset}]
-    foreach ybase [list $Y0 $y1] {
-        draw::cut_row viali [expr {$X0 + $minset + $menc}] [expr {$X1 - $minset - $menc}] \
-            [expr {$ybase + $middle}] $mcon $mspc
+    # met1 and mcons
+    set metal_x0 [expr {$outer_x0 + $inset}]
+    set metal_x1 [expr {$outer_x1 - $inset}]
+    draw::rect m1 $metal_x0 [expr {$outer_y0 + $inset}] $metal_x1 [expr {$y0 - $inset}]
+    draw::rect m1 $metal_x0 [expr {$y1 + $inset}] $metal_x1 [expr {$outer_y1 - $inset}]
+    draw::rect m1 $metal_x0 [expr {$y0 - $inset}] [expr {$x0 - $inset}] [expr {$y1 + $inset}]
+    draw::rect m1 [expr {$x1 + $inset}] [expr {$y0 - $inset}] $metal_x1 [expr {$y1 + $inset}]
+    foreach base [list $outer_y0 $y1] {
+        draw::cut_row viali [expr {$metal_x0 + $m1_end}] [expr {$metal_x1 - $m1_end}] \
+            [expr {$base + $middle}] $mcon $mcon_space
     }
-    set ylow  [expr {$y0 - $middle + $mspc}]
-    set yhigh [expr {$y1 + $middle - $mspc}]
-    if {[draw::fit [expr {$yhigh - $ylow}] $mcon $mspc] > 0} {
-        foreach xbase [list $X0 $x1] {
-            draw::cut_column viali $ylow $yhigh [expr {$xbase + $middle}] $mcon $mspc
+    set column_y0 [expr {$y0 - $middle + $mcon_space}]
+    set column_y1 [expr {$y1 + $middle - $mcon_space}]
+    if {[draw::fit [expr {$column_y1 - $column_y0}] $mcon $mcon_space] > 0} {
+        foreach base [list $outer_x0 $x1] {
+            draw::cut_column viali $column_y0 $column_y1 [expr {$base + $middle}] $mcon $mcon_space
         }
     }
 
-    # body pin on the lower left corner of the met1 frame
-    draw::pin B m1 [expr {$X0 + $minset}] [expr {$Y0 + $minset}] \
-        [expr {$X0 + $t - $minset}] [expr {$Y0 + $t - $minset}]
+    # body pin on the lower left corner of the met1
+    draw::pin B m1 $metal_x0 [expr {$outer_y0 + $inset}] \
+        [expr {$outer_x0 + $tap_width - $inset}] [expr {$outer_y0 + $tap_width - $inset}]
 
     if {$kind eq "ntap"} {
-        set well [rule::nm difftap.10]
-        set X0 [expr {$X0 - $well}]
-        set Y0 [expr {$Y0 - $well}]
-        set X1 [expr {$X1 + $well}]
-        set Y1 [expr {$Y1 + $well}]
-        draw::rect nwell $X0 $Y0 $X1 $Y1
+        set well [rule::nm diff/tap.10]
+        set outer_x0 [expr {$outer_x0 - $well}]
+        set outer_y0 [expr {$outer_y0 - $well}]
+        set outer_x1 [expr {$outer_x1 + $well}]
+        set outer_y1 [expr {$outer_y1 + $well}]
+        draw::rect nwell $outer_x0 $outer_y0 $outer_x1 $outer_y1
     }
-    return [list $X0 $Y0 $X1 $Y1]
+    return [list $outer_x0 $outer_y0 $outer_x1 $outer_y1]
 }
 
 # ------------------------------------------------------------------------------
