@@ -59,34 +59,31 @@ proc draw::centre {length span} {
 # Cut rows
 # ------------------------------------------------------------------------------
 
-# a row of square cuts along x between x0 and x1 at height y0, as
-# {count first_edge last_edge}
-proc draw::cut_row {layer x0 x1 y0 size space} {
-    set count [fit [expr {$x1 - $x0}] $size $space]
+# Square cuts centred between low and high along one axis, with their other
+# edge at base. Returns {count first_edge last_edge} along the axis.
+proc draw::cuts {axis layer low high base size space} {
+    set count [fit [expr {$high - $low}] $size $space]
     if {$count < 1} {
-        error "no $layer cut fits between $x0 and $x1"
+        error "no $layer cut fits between $low and $high"
     }
-    set span [expr {$count * ($size + $space) - $space}]
-    set x [expr {$x0 + [centre [expr {$x1 - $x0}] $span]}]
+    set span  [expr {$count * ($size + $space) - $space}]
+    set first [expr {$low + [centre [expr {$high - $low}] $span]}]
+    set edge  $first
     for {set i 0} {$i < $count} {incr i} {
-        rect $layer $x $y0 [expr {$x + $size}] [expr {$y0 + $size}]
-        incr x [expr {$size + $space}]
+        if {$axis eq "x"} {
+            rect $layer $edge $base [expr {$edge + $size}] [expr {$base + $size}]
+        } else {
+            rect $layer $base $edge [expr {$base + $size}] [expr {$edge + $size}]
+        }
+        incr edge [expr {$size + $space}]
     }
-    return [list $count [expr {$x0 + [centre [expr {$x1 - $x0}] $span]}] [expr {$x - $space}]]
+    return [list $count $first [expr {$edge - $space}]]
 }
 
-# a column of square cuts along y between y0 and y1 at x0, as
-# {count first_edge last_edge}
+proc draw::cut_row {layer x0 x1 y0 size space} {
+    return [cuts x $layer $x0 $x1 $y0 $size $space]
+}
+
 proc draw::cut_column {layer y0 y1 x0 size space} {
-    set count [fit [expr {$y1 - $y0}] $size $space]
-    if {$count < 1} {
-        error "no $layer cut fits between $y0 and $y1"
-    }
-    set span [expr {$count * ($size + $space) - $space}]
-    set y [expr {$y0 + [centre [expr {$y1 - $y0}] $span]}]
-    for {set i 0} {$i < $count} {incr i} {
-        rect $layer $x0 $y [expr {$x0 + $size}] [expr {$y + $size}]
-        incr y [expr {$size + $space}]
-    }
-    return [list $count [expr {$y0 + [centre [expr {$y1 - $y0}] $span]}] [expr {$y - $space}]]
+    return [cuts y $layer $y0 $y1 $x0 $size $space]
 }
