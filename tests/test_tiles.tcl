@@ -49,6 +49,13 @@ test ring_unknown_kit {
     expect_error {tiles::check alf_ring_ntap [dict replace $ring kit nokit]} \
         "alf_ring_ntap: parameter kit = nokit is not installed under *"
 }
+test ring_inner_box_at_limit {
+    tiles::check alf_ring_ptap [dict replace $ring W 0.27 H 0.27]
+}
+test ring_inner_box_below_limit {
+    expect_error {tiles::check alf_ring_ptap [dict replace $ring W 0.265]} \
+        "alf_ring_ptap: parameter W = 0.265 um is below 0.27 um"
+}
 test ring_missing_height {
     expect_error {tiles::check alf_ring_ptap [dict remove $ring H]} \
         "alf_ring_ptap: parameter H is missing"

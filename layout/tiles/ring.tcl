@@ -8,10 +8,11 @@ namespace eval ring {
     variable tap_width [rule::nm diff/tap.4]
 }
 
+# The inner box is the hole in the tap, so it keeps the diffusion spacing.
 proc ring::check {cell params} {
     param::kit $cell $params
-    set width  [param::length $cell $params W [rule::um li.1]]
-    set height [param::length $cell $params H [rule::um li.1]]
+    set width  [param::length $cell $params W [rule::um diff/tap.3]]
+    set height [param::length $cell $params H [rule::um diff/tap.3]]
     return [dict create W $width H $height]
 }
 
