@@ -8,7 +8,8 @@ BUILD    ?= build
 MAGICRC  := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-TILES    := alf_ring_ptap alf_ring_ntap alf_finger_n alf_finger_p
+TILES    := alf_ring_ptap alf_ring_ntap alf_finger_n alf_finger_p \
+            alf_pair_abba_n alf_pair_abba_p alf_mirror_n alf_mirror_p
 SOURCES  := $(wildcard layout/*.tcl layout/tiles/*.tcl)
 NETLISTS := $(patsubst netlists/%.spice,$(BUILD)/netlists/%.spice,$(wildcard netlists/*.spice))
 LAYOUTS  := $(patsubst %,$(BUILD)/mag/%.mag,$(TILES))
@@ -25,7 +26,7 @@ all: netlists tiles signoff
 
 netlists: $(NETLISTS)
 
-$(BUILD)/netlists/%.spice: netlists/%.spice scripts/netlists.tcl layout/defaults.tcl
+$(BUILD)/netlists/%.spice: netlists/%.spice scripts/netlists.tcl $(SOURCES)
 	tclsh scripts/netlists.tcl $< $@
 
 tiles: $(LAYOUTS)

@@ -57,3 +57,20 @@ proc param::kit {cell params} {
     }
     return $kit
 }
+
+# a list of at least min whole weights, each one or more
+proc param::weights {cell params name min} {
+    if {![dict exists $params $name]} {
+        error "$cell: parameter $name is missing"
+    }
+    set weights [dict get $params $name]
+    if {[catch {llength $weights} count] || $count < $min} {
+        error "$cell: parameter $name = {$weights} holds fewer than $min weights"
+    }
+    foreach weight $weights {
+        if {![string is integer -strict $weight] || $weight < 1} {
+            error "$cell: parameter $name = {$weights} holds $weight, which is not a whole weight of 1 or more"
+        }
+    }
+    return $weights
+}

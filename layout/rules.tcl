@@ -13,6 +13,7 @@ namespace eval rule {
         diff/tap.4     0.290
         diff/tap.10    0.180
         poly.1b        0.350
+        poly.2         0.210
         poly.8         0.130
         licon.1        0.170
         licon.2        0.170
@@ -30,6 +31,13 @@ namespace eval rule {
         m1.2           0.140
         m1.4           0.030
         m1.5           0.060
+        via.1a         0.150
+        via.4a         0.055
+        via.5a         0.085
+        m2.1           0.140
+        m2.2           0.140
+        m2.4           0.055
+        m2.5           0.085
     }
 
     proc um {name} {

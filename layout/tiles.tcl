@@ -3,24 +3,27 @@
 # ==============================================================================
 
 set layout_dir [file dirname [file normalize [info script]]]
-foreach source {rules.tcl param.tcl draw.tcl tiles/ring.tcl tiles/finger.tcl defaults.tcl} {
+foreach source {
+    rules.tcl param.tcl draw.tcl
+    tiles/ring.tcl tiles/row.tcl tiles/finger.tcl tiles/pair.tcl tiles/mirror.tcl
+    defaults.tcl
+} {
     source [file join $layout_dir $source]
 }
 
+# Each generator namespace has check, build, values (the netlist
+# placeholders) and pins (the port order of the netlist).
 namespace eval tiles {
     variable generator
     array set generator {
-        alf_ring_ptap    {ring::build    ptap}
-        alf_ring_ntap    {ring::build    ntap}
-        alf_finger_n     {finger::build  n}
-        alf_finger_p     {finger::build  p}
-    }
-    variable checker
-    array set checker {
-        alf_ring_ptap    ring::check
-        alf_ring_ntap    ring::check
-        alf_finger_n     finger::check
-        alf_finger_p     finger::check
+        alf_ring_ptap      {ring    ptap}
+        alf_ring_ntap      {ring    ntap}
+        alf_finger_n       {finger  n}
+        alf_finger_p       {finger  p}
+        alf_pair_abba_n    {pair    n}
+        alf_pair_abba_p    {pair    p}
+        alf_mirror_n       {mirror  n}
+        alf_mirror_p       {mirror  p}
     }
 }
 
@@ -29,19 +32,30 @@ proc tiles::names {} {
     return [lsort [array names generator]]
 }
 
-proc tiles::check {cell params} {
-    variable checker
-    if {![info exists checker($cell)]} {
-        error "$cell is not a tile of this library"
-    }
-    return [$checker($cell) $cell $params]
-}
-
-proc tiles::draw {cell params} {
+proc tiles::generator {cell} {
     variable generator
     if {![info exists generator($cell)]} {
         error "$cell is not a tile of this library"
     }
-    lassign $generator($cell) command variant
-    $command $cell $variant $params
+    return $generator($cell)
+}
+
+proc tiles::check {cell params} {
+    lassign [generator $cell] space
+    return [${space}::check $cell $params]
+}
+
+proc tiles::values {cell params} {
+    lassign [generator $cell] space
+    return [${space}::values $cell $params]
+}
+
+proc tiles::pins {cell params} {
+    lassign [generator $cell] space
+    return [${space}::pins $cell $params]
+}
+
+proc tiles::draw {cell params} {
+    lassign [generator $cell] space variant
+    ${space}::build $cell $variant $params
 }

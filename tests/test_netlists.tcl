@@ -34,3 +34,11 @@ test netlist_missing_source {
         "couldn't open*alf_nothing.spice*"
     expect_equal "output written" [file exists [file join $dir out.spice]] 0
 }
+test netlist_ports_against_pins {
+    set text ".subckt alf_mirror_n G D1 D2 S B\nXREF G G S B model\n.ends\n"
+    check_ports alf_mirror_n $text {G D1 D2 S B}
+    expect_error {check_ports alf_mirror_n $text {G D1 D2 D3 S B}} \
+        "alf_mirror_n: the netlist ports {G D1 D2 S B} differ from the tile pins {G D1 D2 D3 S B}"
+    expect_error {check_ports alf_mirror_p $text {G S B}} \
+        "alf_mirror_p: the netlist holds no .subckt alf_mirror_p line"
+}

@@ -4,6 +4,8 @@
 
 set finger {W 1.0 L 0.35 NF 4 kit sky130A}
 set ring   {W 2.0 H 2.0 kit sky130A}
+set pair   {W 1.0 L 0.5 U 2 kit sky130A}
+set mirror {W 1.0 L 0.5 LEGS {11 1 2 4 11} kit sky130A}
 
 # ------------------------------------------------------------------------------
 # Refusals
@@ -60,8 +62,87 @@ test ring_missing_height {
     expect_error {tiles::check alf_ring_ptap [dict remove $ring H]} \
         "alf_ring_ptap: parameter H is missing"
 }
+test pair_odd_units {
+    expect_error {tiles::check alf_pair_abba_n [dict replace $pair U 3]} \
+        "alf_pair_abba_n: parameter U = 3 is odd*"
+}
+test pair_units_below_limit {
+    expect_error {tiles::check alf_pair_abba_p [dict replace $pair U 0]} \
+        "alf_pair_abba_p: parameter U = 0 is below 2"
+}
+test pair_length_below_limit {
+    expect_error {tiles::check alf_pair_abba_p [dict replace $pair L 0.345]} \
+        "alf_pair_abba_p: parameter L = 0.345 um is below 0.35 um"
+}
+test pair_width_at_limit {
+    tiles::check alf_pair_abba_n [dict replace $pair W 0.42]
+}
+test mirror_single_leg {
+    expect_error {tiles::check alf_mirror_n [dict replace $mirror LEGS 4]} \
+        "alf_mirror_n: parameter LEGS = {4} holds fewer than 2 weights"
+}
+test mirror_zero_weight {
+    expect_error {tiles::check alf_mirror_n [dict replace $mirror LEGS {11 0 2}]} \
+        "alf_mirror_n: parameter LEGS = {11 0 2} holds 0, which is not a whole weight*"
+}
+test mirror_garbled_weight {
+    expect_error {tiles::check alf_mirror_p [dict replace $mirror LEGS {2 1.5}]} \
+        "alf_mirror_p: parameter LEGS = {2 1.5} holds 1.5, which is not a whole weight*"
+}
+test mirror_missing_legs {
+    expect_error {tiles::check alf_mirror_p [dict remove $mirror LEGS]} \
+        "alf_mirror_p: parameter LEGS is missing"
+}
+test mirror_width_below_limit {
+    expect_error {tiles::check alf_mirror_n [dict replace $mirror W 0.415]} \
+        "alf_mirror_n: parameter W = 0.415 um is below 0.42 um"
+}
 test unknown_tile {
     expect_error {tiles::check alf_nothing $finger} "alf_nothing is not a tile of this library"
+}
+
+# ------------------------------------------------------------------------------
+# Unit orders
+# ------------------------------------------------------------------------------
+
+# Unit positions weighted by count, about the centre of the row.
+proc centroid_offsets {units} {
+    set last [expr {[llength $units] - 1}]
+    set sums [dict create]
+    set counts [dict create]
+    set index 0
+    foreach unit $units {
+        dict incr sums $unit [expr {2 * $index - $last}]
+        dict incr counts $unit
+        incr index
+    }
+    set offsets {}
+    foreach unit [lsort [dict keys $sums]] {
+        lappend offsets $unit [expr {double([dict get $sums $unit]) / [dict get $counts $unit]}]
+    }
+    return $offsets
+}
+
+test abba_order_of_two_units {
+    expect_equal "order" [expr {[row::abba 2] eq {A B B A}}] 1
+}
+test abba_order_of_six_units {
+    set units [row::abba 6]
+    expect_equal "order" [expr {$units eq {A B B A A B B A A B B A}}] 1
+    expect_equal "offsets" [expr {[centroid_offsets $units] eq {A 0.0 B 0.0}}] 1
+}
+test interleave_trim_legs_centred {
+    set units [row::interleave {R T1 T2 T4 O} {11 1 2 4 11}]
+    expect_equal "units" [llength $units] 58
+    foreach {leg offset} [centroid_offsets $units] {
+        expect_equal "offset of $leg" $offset 0.0
+    }
+    set counts [dict create]
+    foreach unit $units {
+        dict incr counts $unit
+    }
+    expect_equal "counts" [expr {[dict get $counts R] == 22 && [dict get $counts T1] == 2 \
+        && [dict get $counts T2] == 4 && [dict get $counts T4] == 8 && [dict get $counts O] == 22}] 1
 }
 
 # The Magic build refuses as the checker does and writes no layout.
@@ -79,9 +160,9 @@ test build_refuses_short_length {
 # Extracted sizes against a hand count
 # ------------------------------------------------------------------------------
 
-# Active fingers have their gate on G, the two dummies on B. By hand, NF
-# fingers of W give NF x W of gate width, each at length L.
-proc check_extracted {cell params fingers width length model} {
+# Counts extracted fingers by gate net and the diffusion net other than S,
+# and checks every finger's model, width and length.
+proc extracted_fingers {cell params model width length} {
     set dir [scratch_dir extract_$cell]
     lassign [build_tile $cell $params $dir] code output
     if {$code != 0} {
@@ -92,31 +173,58 @@ proc check_extracted {cell params fingers width length model} {
     if {$code != 0} {
         error "extraction failed: $output"
     }
-    set active 0
-    set dummies 0
-    set total 0.0
+    set counts [dict create]
     foreach device [spice_devices [file join $dir $cell.spice]] {
         lassign $device terminals name w l
         expect_equal "model" [expr {$name eq $model}] 1
         expect_equal "length" $l $length
         expect_equal "finger width" $w $width
-        switch -- [lindex $terminals 1] {
-            G       { incr active; set total [expr {$total + $w}] }
-            B       { incr dummies }
-            default { error "a device has its gate on [lindex $terminals 1]" }
-        }
+        lassign $terminals first gate second
+        set other [expr {$first eq "S" ? $second : $first}]
+        dict incr counts $gate/$other
     }
-    expect_equal "active fingers" $active $fingers
-    expect_equal "dummy fingers" $dummies 2
-    expect_equal "total width" [format %.3f $total] [format %.3f [expr {$fingers * $width}]]
+    return $counts
 }
 
+proc expect_fingers {counts expected} {
+    foreach key [lsort [dict keys [dict merge $counts $expected]]] {
+        set got  [expr {[dict exists $counts $key] ? [dict get $counts $key] : 0}]
+        set want [expr {[dict exists $expected $key] ? [dict get $expected $key] : 0}]
+        expect_equal "fingers $key" $got $want
+    }
+}
+
+# By hand, NF fingers of W give NF x W of gate width, each at length L, and
+# the two dummies have their gates on B with S on both sides.
 test finger_n_extracts_four_by_one {
-    check_extracted alf_finger_n {W 1.0 L 0.35 NF 4} 4 1 0.35 sky130_fd_pr__nfet_01v8_lvt
+    expect_fingers [extracted_fingers alf_finger_n {W 1.0 L 0.35 NF 4} \
+        sky130_fd_pr__nfet_01v8_lvt 1 0.35] {G/D 4 B/S 2}
 }
 test finger_p_extracts_two_by_two {
-    check_extracted alf_finger_p {W 2.0 L 0.5 NF 2} 2 2 0.5 sky130_fd_pr__pfet_01v8_lvt
+    expect_fingers [extracted_fingers alf_finger_p {W 2.0 L 0.5 NF 2} \
+        sky130_fd_pr__pfet_01v8_lvt 2 0.5] {G/D 2 B/S 2}
 }
 test finger_n_extracts_six_narrow {
-    check_extracted alf_finger_n {W 0.42 L 0.35 NF 6} 6 0.42 0.35 sky130_fd_pr__nfet_01v8_lvt
+    expect_fingers [extracted_fingers alf_finger_n {W 0.42 L 0.35 NF 6} \
+        sky130_fd_pr__nfet_01v8_lvt 0.42 0.35] {G/D 6 B/S 2}
+}
+
+# U units of two fingers for each device.
+test pair_n_extracts_two_units_each {
+    expect_fingers [extracted_fingers alf_pair_abba_n {W 1.0 L 0.5 U 2} \
+        sky130_fd_pr__nfet_01v8_lvt 1 0.5] {GA/DA 4 GB/DB 4 B/S 2}
+}
+test pair_p_extracts_six_units_each {
+    expect_fingers [extracted_fingers alf_pair_abba_p {W 0.84 L 0.35 U 6} \
+        sky130_fd_pr__pfet_01v8_lvt 0.84 0.35] {GA/DA 12 GB/DB 12 B/S 2}
+}
+
+# Four fingers for each unit of weight, the reference leg on G.
+test mirror_n_extracts_trim_legs {
+    expect_fingers [extracted_fingers alf_mirror_n {W 0.5 L 0.35 LEGS {3 1 2 4 3}} \
+        sky130_fd_pr__nfet_01v8_lvt 0.5 0.35] {G/G 12 G/D1 4 G/D2 8 G/D3 16 G/D4 12 B/S 2}
+}
+test mirror_p_extracts_two_legs {
+    expect_fingers [extracted_fingers alf_mirror_p {W 2.0 L 0.5 LEGS {1 2}} \
+        sky130_fd_pr__pfet_01v8_lvt 2 0.5] {G/G 4 G/D1 8 B/S 2}
 }

@@ -9,11 +9,24 @@ namespace eval ring {
 }
 
 # The inner box is the hole in the tap, so it keeps the diffusion spacing.
-proc ring::check {cell params} {
-    param::kit $cell $params
+proc ring::size {cell params} {
     set width  [param::length $cell $params W [rule::um diff/tap.3]]
     set height [param::length $cell $params H [rule::um diff/tap.3]]
     return [dict create W $width H $height]
+}
+
+proc ring::check {cell params} {
+    param::kit $cell $params
+    return [size $cell $params]
+}
+
+proc ring::values {cell params} {
+    size $cell $params
+    return $params
+}
+
+proc ring::pins {cell params} {
+    return B
 }
 
 # ------------------------------------------------------------------------------

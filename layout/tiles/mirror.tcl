@@ -1,0 +1,56 @@
+# ==============================================================================
+# mirror.tcl : interdigitated lvt mirror with weighted legs
+# ==============================================================================
+
+namespace eval mirror {}
+
+# LEGS lists the leg weights, the diode-connected reference leg first. A leg
+# of weight w takes w units on each side of the centre, four fingers a weight.
+proc mirror::size {cell params} {
+    set width  [param::length $cell $params W [rule::um diff/tap.2]]
+    set length [param::length $cell $params L [rule::um poly.1b]]
+    set legs   [param::weights $cell $params LEGS 2]
+    return [dict create W $width L $length LEGS $legs]
+}
+
+proc mirror::check {cell params} {
+    param::kit $cell $params
+    return [size $cell $params]
+}
+
+# fingers of the reference leg as M0 and of output leg k as Mk
+proc mirror::values {cell params} {
+    set size   [size $cell $params]
+    set values [dict remove $params LEGS]
+    set index  0
+    foreach weight [dict get $size LEGS] {
+        dict set values M$index [expr {4 * $weight}]
+        incr index
+    }
+    return $values
+}
+
+proc mirror::pins {cell params} {
+    set pins G
+    set legs [llength [dict get [size $cell $params] LEGS]]
+    for {set index 1} {$index < $legs} {incr index} {
+        lappend pins D$index
+    }
+    return [concat $pins S B]
+}
+
+proc mirror::build {cell polarity params} {
+    set size    [check $cell $params]
+    set names   {}
+    set devices [dict create]
+    set index   0
+    foreach weight [dict get $size LEGS] {
+        set drain [expr {$index == 0 ? "G" : "D$index"}]
+        lappend names leg$index
+        dict set devices leg$index [dict create gate G side top drain $drain]
+        incr index
+    }
+    set units [row::interleave $names [dict get $size LEGS]]
+    set box   [row::draw $polarity [dict get $size W] [dict get $size L] $units $devices]
+    ring::draw [row::ring_kind $polarity] {*}$box
+}
