@@ -16,7 +16,7 @@ LAYOUTS  := $(patsubst %,$(BUILD)/mag/%.mag,$(TILES))
 
 export PDK_ROOT
 
-.PHONY: all netlists tiles test signoff clean
+.PHONY: all netlists tiles check-layout test signoff clean
 
 all: netlists tiles signoff
 
@@ -40,7 +40,10 @@ $(BUILD)/mag/%.mag: $(SOURCES)
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: netlists tiles
+check-layout: tiles
+	ALF_LAYOUTS="$(LAYOUTS)" $(MAGIC) checks/layout_check.tcl < /dev/null
+
+test: netlists tiles check-layout
 	tclsh tests/run.tcl
 
 signoff: netlists tiles

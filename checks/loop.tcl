@@ -35,10 +35,8 @@ proc mag_rects {path} {
     return $rects
 }
 
-# Flood fills the space of a set of boxes from the centre of their bounding
-# box on a compressed grid. Returns "" when the space around the centre is
-# enclosed, or the point where the fill reached the outside.
-proc loop_escape {boxes} {
+# lower left and upper right corners of the bounding box of a set of boxes
+proc loop_bounds {boxes} {
     set xs {}
     set ys {}
     foreach box $boxes {
@@ -46,58 +44,92 @@ proc loop_escape {boxes} {
         lappend xs $x0 $x1
         lappend ys $y0 $y1
     }
-    set xmin [tcl::mathfunc::min {*}$xs]
-    set xmax [tcl::mathfunc::max {*}$xs]
-    set ymin [tcl::mathfunc::min {*}$ys]
-    set ymax [tcl::mathfunc::max {*}$ys]
-    set xc [expr {($xmin + $xmax) / 2.0}]
-    set yc [expr {($ymin + $ymax) / 2.0}]
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+        [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
+}
+
+# Tells whether the centre of the bounding box of a set of boxes is enclosed.
+# Returns "" when it is, or the grid point near the centre that a fill from
+# outside reached.
+proc loop_escape {boxes} {
+    lassign [loop_bounds $boxes] xmin ymin xmax ymax
+    set xc [expr {($xmin + $xmax) / 2}]
+    set yc [expr {($ymin + $ymax) / 2}]
+    set centre [list $xc $yc [expr {$xc + 1}] [expr {$yc + 1}]]
+    foreach box $boxes {
+        lassign $box x0 y0 x1 y1
+        if {$x0 <= $xc && $xc < $x1 && $y0 <= $yc && $yc < $y1} {
+            return "the centre, which is covered"
+        }
+    }
+    return [loop_reach $boxes [list $centre]]
+}
+
+# Flood fills the space between walls from outside their bounding box on a
+# compressed grid. Returns "" when no target box is reached, or the lower left
+# corner of the first reached grid cell of the first target box that is.
+proc loop_reach {walls targets} {
+    set xs {}
+    set ys {}
+    foreach box [concat $walls $targets] {
+        lassign $box x0 y0 x1 y1
+        lappend xs $x0 $x1
+        lappend ys $y0 $y1
+    }
+    lassign [loop_bounds [concat $walls $targets]] xmin ymin xmax ymax
     set xs [lsort -integer -unique [concat $xs [expr {$xmin - 1}] [expr {$xmax + 1}]]]
     set ys [lsort -integer -unique [concat $ys [expr {$ymin - 1}] [expr {$ymax + 1}]]]
     set nx [expr {[llength $xs] - 1}]
     set ny [expr {[llength $ys] - 1}]
+    set index 0
+    foreach x $xs {
+        set column($x) $index
+        incr index
+    }
+    set index 0
+    foreach y $ys {
+        set line($y) $index
+        incr index
+    }
 
-    foreach box $boxes {
+    # walls
+    foreach box $walls {
         lassign $box x0 y0 x1 y1
-        set i0 [lsearch -exact -integer -sorted $xs $x0]
-        set i1 [lsearch -exact -integer -sorted $xs $x1]
-        set j0 [lsearch -exact -integer -sorted $ys $y0]
-        set j1 [lsearch -exact -integer -sorted $ys $y1]
-        for {set i $i0} {$i < $i1} {incr i} {
-            for {set j $j0} {$j < $j1} {incr j} {
+        for {set i $column($x0)} {$i < $column($x1)} {incr i} {
+            for {set j $line($y0)} {$j < $line($y1)} {incr j} {
                 set covered($i,$j) 1
             }
         }
     }
 
-    set start ""
-    for {set i 0} {$i < $nx && $start eq ""} {incr i} {
-        if {[lindex $xs $i] <= $xc && $xc < [lindex $xs [expr {$i + 1}]]} {
-            for {set j 0} {$j < $ny} {incr j} {
-                if {[lindex $ys $j] <= $yc && $yc < [lindex $ys [expr {$j + 1}]]} {
-                    set start [list $i $j]
-                    break
-                }
+    # fill from the outer corner, the queue is read by index to stay linear
+    set queue [list 0 0]
+    set head 0
+    set reached(0,0) 1
+    while {$head < [llength $queue]} {
+        set i [lindex $queue $head]
+        set j [lindex $queue [expr {$head + 1}]]
+        incr head 2
+        foreach {di dj} {1 0 -1 0 0 1 0 -1} {
+            set a [expr {$i + $di}]
+            set b [expr {$j + $dj}]
+            if {$a < 0 || $b < 0 || $a >= $nx || $b >= $ny} {
+                continue
+            }
+            if {![info exists reached($a,$b)] && ![info exists covered($a,$b)]} {
+                set reached($a,$b) 1
+                lappend queue $a $b
             }
         }
     }
-    if {$start eq "" || [info exists covered([join $start ,])]} {
-        return "the centre, which is covered"
-    }
 
-    set queue [list $start]
-    set seen([join $start ,]) 1
-    while {[llength $queue] > 0} {
-        set queue [lassign $queue cell]
-        lassign $cell i j
-        if {$i == 0 || $j == 0 || $i == $nx - 1 || $j == $ny - 1} {
-            return "[lindex $xs $i] [lindex $ys $j]"
-        }
-        foreach {di dj} {1 0 -1 0 0 1 0 -1} {
-            set key [expr {$i + $di}],[expr {$j + $dj}]
-            if {![info exists seen($key)] && ![info exists covered($key)]} {
-                set seen($key) 1
-                lappend queue [list [expr {$i + $di}] [expr {$j + $dj}]]
+    foreach box $targets {
+        lassign $box x0 y0 x1 y1
+        for {set i $column($x0)} {$i < $column($x1)} {incr i} {
+            for {set j $line($y0)} {$j < $line($y1)} {incr j} {
+                if {[info exists reached($i,$j)]} {
+                    return "[lindex $xs $i] [lindex $ys $j]"
+                }
             }
         }
     }

@@ -13,10 +13,11 @@ not written yet says so plainly.
 2 Findings of the plan review
 =============================
 
-The following table lists the thirteen findings of the plan review, where this
-project so far holds only its skeleton, the finger tiles alf_finger_n and
-alf_finger_p, and the tap rings alf_ring_ptap and alf_ring_ntap, with their Tcl
-tests under ``make test`` and a signoff run.
+The following table lists the thirteen findings of the plan review. The project
+so far holds its skeleton, the tap rings alf_ring_ptap and alf_ring_ntap, the
+finger tiles alf_finger_n and alf_finger_p, the ABBA pairs alf_pair_abba_n and
+alf_pair_abba_p, the mirrors alf_mirror_n and alf_mirror_p, and the layout
+check, with their Tcl tests under ``make test`` and a signoff run.
 
 .. list-table::
    :header-rows: 1
@@ -167,9 +168,14 @@ tests under ``make test`` and a signoff run.
      - Each fault comes with its part. The guard-ring fault comes with the
        pair tile, the CMFB faults with the CMFB, the starve fault with the
        ring, and the ring short with the block layout.
-     - The faults check of every signoff run. No ``[[fault]]`` entry exists
-       yet. The first, ring_guard_deleted, comes with the pair tile and the
-       layout check.
+     - The faults check of every signoff run. The first entry,
+       ring_guard_deleted, came with the pair tile and the layout check. It
+       removes the guard ring from the pair generator, and the signoff run
+       counts it as caught when ``make check-layout`` fails with a line about
+       the guard ring. The layout check itself is covered by
+       ``tests/test_layout_check.tcl``, whose test
+       ``layout_check_ring_gap_fails`` fails a ring with a gap of one grid
+       step. The other faults are not written yet.
 
 3 Second review cases
 =====================

@@ -11,8 +11,8 @@ foreach source {
     source [file join $layout_dir $source]
 }
 
-# Each generator namespace has check, build, values (the netlist
-# placeholders) and pins (the port order of the netlist).
+# Each generator namespace has size, which refuses bad parameters, build, pins
+# in netlist order, and values where the netlist needs derived placeholders.
 namespace eval tiles {
     variable generator
     array set generator {
@@ -42,11 +42,16 @@ proc tiles::generator {cell} {
 
 proc tiles::check {cell params} {
     lassign [generator $cell] space
-    return [${space}::check $cell $params]
+    param::kit $cell $params
+    return [${space}::size $cell $params]
 }
 
 proc tiles::values {cell params} {
     lassign [generator $cell] space
+    if {[info procs ::${space}::values] eq ""} {
+        ${space}::size $cell $params
+        return $params
+    }
     return [${space}::values $cell $params]
 }
 

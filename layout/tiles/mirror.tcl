@@ -7,15 +7,8 @@ namespace eval mirror {}
 # LEGS lists the leg weights, the diode-connected reference leg first. A leg
 # of weight w takes w units on each side of the centre, four fingers a weight.
 proc mirror::size {cell params} {
-    set width  [param::length $cell $params W [rule::um diff/tap.2]]
-    set length [param::length $cell $params L [rule::um poly.1b]]
-    set legs   [param::weights $cell $params LEGS 2]
-    return [dict create W $width L $length LEGS $legs]
-}
-
-proc mirror::check {cell params} {
-    param::kit $cell $params
-    return [size $cell $params]
+    set size [row::finger_size $cell $params]
+    return [dict replace $size LEGS [param::weights $cell $params LEGS 2]]
 }
 
 # fingers of the reference leg as M0 and of output leg k as Mk
@@ -40,7 +33,7 @@ proc mirror::pins {cell params} {
 }
 
 proc mirror::build {cell polarity params} {
-    set size    [check $cell $params]
+    set size    [size $cell $params]
     set names   {}
     set devices [dict create]
     set index   0

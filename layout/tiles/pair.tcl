@@ -6,18 +6,12 @@ namespace eval pair {}
 
 # U is the count of units of each device, two fingers around a drain each.
 proc pair::size {cell params} {
-    set width  [param::length $cell $params W [rule::um diff/tap.2]]
-    set length [param::length $cell $params L [rule::um poly.1b]]
-    set units  [param::count  $cell $params U 2]
+    set size  [row::finger_size $cell $params]
+    set units [param::count $cell $params U 2]
     if {$units % 2 != 0} {
         error "$cell: parameter U = $units is odd, and ABBA order needs an even count of units"
     }
-    return [dict create W $width L $length U $units]
-}
-
-proc pair::check {cell params} {
-    param::kit $cell $params
-    return [size $cell $params]
+    return [dict replace $size U $units]
 }
 
 proc pair::values {cell params} {
@@ -30,7 +24,7 @@ proc pair::pins {cell params} {
 }
 
 proc pair::build {cell polarity params} {
-    set size [check $cell $params]
+    set size [size $cell $params]
     set box  [row::draw $polarity [dict get $size W] [dict get $size L] \
         [row::abba [dict get $size U]] {
             A {gate GA side top    drain DA}

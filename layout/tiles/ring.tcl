@@ -15,16 +15,6 @@ proc ring::size {cell params} {
     return [dict create W $width H $height]
 }
 
-proc ring::check {cell params} {
-    param::kit $cell $params
-    return [size $cell $params]
-}
-
-proc ring::values {cell params} {
-    size $cell $params
-    return $params
-}
-
 proc ring::pins {cell params} {
     return B
 }
@@ -116,6 +106,6 @@ proc ring::draw {kind x0 y0 x1 y1} {
 # ------------------------------------------------------------------------------
 
 proc ring::build {cell kind params} {
-    set size [check $cell $params]
+    set size [size $cell $params]
     draw $kind 0 0 [dict get $size W] [dict get $size H]
 }

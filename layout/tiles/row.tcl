@@ -9,6 +9,18 @@
 namespace eval row {}
 
 # ------------------------------------------------------------------------------
+# Finger size
+# ------------------------------------------------------------------------------
+
+# Both polarities keep the pfet lvt minimum length of poly.1b, which is also
+# the shortest length the kit models for pfet_01v8_lvt.
+proc row::finger_size {cell params} {
+    set width  [param::length $cell $params W [rule::um diff/tap.2]]
+    set length [param::length $cell $params L [rule::um poly.1b]]
+    return [dict create W $width L $length]
+}
+
+# ------------------------------------------------------------------------------
 # Unit orders
 # ------------------------------------------------------------------------------
 
