@@ -2,10 +2,6 @@
 # row.tcl : lvt finger rows of matched units with end dummies
 # ==============================================================================
 
-# A unit is two fingers around one drain region, with source regions on both
-# sides that it shares with its neighbours. Drains rise on met1 to one met2 bus
-# for each drain net, sources fall on met1 to one source bus. Gates meet on a
-# poly bus above the diffusion, and a second gate net takes a poly bus below.
 namespace eval row {}
 
 # ------------------------------------------------------------------------------
@@ -74,8 +70,11 @@ proc row::ring_kind {polarity} {
 # Row
 # ------------------------------------------------------------------------------
 
-# units:   one device name for each unit, left to right
-# devices: name -> {gate NET side top|bottom drain NET}
+# A unit is two fingers around one drain region, and it shares the source
+# regions on both sides with its neighbours. Each drain net gets its own met2
+# bus, so that drains of different devices can cross on the way up.
+#   units:   one device name for each unit, left to right
+#   devices: name -> {gate NET side top|bottom drain NET}
 # Returns the inner box that the tap ring must surround.
 proc row::draw {polarity width length units devices} {
     switch -- $polarity {
