@@ -39,6 +39,15 @@ proc param::count {cell params name min} {
     return $value
 }
 
+# a whole count of at least min that must be even, for the reason given
+proc param::even {cell params name min reason} {
+    set value [count $cell $params $name $min]
+    if {$value % 2 != 0} {
+        error "$cell: parameter $name = $value is odd, and $reason"
+    }
+    return $value
+}
+
 # the kit must be installed under PDK_ROOT with its Magic technology
 proc param::kit {cell params} {
     if {![dict exists $params kit]} {

@@ -5,12 +5,8 @@
 namespace eval finger {}
 
 proc finger::size {cell params} {
-    set size  [row::finger_size $cell $params]
-    set count [param::count $cell $params NF 2]
-    if {$count % 2 != 0} {
-        error "$cell: parameter NF = $count is odd, and the row needs source regions at both ends"
-    }
-    return [dict replace $size NF $count]
+    set count [param::even $cell $params NF 2 "the row needs source regions at both ends"]
+    return [dict replace [row::finger_size $cell $params] NF $count]
 }
 
 proc finger::pins {cell params} {

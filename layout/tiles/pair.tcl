@@ -6,12 +6,8 @@ namespace eval pair {}
 
 # U is the count of units of each device, two fingers around a drain each.
 proc pair::size {cell params} {
-    set size  [row::finger_size $cell $params]
-    set units [param::count $cell $params U 2]
-    if {$units % 2 != 0} {
-        error "$cell: parameter U = $units is odd, and ABBA order needs an even count of units"
-    }
-    return [dict replace $size U $units]
+    set units [param::even $cell $params U 2 "ABBA order needs an even count of units"]
+    return [dict replace [row::finger_size $cell $params] U $units]
 }
 
 proc pair::values {cell params} {
