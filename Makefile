@@ -9,7 +9,8 @@ MAGICRC  := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 TILES    := alf_ring_ptap alf_ring_ntap alf_finger_n alf_finger_p \
-            alf_pair_abba_n alf_pair_abba_p alf_mirror_n alf_mirror_p
+            alf_pair_abba_n alf_pair_abba_p alf_mirror_n alf_mirror_p \
+            alf_xpair_n alf_xpair_p alf_follower_nvt alf_res_hpo
 SOURCES  := $(wildcard layout/*.tcl layout/tiles/*.tcl)
 NETLISTS := $(patsubst netlists/%.spice,$(BUILD)/netlists/%.spice,$(wildcard netlists/*.spice))
 LAYOUTS  := $(patsubst %,$(BUILD)/mag/%.mag,$(TILES))

@@ -11,6 +11,7 @@ namespace eval layout {
     variable gates        {nmos pmos nmoslvt pmoslvt pmosmvt pmoshvt nnmos mvnmos mvpmos mvnnmos}
     variable taps         {psubdiff psubdiffcont nsubdiff nsubdiffcont
                            mvpsubdiff mvpsubdiffcont mvnsubdiff mvnsubdiffcont}
+    variable resistors    {ppolyres}
 }
 
 # ------------------------------------------------------------------------------
@@ -30,7 +31,8 @@ proc layout::boxes {rects layers} {
 proc layout::device_boxes {rects} {
     variable diffusions
     variable gates
-    return [boxes $rects [concat $diffusions $gates]]
+    variable resistors
+    return [boxes $rects [concat $diffusions $gates $resistors]]
 }
 
 proc layout::holds {boxes x y} {
@@ -105,16 +107,21 @@ proc layout::pieces {boxes} {
 # Extracted fingers
 # ------------------------------------------------------------------------------
 
-# One finger from the words of an .ext device line, as a dict of model, gate
-# lower left x y, l and w in internal units, body, gate and the sorted pair of
-# diffusion nets.
+# One finger from the words of an .ext device line, as a dict of kind, model,
+# gate lower left x y, l and w in internal units, body, gate and the sorted
+# pair of diffusion nets. A resistor segment reads the same way, with its own
+# body node as the gate and its two heads as the terminals.
 proc layout::finger_of {words} {
     if {[lindex $words 0] ne "device"} {
         error "a [lindex $words 0] record is not a device line"
     }
     set class [lindex $words 1]
-    if {$class ni {msubckt mosfet asymmetric}} {
-        error "device class $class is not a transistor"
+    if {$class in {msubckt mosfet asymmetric}} {
+        set kind transistor
+    } elseif {$class eq "rsubckt"} {
+        set kind resistor
+    } else {
+        error "device class $class is neither a transistor nor a resistor"
     }
     set model [lindex $words 2]
     set corner [lrange $words 3 6]
@@ -132,11 +139,21 @@ proc layout::finger_of {words} {
         dict set params $name $value
         set rest [lrange $rest 1 end]
     }
+    # A fixed-width resistor model gives no w, so the width is the length of
+    # a head. Magic merges two heads on one net into the first terminal, with
+    # both lengths, and gives the second a length of 0.
     if {$class in {mosfet asymmetric}} {
         set rest [lassign $rest l w]
     } elseif {[dict exists $params l] && [dict exists $params w]} {
         set l [dict get $params l]
         set w [dict get $params w]
+    } elseif {$kind eq "resistor" && [dict exists $params l]} {
+        set l [dict get $params l]
+        set w [lindex $rest 5]
+        if {[lindex $rest 8] eq "0" && [lindex $rest 4] eq [lindex $rest 7]
+                && [string is integer -strict $w] && $w % 2 == 0} {
+            set w [expr {$w / 2}]
+        }
     } else {
         error "the device gives no l and w"
     }
@@ -159,7 +176,7 @@ proc layout::finger_of {words} {
         lappend nets $net
     }
     lassign $nets body gate first second
-    return [dict create model $model x [lindex $corner 0] y [lindex $corner 1] \
+    return [dict create kind $kind model $model x [lindex $corner 0] y [lindex $corner 1] \
         l $l w $w body $body gate $gate terminals [lsort [list $first $second]]]
 }
 
@@ -185,9 +202,13 @@ proc layout::ext_fingers {path} {
 }
 
 # Tied off means the gate sits on the body, or on the one net of both sides.
+# A resistor segment is tied off when both its heads are on one net.
 proc layout::is_dummy {finger} {
     dict with finger {
         lassign $terminals first second
+        if {$kind eq "resistor"} {
+            return [expr {$first eq $second}]
+        }
         return [expr {$gate eq $body || ($gate eq $first && $gate eq $second)}]
     }
 }
@@ -241,25 +262,34 @@ proc layout::device_names {fingers} {
 # ------------------------------------------------------------------------------
 
 # Gives each finger the axis its length lies along, read from the gate piece
-# that holds its lower left corner. Every gate piece must hold one finger.
+# that holds its lower left corner, or from the resistor body for a resistor
+# segment. Every gate and every body piece must hold one device.
 proc layout::annotate {rects fingers} {
     variable gates
-    set pieces [pieces [boxes $rects $gates]]
-    if {[llength $pieces] != [llength $fingers]} {
-        error "the layout draws [llength $pieces] gates and the extraction gives [llength $fingers] fingers"
+    variable resistors
+    set pieces(transistor) [pieces [boxes $rects $gates]]
+    set pieces(resistor)   [pieces [boxes $rects $resistors]]
+    set drawn(transistor)  gates
+    set drawn(resistor)    "resistor bodies"
+    foreach kind {transistor resistor} {
+        set count [llength [lsearch -all -exact [lmap finger $fingers {dict get $finger kind}] $kind]]
+        if {[llength $pieces($kind)] != $count} {
+            error "the layout draws [llength $pieces($kind)] $drawn($kind) and the extraction\
+                gives $count ${kind}s"
+        }
     }
     set annotated {}
     foreach finger $fingers {
         dict with finger {}
-        set found [piece_of $pieces $finger]
+        set found [piece_of $pieces($kind) $finger]
         if {$found < 0} {
-            error "the finger at $x $y has no gate drawn under its corner"
+            error "the $kind at $x $y has no [lindex $drawn($kind) 0] drawn under its corner"
         }
-        if {[info exists used($found)]} {
-            error "the fingers at $used($found) and $x $y share one gate"
+        if {[info exists used($kind,$found)]} {
+            error "the ${kind}s at $used($kind,$found) and $x $y share one piece"
         }
-        set used($found) "$x $y"
-        lassign [loop_bounds [lindex $pieces $found]] x0 y0 x1 y1
+        set used($kind,$found) "$x $y"
+        lassign [loop_bounds [lindex $pieces($kind) $found]] x0 y0 x1 y1
         set across [expr {$x1 - $x0}]
         set along  [expr {$y1 - $y0}]
         if {$across == $l && $along == $w} {
@@ -267,7 +297,7 @@ proc layout::annotate {rects fingers} {
         } elseif {$across == $w && $along == $l} {
             dict set finger axis y
         } else {
-            error "the gate at $x $y is $across by $along, not l = $l by w = $w"
+            error "the $kind at $x $y is $across by $along, not l = $l by w = $w"
         }
         lappend annotated $finger
     }
@@ -299,7 +329,7 @@ proc layout::device_centroids {fingers} {
     set names [device_names $fingers]
     set sums [dict create]
     foreach finger $fingers {
-        if {[is_dummy $finger]} {
+        if {[is_dummy $finger] || [dict get $finger kind] ne "transistor"} {
             continue
         }
         set name [dict get $names [device_key $finger]]
@@ -361,6 +391,10 @@ proc layout::check_centroid {rects fingers} {
     variable limit_units
     set centroids [device_centroids $fingers]
     if {[dict size $centroids] == 0} {
+        set segments [llength [lsearch -all -exact [lmap finger $fingers {dict get $finger kind}] resistor]]
+        if {$segments > 0} {
+            return [list pass "no transistor to match, $segments resistor segments are judged by dummies and ring"]
+        }
         return [list pass "no device"]
     }
     set errors [centroid_errors $centroids [tile_centre $rects]]
@@ -378,38 +412,81 @@ proc layout::check_centroid {rects fingers} {
 # Finger rows and end dummies
 # ------------------------------------------------------------------------------
 
-proc layout::check_dummies {rects fingers} {
-    if {[llength $fingers] == 0} {
-        return [list pass "no finger"]
-    }
-    set rows [pieces [device_boxes $rects]]
-    set names [device_names $fingers]
+# Transistor rows are the pieces of diffusion and gate. Resistor segments
+# form one row when they lie along one axis and their lengths overlap.
+proc layout::finger_rows {rects fingers} {
+    variable diffusions
+    variable gates
+    set pieces [pieces [boxes $rects [concat $diffusions $gates]]]
     set members [dict create]
+    set segments {}
     foreach finger $fingers {
         dict with finger {}
-        set found [piece_of $rows $finger]
+        if {$kind eq "resistor"} {
+            lappend segments $finger
+            continue
+        }
+        set found [piece_of $pieces $finger]
         if {$found < 0} {
             error "the finger at $x $y lies in no row"
         }
         dict lappend members $found $finger
     }
+    set rows {}
+    for {set index 0} {$index < [llength $pieces]} {incr index} {
+        if {[dict exists $members $index]} {
+            lappend rows [dict get $members $index]
+        }
+    }
+
+    set groups {}
+    foreach segment $segments {
+        dict with segment {}
+        set low  [expr {$axis eq "y" ? $y : $x}]
+        set high [expr {$low + $l}]
+        set joined 0
+        for {set index 0} {$index < [llength $groups]} {incr index} {
+            lassign [lindex $groups $index] group_axis group_low group_high members
+            if {$group_axis eq $axis && $low < $group_high && $group_low < $high} {
+                lappend members $segment
+                lset groups $index [list $axis [expr {min($low, $group_low)}] \
+                    [expr {max($high, $group_high)}] $members]
+                set joined 1
+                break
+            }
+        }
+        if {!$joined} {
+            lappend groups [list $axis $low $high [list $segment]]
+        }
+    }
+    foreach group $groups {
+        lappend rows [lindex $group 3]
+    }
+    return $rows
+}
+
+proc layout::check_dummies {rects fingers} {
+    if {[llength $fingers] == 0} {
+        return [list pass "no finger and no resistor segment"]
+    }
+    set rows  [finger_rows $rects $fingers]
+    set names [device_names $fingers]
 
     set problems {}
     set ends 0
-    set used 0
-    for {set index 0} {$index < [llength $rows]} {incr index} {
-        if {![dict exists $members $index]} {
-            continue
-        }
-        incr used
-        set number [expr {$index + 1}]
-        set row [dict get $members $index]
+    set number 0
+    foreach row $rows {
+        incr number
         set axes [lsort -unique [lmap finger $row {dict get $finger axis}]]
+        set kinds [lsort -unique [lmap finger $row {dict get $finger kind}]]
         if {[llength $axes] != 1} {
             lappend problems "row $number holds gates along both axes"
             continue
         }
-        if {$axes eq "x"} {
+
+        # transistors line up along their gate length, resistors across it
+        set across [expr {$kinds eq "resistor"}]
+        if {($axes eq "x") != $across} {
             set coordinate 0
             set sides {left right}
         } else {
@@ -425,7 +502,10 @@ proc layout::check_dummies {rects fingers} {
                 continue
             }
             lassign [dict get $finger terminals] first second
-            if {$first eq $second} {
+            if {[dict get $finger kind] eq "resistor"} {
+                lappend problems "row $number ends on the $side in active segment between\
+                    $first and $second"
+            } elseif {$first eq $second} {
                 lappend problems "row $number: the $side end finger has its gate on net\
                     [dict get $finger gate] and is not tied off"
             } else {
@@ -437,8 +517,16 @@ proc layout::check_dummies {rects fingers} {
     if {[llength $problems] > 0} {
         return [list FAIL [join $problems "; "]]
     }
-    set rows_text [expr {$used == 1 ? "1 row" : "$used rows"}]
-    return [list pass "$ends tied-off end fingers on $rows_text of [llength $fingers] fingers"]
+    set rows_text [expr {[llength $rows] == 1 ? "1 row" : "[llength $rows] rows"}]
+    set segments [llength [lsearch -all -exact [lmap finger $fingers {dict get $finger kind}] resistor]]
+    set counts {}
+    if {[llength $fingers] > $segments} {
+        lappend counts "[expr {[llength $fingers] - $segments}] fingers"
+    }
+    if {$segments > 0} {
+        lappend counts "$segments resistor segments"
+    }
+    return [list pass "$ends tied-off ends on $rows_text of [join $counts { and }]"]
 }
 
 # ------------------------------------------------------------------------------
@@ -482,7 +570,7 @@ proc layout::check_ring {rects} {
         return [list FAIL "the guard ring is open, device diffusion near [um $x] [um $y] um\
             reaches the outside"]
     }
-    return [list pass "one tap piece encloses all device diffusion"]
+    return [list pass "one tap piece encloses every device"]
 }
 
 # ------------------------------------------------------------------------------

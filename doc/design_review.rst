@@ -16,8 +16,10 @@ not written yet says so plainly.
 The following table lists the thirteen findings of the plan review. The project
 so far holds its skeleton, the tap rings alf_ring_ptap and alf_ring_ntap, the
 finger tiles alf_finger_n and alf_finger_p, the ABBA pairs alf_pair_abba_n and
-alf_pair_abba_p, the mirrors alf_mirror_n and alf_mirror_p, and the layout
-check, with their Tcl tests under ``make test`` and a signoff run.
+alf_pair_abba_p, the mirrors alf_mirror_n and alf_mirror_p, the keeper pairs
+alf_xpair_n and alf_xpair_p, the native followers alf_follower_nvt, the
+resistor alf_res_hpo, and the layout check, with their Tcl tests under
+``make test`` and a signoff run.
 
 .. list-table::
    :header-rows: 1
@@ -148,7 +150,10 @@ check, with their Tcl tests under ``make test`` and a signoff run.
        OTA gain is also lowest.
      - The headroom budget has an ff, 85 C column. The follower bias and the
        CMFB pair are sized for 0.15 V of tail room at both corners.
-     - The cm_error and cmfb_loop_gain rows at ff_hot. Not written yet.
+     - The cm_error and cmfb_loop_gain rows at ff_hot. Not written yet. The
+       follower tile alf_follower_nvt is drawn, and tests/test_follower.tcl
+       compares its drop at tt on the extracted tile with the schematic. The
+       drop at ss, -40 C and at ff, 85 C is not measured by any test yet.
    * - R12 The Monte Carlo row narrowed its corners without a reason
      - low
      - The sign-off tool asks for a reason when a row names fewer corners
@@ -170,7 +175,8 @@ check, with their Tcl tests under ``make test`` and a signoff run.
        ring, and the ring short with the block layout.
      - The faults check of every signoff run. The first entry,
        ring_guard_deleted, came with the pair tile and the layout check. It
-       removes the guard ring from the pair generator, and the signoff run
+       removes the guard ring from the ABBA drawing that the pair and
+       keeper tiles share, and the signoff run
        counts it as caught when ``make check-layout`` fails with a line about
        the guard ring. The layout check itself is covered by
        ``tests/test_layout_check.tcl``, whose test

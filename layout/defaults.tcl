@@ -12,4 +12,8 @@ array set tile {
     alf_pair_abba_p    {W 2.0   L 0.5    U 2}
     alf_mirror_n       {W 1.0   L 0.5    LEGS {11 1 2 4 11}}
     alf_mirror_p       {W 2.0   L 0.5    LEGS {2 1 1 2}}
+    alf_xpair_n        {W 0.5   L 0.35   U 2}
+    alf_xpair_p        {W 1.0   L 0.35   U 2}
+    alf_follower_nvt   {W 1.0   L 0.5    U 2}
+    alf_res_hpo        {W 0.69  L 5.0    N 4}
 }

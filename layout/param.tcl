@@ -15,8 +15,8 @@ proc param::value {cell params name} {
     return $value
 }
 
-# a length in um, returned in nm on the 5 nm grid, at least min_um
-proc param::length {cell params name min_um} {
+# a length in um, returned in nm on the 5 nm grid, from min_um to max_um
+proc param::length {cell params name min_um {max_um ""}} {
     set value [value $cell $params $name]
     set nm [expr {round($value * 1000.0)}]
     if {abs($value * 1000.0 - $nm) > 1e-6 || $nm % 5 != 0} {
@@ -24,6 +24,9 @@ proc param::length {cell params name min_um} {
     }
     if {$nm < round($min_um * 1000.0)} {
         error "$cell: parameter $name = $value um is below [format %g $min_um] um"
+    }
+    if {$max_um ne "" && $nm > round($max_um * 1000.0)} {
+        error "$cell: parameter $name = $value um is above [format %g $max_um] um"
     }
     return $nm
 }

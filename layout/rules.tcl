@@ -12,10 +12,13 @@ namespace eval rule {
         diff/tap.3     0.270
         diff/tap.4     0.290
         diff/tap.10    0.180
+        diff/tap.15b   0.370
         poly.1b        0.350
         poly.2         0.210
         poly.8         0.130
+        poly.9         0.480
         licon.1        0.170
+        licon.1c       2.000
         licon.2        0.170
         licon.5c       0.060
         licon.7        0.120

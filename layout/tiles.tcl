@@ -6,6 +6,8 @@ set layout_dir [file dirname [file normalize [info script]]]
 foreach source {
     rules.tcl param.tcl draw.tcl
     tiles/ring.tcl tiles/row.tcl tiles/finger.tcl tiles/pair.tcl tiles/mirror.tcl
+    tiles/xpair.tcl tiles/follower.tcl
+    tiles/res.tcl
     defaults.tcl
 } {
     source [file join $layout_dir $source]
@@ -24,6 +26,10 @@ namespace eval tiles {
         alf_pair_abba_p    {pair    p}
         alf_mirror_n       {mirror  n}
         alf_mirror_p       {mirror  p}
+        alf_xpair_n        {xpair   n}
+        alf_xpair_p        {xpair   p}
+        alf_follower_nvt   {follower nvt}
+        alf_res_hpo        {res     hpo}
     }
 }
 

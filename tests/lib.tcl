@@ -71,3 +71,46 @@ proc spice_devices {path} {
     close $channel
     return $devices
 }
+
+# ------------------------------------------------------------------------------
+# ngspice
+# ------------------------------------------------------------------------------
+
+# Runs one batch deck in its own folder and returns the output. A deck that
+# ngspice cannot run is an error, and so is any "error" line in the output.
+proc run_ngspice {deck dir} {
+    set path [file join $dir deck.cir]
+    set channel [open $path w]
+    puts -nonewline $channel $deck
+    close $channel
+    if {[catch {exec ngspice -b $path 2>@1} output]} {
+        error "ngspice failed on $path: [string range $output end-800 end]"
+    }
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*error\b} $line]} {
+            error "ngspice reported '$line' on $path"
+        }
+    }
+    return $output
+}
+
+# Reads the figures printed as "name = number" and returns them in the
+# order asked. A missing or non-numeric figure is an error.
+proc ngspice_figures {output names} {
+    set values {}
+    foreach name $names {
+        set found [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S+)\\s*$" $output]
+        if {[llength $found] == 0} {
+            error "ngspice printed no figure $name"
+        }
+        if {[llength $found] > 2} {
+            error "ngspice printed figure $name more than once"
+        }
+        set value [lindex $found 1]
+        if {![string is double -strict $value]} {
+            error "figure $name = '$value' is not a number"
+        }
+        lappend values $value
+    }
+    return $values
+}

@@ -62,7 +62,7 @@ test layout_check_built_tiles_pass {
 # The run is made by the first test and read by the others, so that one Magic
 # process checks every case.
 set case_names {
-    pair_limit pair_over pair_order_ab pair_order_ba
+    pair_limit pair_over pair_order_ab pair_order_ba follower_over res_untied_dummy
     finger_no_right_dummy finger_no_left_dummy finger_untied_dummy finger_ring_gap
     empty garbled no_such_layout
 }
@@ -99,6 +99,17 @@ test layout_check_centroid_one_step_over_fails {
 test layout_check_worst_device_in_both_orders {
     case_verdict pair_order_ab centroid "FAIL GA/DA lies 10 nm *"
     case_verdict pair_order_ba centroid "FAIL GB/DB lies 10 nm *"
+}
+
+test layout_check_follower_centroid_over_fails {
+    case_verdict follower_over centroid "FAIL G1/S1 lies 10 nm from the tile centroid*"
+    case_verdict follower_over dummies  "pass *"
+    case_verdict follower_over ring     "pass *"
+}
+
+test layout_check_untied_resistor_dummy_fails {
+    case_verdict res_untied_dummy dummies "FAIL row 1 ends on the left in active segment between *"
+    case_verdict res_untied_dummy ring    "pass *"
 }
 
 test layout_check_missing_right_dummy_fails {
@@ -198,10 +209,38 @@ test layout_centroid_by_hand {
 }
 
 test layout_dummy_definition {
-    expect_equal "gate on body" [layout::is_dummy {gate B body B terminals {D S}}] 1
-    expect_equal "gate on both sides" [layout::is_dummy {gate S body B terminals {S S}}] 1
-    expect_equal "gate on one side" [layout::is_dummy {gate D body B terminals {D S}}] 0
-    expect_equal "active" [layout::is_dummy {gate G body B terminals {D S}}] 0
+    set finger {kind transistor body B}
+    expect_equal "gate on body" [layout::is_dummy [dict merge $finger {gate B terminals {D S}}]] 1
+    expect_equal "gate on both sides" [layout::is_dummy [dict merge $finger {gate S terminals {S S}}]] 1
+    expect_equal "gate on one side" [layout::is_dummy [dict merge $finger {gate D terminals {D S}}]] 0
+    expect_equal "active" [layout::is_dummy [dict merge $finger {gate G terminals {D S}}]] 0
+    set segment {kind resistor body B gate a_0_432#}
+    expect_equal "heads on the body" [layout::is_dummy [dict merge $segment {terminals {B B}}]] 1
+    expect_equal "heads on one net" [layout::is_dummy [dict merge $segment {terminals {X X}}]] 1
+    expect_equal "head on the body" [layout::is_dummy [dict merge $segment {terminals {B PLUS}}]] 0
+    expect_equal "series segment" [layout::is_dummy [dict merge $segment {terminals {MINUS a_1#}}]] 0
+}
+
+# Magic gives a fixed-width resistor no w. Its width is the length of a head,
+# or half the merged length when both heads lie on one net.
+test layout_resistor_lines {
+    set series {device rsubckt sky130_fd_pr__res_high_po_0p69 180 432 181 433 l=1000 "B" "a_180_432#" 0 0 "a_1#" 138 59616,1140 "PLUS" 138 59616,1140}
+    set dummy  {device rsubckt sky130_fd_pr__res_high_po_0p69 0 432 1 433 l=1000 "B" "a_0_432#" 0 0 "B" 276 59616,1140 "B" 0 0}
+    set words [regexp -all -inline {"[^"]*"|\S+} $series]
+    set segment [layout::finger_of $words]
+    expect_equal "kind" [dict get $segment kind] resistor
+    expect_equal "series width" [dict get $segment w] 138
+    expect_equal "series length" [dict get $segment l] 1000
+    expect_equal "series heads" [dict get $segment terminals] {PLUS a_1#}
+    set segment [layout::finger_of [regexp -all -inline {"[^"]*"|\S+} $dummy]]
+    expect_equal "dummy width" [dict get $segment w] 138
+    expect_equal "dummy tied" [layout::is_dummy $segment] 1
+    regsub { l=1000} $series {} lengthless
+    expect_error {layout::finger_of [regexp -all -inline {"[^"]*"|\S+} $lengthless]} \
+        "the device gives no l and w"
+    regsub {rsubckt} $series {csubckt} capacitor
+    expect_error {layout::finger_of [regexp -all -inline {"[^"]*"|\S+} $capacitor]} \
+        "device class csubckt is neither a transistor nor a resistor"
 }
 
 test layout_unparsed_device_line_fails {

@@ -6,6 +6,8 @@ set finger {W 1.0 L 0.35 NF 4 kit sky130A}
 set ring   {W 2.0 H 2.0 kit sky130A}
 set pair   {W 1.0 L 0.5 U 2 kit sky130A}
 set mirror {W 1.0 L 0.5 LEGS {11 1 2 4 11} kit sky130A}
+set xpair  {W 0.5 L 0.35 U 2 kit sky130A}
+set native {W 1.0 L 0.5 U 2 kit sky130A}
 
 # ------------------------------------------------------------------------------
 # Refusals
@@ -97,6 +99,54 @@ test mirror_width_below_limit {
     expect_error {tiles::check alf_mirror_n [dict replace $mirror W 0.415]} \
         "alf_mirror_n: parameter W = 0.415 um is below 0.42 um"
 }
+test xpair_odd_units {
+    expect_error {tiles::check alf_xpair_n [dict replace $xpair U 1]} \
+        "alf_xpair_n: parameter U = 1 is below 2"
+    expect_error {tiles::check alf_xpair_p [dict replace $xpair U 5]} \
+        "alf_xpair_p: parameter U = 5 is odd*"
+}
+test xpair_length_below_limit {
+    expect_error {tiles::check alf_xpair_n [dict replace $xpair L 0.345]} \
+        "alf_xpair_n: parameter L = 0.345 um is below 0.35 um"
+}
+test follower_length_at_limits {
+    tiles::check alf_follower_nvt [dict replace $native L 0.5]
+    tiles::check alf_follower_nvt [dict replace $native L 0.9]
+}
+test follower_length_below_model {
+    expect_error {tiles::check alf_follower_nvt [dict replace $native L 0.495]} \
+        "alf_follower_nvt: parameter L = 0.495 um is below 0.5 um"
+}
+test follower_length_above_model {
+    expect_error {tiles::check alf_follower_nvt [dict replace $native L 0.905]} \
+        "alf_follower_nvt: parameter L = 0.905 um is above 0.9 um"
+}
+test follower_lvt_length_refused {
+    expect_error {tiles::check alf_follower_nvt [dict replace $native L 0.35]} \
+        "alf_follower_nvt: parameter L = 0.35 um is below 0.5 um"
+}
+test follower_width_below_limit {
+    expect_error {tiles::check alf_follower_nvt [dict replace $native W 0.415]} \
+        "alf_follower_nvt: parameter W = 0.415 um is below 0.42 um"
+}
+test follower_odd_units {
+    expect_error {tiles::check alf_follower_nvt [dict replace $native U 3]} \
+        "alf_follower_nvt: parameter U = 3 is odd*"
+}
+test follower_garbled_length {
+    expect_error {tiles::check alf_follower_nvt [dict replace $native L 0.5u]} \
+        "alf_follower_nvt: parameter L = '0.5u' is not a number"
+}
+test row_finger_gates_refuse_short_length {
+    expect_error {row::draw nvt 1000 350 {F1 F1} {F1 {gate G1 side finger drain S1}} D} \
+        "gates on side finger need L of at least 490 nm, not 350 nm"
+}
+test row_bottom_gate_needs_lowest_bus {
+    expect_error {row::draw n 1000 350 {A B B A} {
+            A {gate GA side top    drain DA}
+            B {gate DB side bottom drain DB}
+        }} "gate DB rises from below and must own the lowest drain bus"
+}
 test unknown_tile {
     expect_error {tiles::check alf_nothing $finger} "alf_nothing is not a tile of this library"
 }
@@ -160,9 +210,9 @@ test build_refuses_short_length {
 # Extracted sizes against a hand count
 # ------------------------------------------------------------------------------
 
-# Counts extracted fingers by gate net and the diffusion net other than S,
-# and checks every finger's model, width and length.
-proc extracted_fingers {cell params model width length} {
+# Counts extracted fingers by gate net and the diffusion net other than the
+# common one, and checks every finger's model, width and length.
+proc extracted_fingers {cell params model width length {common S}} {
     set dir [scratch_dir extract_$cell]
     lassign [build_tile $cell $params $dir] code output
     if {$code != 0} {
@@ -180,7 +230,7 @@ proc extracted_fingers {cell params model width length} {
         expect_equal "length" $l $length
         expect_equal "finger width" $w $width
         lassign $terminals first gate second
-        set other [expr {$first eq "S" ? $second : $first}]
+        set other [expr {$first eq $common ? $second : $first}]
         dict incr counts $gate/$other
     }
     return $counts
@@ -227,4 +277,24 @@ test mirror_n_extracts_trim_legs {
 test mirror_p_extracts_two_legs {
     expect_fingers [extracted_fingers alf_mirror_p {W 2.0 L 0.5 LEGS {1 2}} \
         sky130_fd_pr__pfet_01v8_lvt 2 0.5] {G/G 4 G/D1 8 B/S 2}
+}
+
+# Each keeper's gate is the other's drain, U units of two fingers each.
+test xpair_n_extracts_cross_coupled {
+    expect_fingers [extracted_fingers alf_xpair_n {W 0.5 L 0.35 U 2} \
+        sky130_fd_pr__nfet_01v8_lvt 0.5 0.35] {DB/DA 4 DA/DB 4 B/S 2}
+}
+test xpair_p_extracts_cross_coupled {
+    expect_fingers [extracted_fingers alf_xpair_p {W 1.0 L 0.5 U 4} \
+        sky130_fd_pr__pfet_01v8_lvt 1 0.5] {DB/DA 8 DA/DB 8 B/S 2}
+}
+
+# Three followers on the shared drain D, U units of two fingers each.
+test follower_extracts_three_followers {
+    expect_fingers [extracted_fingers alf_follower_nvt {W 1.0 L 0.5 U 2} \
+        sky130_fd_pr__nfet_03v3_nvt 1 0.5 D] {G1/S1 4 G2/S2 4 G3/S3 4 B/D 2}
+}
+test follower_extracts_longest_length {
+    expect_fingers [extracted_fingers alf_follower_nvt {W 0.42 L 0.9 U 4} \
+        sky130_fd_pr__nfet_03v3_nvt 0.42 0.9 D] {G1/S1 8 G2/S2 8 G3/S3 8 B/D 2}
 }

@@ -19,12 +19,17 @@ proc pair::pins {cell params} {
     return {DA DB GA GB S B}
 }
 
-proc pair::build {cell polarity params} {
+# devices A and B in ABBA order inside their ring
+proc pair::draw_abba {cell polarity params devices} {
     set size [size $cell $params]
     set box  [row::draw $polarity [dict get $size W] [dict get $size L] \
-        [row::abba [dict get $size U]] {
-            A {gate GA side top    drain DA}
-            B {gate GB side bottom drain DB}
-        }]
+        [row::abba [dict get $size U]] $devices]
     ring::draw [row::ring_kind $polarity] {*}$box
+}
+
+proc pair::build {cell polarity params} {
+    draw_abba $cell $polarity $params {
+        A {gate GA side top    drain DA}
+        B {gate GB side bottom drain DB}
+    }
 }

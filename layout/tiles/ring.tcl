@@ -28,9 +28,10 @@ proc ring::pins {cell params} {
 proc ring::draw {kind x0 y0 x1 y1} {
     variable tap_width
     switch -- $kind {
-        ptap    { set tap psd; set contact psc }
-        ntap    { set tap nsd; set contact nsc }
-        default { error "ring kind $kind is neither ptap nor ntap" }
+        ptap    { set tap psd;   set contact psc }
+        ntap    { set tap nsd;   set contact nsc }
+        mvptap  { set tap mvpsd; set contact mvpsc }
+        default { error "ring kind $kind is neither ptap, ntap nor mvptap" }
     }
     set cut         [rule::nm licon.1]
     set cut_space   [rule::nm licon.2]

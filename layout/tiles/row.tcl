@@ -62,7 +62,8 @@ proc row::ring_kind {polarity} {
     switch -- $polarity {
         n       { return ptap }
         p       { return ntap }
-        default { error "polarity $polarity is neither n nor p" }
+        nvt     { return mvptap }
+        default { error "polarity $polarity is neither n, p nor nvt" }
     }
 }
 
@@ -72,15 +73,18 @@ proc row::ring_kind {polarity} {
 
 # A unit is two fingers around one drain region, and it shares the source
 # regions on both sides with its neighbours. Each drain net gets its own met2
-# bus, so that drains of different devices can cross on the way up.
+# bus, so that drains of different devices can cross on the way up. A gate
+# on side finger is contacted over each of its fingers and gets a met2 bus too.
 #   units:   one device name for each unit, left to right
-#   devices: name -> {gate NET side top|bottom drain NET}
+#   devices: name -> {gate NET side top|bottom|finger drain NET}
+#   source:  net of the shared regions and of the met1 bus below
 # Returns the inner box that the tap ring must surround.
-proc row::draw {polarity width length units devices} {
+proc row::draw {polarity width length units devices {source S}} {
     switch -- $polarity {
-        n       { set diffusion ndiff; set device nfetlvt; set contact ndc }
-        p       { set diffusion pdiff; set device pfetlvt; set contact pdc }
-        default { error "polarity $polarity is neither n nor p" }
+        n       { set diffusion ndiff;   set device nfetlvt; set contact ndc;   set tap_rule diff/tap.3 }
+        p       { set diffusion pdiff;   set device pfetlvt; set contact pdc;   set tap_rule diff/tap.3 }
+        nvt     { set diffusion mvndiff; set device nnfet;   set contact mvndc; set tap_rule diff/tap.15b }
+        default { error "polarity $polarity is neither n, p nor nvt" }
     }
 
     set cut          [rule::nm licon.1]
@@ -99,7 +103,7 @@ proc row::draw {polarity width length units devices} {
     set poly_end     [rule::nm licon.8a]
     set poly_space   [rule::nm poly.2]
     set endcap       [rule::nm poly.8]
-    set tap_space    [rule::nm diff/tap.3]
+    set tap_space    [rule::nm $tap_rule]
     set contact_gap  [rule::nm licon.9]
 
     # Magic draws a via1 with its enclosure, and each metal must reach one
@@ -123,34 +127,57 @@ proc row::draw {polarity width length units devices} {
     set gate_net(top)    ""
     set gate_net(bottom) ""
     set buses {}
+    set finger_gates {}
     dict for {name spec} $devices {
         set side [dict get $spec side]
-        if {$side ni {top bottom}} {
-            error "device $name has gate side $side, neither top nor bottom"
+        if {$side ni {top bottom finger}} {
+            error "device $name has gate side $side, neither top, bottom nor finger"
         }
         set net [dict get $spec gate]
-        if {$gate_net($side) ne "" && $gate_net($side) ne $net} {
+        if {$side eq "finger"} {
+            lappend finger_gates $net
+        } elseif {$gate_net($side) ne "" && $gate_net($side) ne $net} {
             error "gates $gate_net($side) and $net both take the $side bus"
+        } else {
+            set gate_net($side) $net
         }
-        set gate_net($side) $net
         if {[dict get $spec drain] ni $buses} {
             lappend buses [dict get $spec drain]
         }
+    }
+    foreach net $finger_gates {
+        if {$net in $buses} {
+            error "gate $net on side finger is also a drain net"
+        }
+        lappend buses $net
     }
     foreach end [list [lindex $units 0] [lindex $units end]] {
         if {![dict exists $devices $end]} {
             error "unit device $end is not described"
         }
-        if {[dict get $devices $end side] ne "top"} {
+        if {[dict get $devices $end side] eq "bottom"} {
             error "device $end ends the row but has its gate below, where the dummies are tied"
         }
+    }
+
+    # A bottom gate that owns a drain bus rises to it on met2 over the drain
+    # strips, so it must take the lowest bus and cross no other.
+    if {$gate_net(bottom) in $buses && [lsearch -exact $buses $gate_net(bottom)] != 0} {
+        error "gate $gate_net(bottom) rises from below and must own the lowest drain bus"
+    }
+
+    # A finger gate rises on met1 halfway between two region strips, and its
+    # via to the bus must keep the met1 space to the strip beside it.
+    if {[llength $finger_gates] > 0 && $pitch / 2 < $via / 2 + $half_strip + $m1_space} {
+        error "gates on side finger need L of at least\
+            [expr {2 * ($via / 2 + $half_strip + $m1_space) - $region}] nm, not $length nm"
     }
 
     # region 0 and the last region lie outside the dummies and join the source
     set region_net {}
     for {set index 0} {$index <= $fingers + 2} {incr index} {
         if {$index % 2 == 1 || $index == 0 || $index == $fingers + 2} {
-            lappend region_net S
+            lappend region_net $source
         } else {
             lappend region_net [dict get $devices [lindex $units [expr {$index / 2 - 1}]] drain]
         }
@@ -229,6 +256,7 @@ proc row::draw {polarity width length units devices} {
 
     draw::rect $diffusion 0 0 $row_length $width
 
+    set finger_cuts {}
     set last [expr {$fingers + 1}]
     for {set finger 0} {$finger <= $last} {incr finger} {
         set x0 [expr {$finger * $pitch + $region}]
@@ -249,6 +277,11 @@ proc row::draw {polarity width length units devices} {
             }
             bottom {
                 draw::rect poly $x0 $bottom_bus_y1 $x1 [expr {$width + $endcap}]
+            }
+            finger {
+                draw::rect poly $x0 -$endcap $x1 $top_bus_y1
+                lappend finger_cuts [expr {$x0 + $length / 2}] \
+                    [dict get $devices [lindex $units [expr {($finger - 1) / 2}]] gate]
             }
         }
         draw::rect $device $x0 0 $x1 $width
@@ -285,7 +318,15 @@ proc row::draw {polarity width length units devices} {
         set box [list [expr {$pad_x - $pad / 2}] [expr {$cut_y0 - $m1_end}] \
             [expr {$pad_x + $pad / 2}] [expr {$cut_y1 + $m1_end}]]
         draw::rect m1 {*}$box
-        lappend pads $gate_net($side) $pad_x $box
+        lappend pads $gate_net($side) $side $pad_x $box
+    }
+
+    # one contact over each finger whose gate is on side finger
+    foreach {x net} $finger_cuts {
+        draw::rect pc [expr {$x - $cut / 2}] $top_cut_y0 [expr {$x + $cut / 2}] $top_cut_y1
+        draw::rect li [expr {$x - $cut / 2 - $li_end}] $top_cut_y0 \
+            [expr {$x + $cut / 2 + $li_end}] $top_cut_y1
+        draw::rect viali [expr {$x - $mcon / 2}] $top_cut_y0 [expr {$x + $mcon / 2}] $top_cut_y1
     }
 
     # ------------------------------------------------------------------------
@@ -302,7 +343,7 @@ proc row::draw {polarity width length units devices} {
         draw::rect li [expr {$centre - $cut / 2}] $li_y0 [expr {$centre + $cut / 2}] $li_y1
         set mcons [draw::cut_column viali $li_y0 $li_y1 [expr {$centre - $mcon / 2}] $mcon $mcon_space]
         set net [lindex $region_net $index]
-        if {$net eq "S"} {
+        if {$net eq $source} {
             draw::rect m1 [expr {$centre - $half_strip}] $source_bus_y0 \
                 [expr {$centre + $half_strip}] [expr {[lindex $mcons 2] + $m1_end}]
         } else {
@@ -313,13 +354,34 @@ proc row::draw {polarity width length units devices} {
         }
     }
 
-    # a gate whose net owns a drain bus rises to it from its pad
-    foreach {net pad_x box} $pads {
-        if {$net in $buses} {
-            set via_y0 [expr {$bus_base + [lsearch -exact $buses $net] * $bus_pitch}]
+    # finger gates rise on met1 to their buses
+    foreach {x net} $finger_cuts {
+        set via_y0 [expr {$bus_base + [lsearch -exact $buses $net] * $bus_pitch}]
+        draw::rect m1 [expr {$x - $half_strip}] [expr {$top_cut_y0 - $m1_end}] \
+            [expr {$x + $half_strip}] $via_y0
+        dict lappend bus_vias $net $x
+    }
+
+    # A gate whose net owns a drain bus rises to it from its pad, on met1 from
+    # the top and on met2 from below, where a drain strip shares the column.
+    set risers [dict create]
+    foreach {net side pad_x box} $pads {
+        if {$net ni $buses} {
+            continue
+        }
+        set via_y0 [expr {$bus_base + [lsearch -exact $buses $net] * $bus_pitch}]
+        if {$side eq "top"} {
             draw::rect m1 [expr {$pad_x - $half_strip}] [lindex $box 3] [expr {$pad_x + $half_strip}] $via_y0
             dict lappend bus_vias $net $pad_x
+            continue
         }
+        set pad_y [expr {([lindex $box 1] + [lindex $box 3]) / 2}]
+        set y0    [expr {$pad_y - $via / 2}]
+        draw::rect m1 [expr {$pad_x - $via / 2 - $via_m1}] $y0 \
+            [expr {$pad_x + $via / 2 + $via_m1}] [expr {$y0 + $via}]
+        draw::rect via1 [expr {$pad_x - $via / 2}] $y0 [expr {$pad_x + $via / 2}] [expr {$y0 + $via}]
+        draw::rect m2 [expr {$pad_x - $via / 2}] [expr {$y0 - $via_m2}] [expr {$pad_x + $via / 2}] $via_y0
+        dict lappend risers $net $pad_x
     }
 
     # ------------------------------------------------------------------------
@@ -335,6 +397,9 @@ proc row::draw {polarity width length units devices} {
             draw::rect m1 [expr {$x - $via / 2}] [expr {$via_y0 - $via_m1}] \
                 [expr {$x + $via / 2}] [expr {$via_y1 + $via_m1}]
             draw::rect via1 [expr {$x - $via / 2}] $via_y0 [expr {$x + $via / 2}] $via_y1
+        }
+        if {[dict exists $risers $net]} {
+            set xs [lsort -integer [concat $xs [dict get $risers $net]]]
         }
         set box [list [expr {[lindex $xs 0] - $via / 2 - $via_m2}] $via_y0 \
             [expr {[lindex $xs end] + $via / 2 + $via_m2}] $via_y1]
@@ -356,12 +421,12 @@ proc row::draw {polarity width length units devices} {
         draw::pin $net m2 {*}$box
         lappend labelled $net
     }
-    foreach {net pad_x box} $pads {
+    foreach {net side pad_x box} $pads {
         if {$net ni $labelled} {
             draw::pin $net m1 {*}$box
             lappend labelled $net
         }
     }
-    draw::pin S m1 {*}$source_box
+    draw::pin $source m1 {*}$source_box
     return [list $inner_x0 $inner_y0 $inner_x1 $inner_y1]
 }

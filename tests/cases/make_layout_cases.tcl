@@ -117,6 +117,31 @@ shift_device B 2
 write_case pair_order_ba
 
 # ------------------------------------------------------------------------------
+# Follower centroid case
+# ------------------------------------------------------------------------------
+
+# Follower F1 has four fingers, the first and last of the row's active ones.
+# Moving its first finger by 8 grid steps moves its centroid by 2 steps.
+draw_case follower_over alf_follower_nvt
+move_gate [lindex [drawn alf_follower_nvt nnmos] 1] nnfet mvndiff 8
+write_case follower_over
+
+# ------------------------------------------------------------------------------
+# Resistor dummy case
+# ------------------------------------------------------------------------------
+
+# The left dummy segment starts at x 0, and li runs from its lower head to the
+# ring on the left. A cut through that strap leaves the head floating.
+draw_case res_untied_dummy alf_res_hpo
+set head [lindex [lsort -integer -index 1 [lmap rect [drawn alf_res_hpo xpolycontact] {
+    if {[lindex $rect 0] != 0} continue
+    set rect
+}]] 0]
+box values -60 [lindex $head 1] -20 [lindex $head 3]
+erase li
+write_case res_untied_dummy
+
+# ------------------------------------------------------------------------------
 # Finger row dummy and ring cases
 # ------------------------------------------------------------------------------
 

@@ -60,12 +60,22 @@ The tiles drawn so far are listed in the following table. Their parameters come 
 | alf_pair_abba_p | pfet_01v8_lvt            | DA DB GA GB S B       | the same in n-well                                              |
 | alf_mirror_n    | nfet_01v8_lvt            | G D1 to D4 S B        | diode-connected reference leg and four output legs of the weights in LEGS, interdigitated about the centre, end dummies, guard ring |
 | alf_mirror_p    | pfet_01v8_lvt            | G D1 to D3 S B        | the same in n-well with three output legs                       |
+| alf_xpair_n     | nfet_01v8_lvt            | DA DB S B             | cross-coupled keeper pair, each gate on the other drain, U units each in ABBA order, end dummies, guard ring |
+| alf_xpair_p     | pfet_01v8_lvt            | DA DB S B             | the same in n-well                                              |
+| alf_follower_nvt | nfet_03v3_nvt           | S1 S2 S3 G1 G2 G3 D B | three matched source followers on a shared drain D, U units each, thick oxide, end dummies, thick-oxide substrate tap ring |
+| alf_res_hpo     | res_high_po              | PLUS MINUS B          | N straight segments of W by L in series, W one of the kit widths 0.35 to 5.73 um, straps on li, a shorted dummy at each end, substrate tap ring |
 
-Every device tile is one row drawn by `layout/tiles/row.tcl`. A unit is two fingers around one drain region, and neighbouring units share their source regions. The row is the mirror image of its left half, so every device has its centroid on the centre of the row. Drains rise on met1 to one met2 bus for each drain net, and sources fall on met1 to one source bus. A gate net takes a poly bus above the diffusion, and the second gate of the pair takes one below.
+Every transistor tile is one row drawn by `layout/tiles/row.tcl`. A unit is two fingers around one drain region, and neighbouring units share their source regions. The row is the mirror image of its left half, so every device has its centroid on the centre of the row. Drains rise on met1 to one met2 bus for each drain net, and sources fall on met1 to one source bus. A gate net takes a poly bus above the diffusion, and the second gate of the pair takes one below.
+
+In the cross-coupled pair, device A has its gate on DB and device B has its gate on DA. The gate bus of A rises on met1 to the DB bus. The gate bus of B lies below the diffusion and rises on met2 to the DA bus, which is the lowest bus, because a drain strip of DB fills its column on met1.
+
+The follower tile holds three gate nets, which two poly buses cannot carry. Each of its fingers therefore has its own poly contact above the diffusion and rises on met1 to a met2 bus for its gate. The shared regions carry the drain D, and the region between the two fingers of a unit is the source of that follower. The met1 of a finger gate runs halfway between two region strips, which needs a length of at least 0.49 um, and the model range of nfet_03v3_nvt already asks for 0.5 um. The tile is drawn in the thick-oxide layers of Magic, so the thick-oxide marker that Magic writes grows around every device and the tap ring, and none of its edges crosses a device.
+
+The resistor tile draws its segments side by side, each a body of W by L between two contact heads of 2.16 um. Series straps on li join neighbouring heads, alternately at the top and at the bottom, and PLUS and MINUS are met1 pads beyond the first and last heads of the chain. Magic extracts each segment as the kit's fixed-width model, such as sky130_fd_pr__res_high_po_0p69, with l of L + 0.16 um, the span between its contact slots. The netlist has one line for each segment at that l, written by the generator because their count follows N.
 
 The pair has 2U fingers in each device. A mirror leg of weight w has w units on each side of the centre, which is 4w fingers, so that two legs of odd weight can both be centred. The trim mirror needs a reference leg of B units and legs of 1, 2 and 4 units, and the default LEGS of alf_mirror_n is {11 1 2 4 11}.
 
-The generators refuse a finger length under 0.35 um, a finger width under 0.42 um, an odd finger count, an odd unit count in the pair, a mirror with fewer than two legs or a weight that is not a whole number of 1 or more, a missing or non-numeric parameter, and a kit that is not installed. The dummies hold their gates on the body pin B and share the end source regions. The netlist writer refuses a netlist whose ports differ from the pins of its tile.
+The generators refuse a finger length under 0.35 um, a follower length outside 0.5 to 0.9 um, a resistor length under 0.5 um or a resistor width that is not one of the kit's widths, a segment count under 1, a finger width under 0.42 um, an odd finger count, an odd unit count in a pair or in the followers, a mirror with fewer than two legs or a weight that is not a whole number of 1 or more, a missing or non-numeric parameter, and a kit that is not installed. The dummies hold their gates on the body pin B and share the end source regions. The netlist writer refuses a netlist whose ports differ from the pins of its tile.
 
 ## 6 Layout check
 
@@ -74,9 +84,11 @@ The generators refuse a finger length under 0.35 um, a finger width under 0.42 u
 | Property | Passes when                                                                                   |
 |----------|-----------------------------------------------------------------------------------------------|
 | centroid | every matched device has its gate-area centroid within one grid step of 5 nm of the tile's centroid, in x and in y |
-| dummies  | every finger row begins and ends in a dummy whose gate is tied off                            |
-| ring     | the tap is one piece that encloses all device diffusion, or the tile's centre in a tile with no device |
+| dummies  | every finger row and every row of resistor segments begins and ends in a dummy that is tied off |
+| ring     | the tap is one piece that encloses all device diffusion and resistor bodies, or the tile's centre in a tile with no device |
 
 The tile's centroid is the centre of the bounding box of all device diffusion, dummies included, because the buses and the ring need not be symmetric about the devices. A finger is a dummy when its gate lies on its body net, or on the one net of both its sides. The other fingers form matched devices, one for each gate net and pair of diffusion nets.
 
-The fault `ring_guard_deleted` in `tests/faults/` removes the guard ring from the pair generator. Signoff plants it in a copy, rebuilds the tiles and expects `make check-layout` to fail with a line about the guard ring.
+A resistor segment is a dummy when both its heads lie on one net. Segments that lie along one axis with overlapping lengths form one row, whose ends are the outermost segments across that axis. The segments of a series resistor are not matched devices within the tile, so the centroid line of a tile with resistors and no transistor passes and says so.
+
+The fault `ring_guard_deleted` in `tests/faults/` removes the guard ring from the ABBA drawing that the pair and keeper tiles share. Signoff plants it in a copy, rebuilds the tiles and expects `make check-layout` to fail with a line about the guard ring.

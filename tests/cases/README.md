@@ -24,6 +24,8 @@ The layout check cases are written by `make_layout_cases.tcl`, run by Magic from
 | pair_over.mag              | one GA gate moved 40 nm                                    | fails centroid, GA/DA at 10 nm    |
 | pair_order_ab.mag          | one GA gate moved 40 nm and one GB gate 20 nm              | fails centroid, GA/DA at 10 nm    |
 | pair_order_ba.mag          | one GA gate moved 20 nm and one GB gate 40 nm              | fails centroid, GB/DB at 10 nm    |
+| follower_over.mag          | first F1 gate of alf_follower_nvt moved 40 nm              | fails centroid, G1/S1 at 10 nm    |
+| res_untied_dummy.mag       | li from the lower head of the left dummy segment of alf_res_hpo to the ring cut | fails dummies, left end active |
 | finger_no_right_dummy.mag  | right dummy gate filled with diffusion                     | fails dummies, right end active   |
 | finger_no_left_dummy.mag   | left dummy gate filled with diffusion                      | fails dummies, left end active    |
 | finger_untied_dummy.mag    | poly contact of the left dummy tie-off erased              | fails dummies and centroid        |
@@ -32,3 +34,13 @@ The layout check cases are written by `make_layout_cases.tcl`, run by Magic from
 The layout check also reads `empty.mag`, `garbled.mag` and a file that does not exist, and fails each of them.
 
 The hand case `hand_pair.mag` with its extraction `hand_pair.ext` is written by hand and read by the check's Tcl procedures without Magic. It holds two devices with fingers of unequal width, and the test that reads it works their centroids in its comments. The folder's `.gitignore` keeps `hand_pair.ext`, which the project's ignore list would otherwise leave out with the built extractions.
+
+## 3 Simulation output cases
+
+The figure reader of the tests reads the lines that ngspice prints as `name = number`, for the follower drop and the resistance of `alf_res_hpo`. Its cases are written by hand and listed in the following table.
+
+| Case                 | Defect                                   | Expected result                 |
+|----------------------|------------------------------------------|---------------------------------|
+| ngspice_missing.txt  | vgs3 is not printed                      | fails, names vgs3               |
+| ngspice_garbled.txt  | vgs2 has a letter after its number       | fails, names vgs2 and its value |
+
