@@ -50,6 +50,43 @@ proc build_tile {cell params dir} {
         [list ALF_CELL $cell ALF_KIT sky130A ALF_OUT $dir ALF_PARAMS $params]]
 }
 
+# builds one tile into a scratch folder and extracts it with Magic, returning
+# the path of its SPICE netlist
+proc extract_tile {cell params dir} {
+    lassign [build_tile $cell $params $dir] code output
+    if {$code != 0} {
+        error "build failed: $output"
+    }
+    lassign [run_magic [file join $::tests_dir extract.tcl] \
+        [list ALF_LAYOUT [file join $dir mag $cell.mag] ALF_OUT $dir]] code output
+    if {$code != 0} {
+        error "extraction failed: $output"
+    }
+    return [file join $dir $cell.spice]
+}
+
+# signoff's extraction of a built tile, the netlist that signoff simulates
+proc signoff_extract {cell} {
+    global root
+    foreach path [list build/mag/$cell.mag build/netlists/$cell.spice] {
+        if {![file exists [file join $root $path]]} {
+            error "$path is not built, run make netlists tiles"
+        }
+    }
+    set here [pwd]
+    cd $root
+    set code [catch {exec signoff extract signoff/pfm.toml $cell 2>@1} output]
+    cd $here
+    if {$code != 0} {
+        error "signoff extract failed: $output"
+    }
+    set path [file join $root build extracted $cell.spice]
+    if {![file exists $path]} {
+        error "signoff extract wrote no $path"
+    }
+    return $path
+}
+
 # devices of an ext2spice netlist as a list of {terminals model w l}
 proc spice_devices {path} {
     set channel [open $path]

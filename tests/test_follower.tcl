@@ -58,10 +58,7 @@ proc follower_vgs {netlist name} {
 # volts.
 test follower_vgs_extracted_matches_schematic {
     global root
-    if {[catch {exec signoff extract [file join $root signoff pfm.toml] alf_follower_nvt 2>@1} output]} {
-        error "signoff extract failed: $output"
-    }
-    set extracted [follower_vgs [file join $root build extracted alf_follower_nvt.spice] extracted]
+    set extracted [follower_vgs [signoff_extract alf_follower_nvt] extracted]
     set schematic [follower_vgs [file join $root build netlists alf_follower_nvt.spice] schematic]
     foreach got $extracted want $schematic index {1 2 3} {
         if {abs($got - $want) > 0.002} {

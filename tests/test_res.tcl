@@ -98,28 +98,6 @@ proc res_default {} {
     return [list $width $length [dict get $size N]]
 }
 
-# signoff extract of the built default tile, into build/extracted
-proc res_extract {} {
-    global root
-    foreach path {build/mag/alf_res_hpo.mag build/netlists/alf_res_hpo.spice} {
-        if {![file exists [file join $root $path]]} {
-            error "$path is not built, run make netlists tiles"
-        }
-    }
-    set here [pwd]
-    cd $root
-    set code [catch {exec signoff extract signoff/pfm.toml alf_res_hpo 2>@1} output]
-    cd $here
-    if {$code != 0} {
-        error "signoff extract failed: $output"
-    }
-    set path [file join $root build extracted alf_res_hpo.spice]
-    if {![file exists $path]} {
-        error "signoff extract wrote no $path"
-    }
-    return $path
-}
-
 # Resistor lines of a flat netlist as a list of {terminals model params}.
 proc res_devices {path} {
     set channel [open $path]
@@ -189,22 +167,13 @@ proc res_expect_devices {path width length count} {
 }
 
 test res_extracted_default_devices {
-    res_expect_devices [res_once extract res_extract] {*}[res_default]
+    res_expect_devices [res_once extract {signoff_extract alf_res_hpo}] {*}[res_default]
 }
 
 # An odd count ends the chain at the top, and the narrowest width.
 test res_extracted_three_narrow {
-    set dir [scratch_dir res_extract_three]
-    lassign [build_tile alf_res_hpo {W 0.35 L 1.0 N 3} $dir] code output
-    if {$code != 0} {
-        error "build failed: $output"
-    }
-    lassign [run_magic [file join $::tests_dir extract.tcl] \
-        [list ALF_LAYOUT [file join $dir mag alf_res_hpo.mag] ALF_OUT $dir]] code output
-    if {$code != 0} {
-        error "extraction failed: $output"
-    }
-    res_expect_devices [file join $dir alf_res_hpo.spice] 0.35 1.16 3
+    set netlist [extract_tile alf_res_hpo {W 0.35 L 1.0 N 3} [scratch_dir res_extract_three]]
+    res_expect_devices $netlist 0.35 1.16 3
 }
 
 # ------------------------------------------------------------------------------
@@ -267,7 +236,7 @@ echo \"current = \$&current\"
 }
 
 proc res_extracted {} {
-    return [res_once simulate {res_simulate [res_once extract res_extract] extracted}]
+    return [res_once simulate {res_simulate [res_once extract {signoff_extract alf_res_hpo}] extracted}]
 }
 
 test res_resistance_against_hand {

@@ -213,18 +213,9 @@ test build_refuses_short_length {
 # Counts extracted fingers by gate net and the diffusion net other than the
 # common one, and checks every finger's model, width and length.
 proc extracted_fingers {cell params model width length {common S}} {
-    set dir [scratch_dir extract_$cell]
-    lassign [build_tile $cell $params $dir] code output
-    if {$code != 0} {
-        error "build failed: $output"
-    }
-    lassign [run_magic [file join $::tests_dir extract.tcl] \
-        [list ALF_LAYOUT [file join $dir mag $cell.mag] ALF_OUT $dir]] code output
-    if {$code != 0} {
-        error "extraction failed: $output"
-    }
+    set netlist [extract_tile $cell $params [scratch_dir extract_$cell]]
     set counts [dict create]
-    foreach device [spice_devices [file join $dir $cell.spice]] {
+    foreach device [spice_devices $netlist] {
         lassign $device terminals name w l
         expect_equal "model" [expr {$name eq $model}] 1
         expect_equal "length" $l $length
@@ -297,4 +288,11 @@ test follower_extracts_three_followers {
 test follower_extracts_longest_length {
     expect_fingers [extracted_fingers alf_follower_nvt {W 0.42 L 0.9 U 4} \
         sky130_fd_pr__nfet_03v3_nvt 0.42 0.9 D] {G1/S1 8 G2/S2 8 G3/S3 8 B/D 2}
+}
+
+# A length of an odd count of grid steps puts the finger centre between two
+# grid points, and the gate contacts must still land on the grid.
+test follower_extracts_odd_step_length {
+    expect_fingers [extracted_fingers alf_follower_nvt {W 0.42 L 0.505 U 2} \
+        sky130_fd_pr__nfet_03v3_nvt 0.42 0.505 D] {G1/S1 4 G2/S2 4 G3/S3 4 B/D 2}
 }

@@ -280,7 +280,7 @@ proc row::draw {polarity width length units devices {source S}} {
             }
             finger {
                 draw::rect poly $x0 -$endcap $x1 $top_bus_y1
-                lappend finger_cuts [expr {$x0 + $length / 2}] \
+                lappend finger_cuts [expr {$x0 + [draw::centre $length $cut] + $cut / 2}] \
                     [dict get $devices [lindex $units [expr {($finger - 1) / 2}]] gate]
             }
         }
