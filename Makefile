@@ -14,12 +14,31 @@ TILES    := alf_ring_ptap alf_ring_ntap alf_finger_n alf_finger_p \
 SOURCES  := $(wildcard layout/*.tcl layout/tiles/*.tcl)
 NETLISTS := $(patsubst netlists/%.spice,$(BUILD)/netlists/%.spice,$(wildcard netlists/*.spice))
 LAYOUTS  := $(patsubst %,$(BUILD)/mag/%.mag,$(TILES))
+SIZING   := $(BUILD)/sizing/params.tcl
+SIZERS   := sizing/sizing.tcl sizing/devices.tcl sizing/characterise.tcl \
+            sizing/bounds.tcl study/curve.tcl doc/ring_study.csv
 
 export PDK_ROOT
 
-.PHONY: all netlists tiles check-layout test signoff clean
+.PHONY: all characterise sizing ring-study netlists tiles check-layout test signoff clean
 
 all: netlists tiles signoff
+
+# ------------------------------------------------------------------------------
+# Sizing and the ring study
+# ------------------------------------------------------------------------------
+
+characterise:
+	tclsh sizing/characterise.tcl
+
+sizing:
+	tclsh sizing/sizing.tcl $(BUILD)/sizing
+
+$(SIZING): $(SIZERS)
+	tclsh sizing/sizing.tcl $(BUILD)/sizing > /dev/null
+
+ring-study: netlists
+	tclsh study/ring_study.tcl
 
 # ------------------------------------------------------------------------------
 # Netlists and tiles
@@ -27,12 +46,12 @@ all: netlists tiles signoff
 
 netlists: $(NETLISTS)
 
-$(BUILD)/netlists/%.spice: netlists/%.spice scripts/netlists.tcl $(SOURCES)
+$(BUILD)/netlists/%.spice: netlists/%.spice scripts/netlists.tcl $(SOURCES) $(SIZING)
 	tclsh scripts/netlists.tcl $< $@
 
 tiles: $(LAYOUTS)
 
-$(BUILD)/mag/%.mag: $(SOURCES)
+$(BUILD)/mag/%.mag: $(SOURCES) $(SIZING)
 	@mkdir -p $(BUILD)/log
 	ALF_CELL=$* ALF_KIT=$(KIT) ALF_OUT=$(BUILD) $(MAGIC) layout/build.tcl \
 		> $(BUILD)/log/$*.log 2>&1 || { tail -20 $(BUILD)/log/$*.log; exit 1; }

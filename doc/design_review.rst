@@ -8,17 +8,20 @@ alftiles design review
 The architecture plan was reviewed by reviewers who worked by reading and
 arithmetic on the plan alone. The table of section 2 follows each of their
 findings to the test or run that covers it in this project. A row whose test is
-not written yet says so plainly.
+not written yet says so plainly. The block became a frequency-locked loop after
+the second review, and section 4 follows the findings made on the loop plan.
+Section 5 lists findings of the project's own sizing runs.
 
 2 Findings of the plan review
 =============================
 
-The following table lists the thirteen findings of the plan review. The project
-so far holds its skeleton, the tap rings alf_ring_ptap and alf_ring_ntap, the
-finger tiles alf_finger_n and alf_finger_p, the ABBA pairs alf_pair_abba_n and
-alf_pair_abba_p, the mirrors alf_mirror_n and alf_mirror_p, the keeper pairs
-alf_xpair_n and alf_xpair_p, the native followers alf_follower_nvt, the
-resistor alf_res_hpo, and the layout check, with their Tcl tests under
+The following table lists the thirteen findings of the plan review. R1, R3,
+R6 to R9, R12 and R13 carry over to the loop. R2, R4, R5, R10 and R11 were
+made on the open-loop plan and are superseded by S2, L1, R16 and R18 of
+section 4, and their rows say what still applies. The project so far holds
+its skeleton, the twelve tiles, the layout check, the device
+characterisation, the sizing script with its bound check, the ring cell
+alf_ring on schematic and its ring study, with their Tcl tests under
 ``make test`` and a signoff run.
 
 .. list-table::
@@ -73,8 +76,9 @@ resistor alf_res_hpo, and the layout check, with their Tcl tests under
        linearity budget puts the ring alone near 3% and asks for a higher
        ceiling or a controlled even-order term in IS, with no more than 2%
        shown on schematic before layout.
-     - The f(I) characterisation run and the linearity row on schematic at
-       every 1.2 V corner. Not written yet.
+     - Superseded by L1. The f(I) curves of the ring cell are measured by
+       ``make ring-study`` at every corner at 1.2 V and 1.08 V. The linearity
+       row on schematic is not written yet.
    * - R5 The CMFB holds gate voltage, not current
      - medium
      - With the OTA output common mode held fixed, IA + IB grows with the
@@ -141,7 +145,10 @@ resistor alf_res_hpo, and the layout check, with their Tcl tests under
        is decided, and the Monte Carlo runs one transient per sample with
        TRIM stepped inside it. The cost per ns is measured on the converter
        schematic, before the block layout exists.
-     - A timed whole signoff run on 2 cores. Not written yet.
+     - The ring study measures the cost per simulated ns of the ring cell
+       on schematic at tt and the time each run spends loading the kit,
+       and ``doc/ring_study.rst``, section 6, gives both. A timed whole
+       signoff run on 2 cores is not written yet.
    * - R11 CMFB amplifier tail room at ff, 85 C
      - medium
      - The drop of the native follower falls from 0.13 V at ss, -40 C to
@@ -187,8 +194,9 @@ resistor alf_res_hpo, and the layout check, with their Tcl tests under
 =====================
 
 A second review of the plan, made by reading alone with nothing simulated,
-found the four cases in the following table, and each holds for the plan as
-written.
+found the four cases in the following table. Each held for the open-loop
+plan, and the loop plan carries the fix of each. The last column gives the
+state in this project.
 
 .. list-table::
    :header-rows: 1
@@ -211,7 +219,12 @@ written.
      - Run startup at both envelope ends at the chosen code. Compare the
        final frequency with the sweep frequency at that input instead of
        with 400 to 550 MHz. Set the start current limit per corner.
-     - Not built yet. The rule stands in the pending row
+     - Start bound built. The ring study measures the start current from
+       rest at every condition, and the bound check of ``make sizing``
+       requires IMIN of at least 1.3 times it. The study of
+       ``doc/ring_study.rst``, section 2, found the largest start current
+       3.75 uA at ss, -40 C, 1.2 V, and IMIN is 16 uA. The startup bench at
+       both envelope ends is not written yet and stands in the pending row
        ``pfm:spec:startup*``.
    * - S2 Ring and span chosen without ss_hot at 1.08 V
      - The mc_coverage row runs at ss_hot and 1.08 V. The budgets take Rin
@@ -224,8 +237,12 @@ written.
      - Add ss_hot at 1.08 V to the measured f(I) curves. Set k/Rin, IF and
        the trim range from the current ratio needed there, with margin for
        mismatch, before layout.
-     - Not built yet. The rule stands in the pending row
-       ``pfm:spec:mc_coverage*``.
+     - Ring part built. The ring study measures f(I) at ss, 85 C, 1.08 V
+       with every other corner, and the reach bound of the control range is
+       judged there. In the loop the span depends on x alone, which
+       ``make sizing`` prints, 0.221 at ss_hot against 0.260 at tt. The
+       coverage and Monte Carlo rows are not written yet and stand in the
+       pending rows ``pfm:spec:coverage*`` and ``pfm:spec:mc_coverage*``.
    * - S3 Stop rule takes drift as settled
      - The startup and step benches stop when two frequency windows agree.
        After a VDD step, a frequency 6% off that recovers with a 250 ns time
@@ -252,8 +269,134 @@ written.
      - Add a start device that pulls VOP and VON down while XA and XB are
        low, or a CMFB that can cut the load fully. Add a startup case that
        applies the envelope after VDD.
-     - Not built yet. The rule stands in the pending row
-       ``pfm:spec:loop_phase_margin*``.
+     - Not built yet. In the loop the summing nodes are lifted by the ICM
+       sinks, which do not depend on the OTA. The late-envelope startup case
+       stands in the pending row ``pfm:spec:startup*``.
 
-None of the four cases could be simulated, because the parts they concern are
-not built yet.
+S3 and S4 could not be simulated, because the benches and the input stage
+they concern are not built yet.
+
+4 Findings on the loop plan
+===========================
+
+The loop plan was reviewed once more, and a feasibility run found L1 before
+it. The following table lists L1 and the findings R14 to R18, with the test
+or run of this project that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 30 26 22
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1 The open-loop ring cannot meet the linearity row
+     - high
+     - The ring's own f(I) curve bent by 9.8% of span at the control ratio
+       that coverage needs at ss, 85 C, 1.08 V, and by 4.9% at tt, against
+       the 3% row.
+     - The block is a frequency-locked loop, and its frequency follows the
+       envelope through resistors, currents and the SC charge.
+     - The sweep bench's linearity row and the lock frequency against the
+       formula at tt. Not built yet. The ring study of this project measures
+       the curves that the loop steers, and its tables in
+       ``doc/ring_study.rst`` show the same bend, with df/dIS falling by
+       about a third from 400 to 550 MHz at every condition.
+   * - R14 The SC reference sags with frequency
+     - high
+     - Fed only by IR, the reference drop falls as the SC current rises, and
+       the law bends by 1 to 9% of span.
+     - IR at least 20 times the largest SC current at every code, or
+       follower-driven references.
+     - The SC transfer against its formula at both ends of the current
+       range. Not built yet.
+   * - R15 The transfer law counted the envelope current twice
+     - high
+     - Sized to x = 0.2/(Rin IF), the block would reach only a frequency
+       ratio of 1.30 at tt against 1.375.
+     - x = 0.1/(Rin IF), with IF leaving XA and the SC charge entering it.
+     - The sizing script computes IF from x = 0.1/(Rin IF) with x = 0.26 and
+       Rin = 32 kohm, which gives 12.02 uA, and prints x at every corner.
+       The formula comparison at both envelope ends is not built yet.
+   * - R16 Control pair, CMFB pair and switches had no headroom at ss, -40 C,
+       1.08 V
+     - high
+     - PMOS control and CMFB pairs needed a common source above VDD, and a
+       switch at 0.78 V had 0.30 V of drive.
+     - NMOS control and CMFB pairs at an output common mode near 0.9 V,
+       summing nodes near 0.3 V, NMOS switches, and settling checked at
+       ss, -40 C, 1.08 V.
+     - The settle bound of the bound check, at ss, -40 C, 1.08 V and ff,
+       -40 C, 1.2 V, against the sizing script's estimate from the
+       characterised switch resistance. The characterisation measured
+       8261 ohm um for nfet_01v8_lvt at 0.3 V at ss, -40 C, 1.08 V, which
+       agrees with the 0.83 kohm of the plan at 10 um. The headroom column
+       and the converter bench are not built yet.
+   * - R17 starve_halved could not fail coverage in the loop
+     - high
+     - The loop absorbed the slower ring, and coverage passed with the fault
+       in.
+     - The reach_high and reach_low rows of the specification, and the fault
+       entry expects reach_high to fail.
+     - The reach rows and the starve_halved fault entry. Not built yet. The
+       reach bound of the bound check judges the ring alone against the
+       same 633 and 340 MHz.
+   * - R18 The ring gain spread of 5 to 1 breaks the loop timing
+     - medium
+     - df/dIS ran from 13.5 to 2.5 MHz/uA over corners and band edges, so
+       one integrator could not hold the crossover between 15 and 30 MHz.
+     - A control stage whose gain rises with IS, holding the loop gain
+       within 2 to 1.
+     - The ring study measures df/dIS at both band edges at every
+       condition, and the bound check prints the spread. The study of
+       ``doc/ring_study.rst`` found a spread of 3.17, from 11.0 MHz/uA at
+       ff, -40 C, 1.2 V and 400 MHz to 3.47 MHz/uA at ss, 85 C, 1.08 V and
+       550 MHz. The control stage and the loop-gain spread are not built
+       yet.
+
+5 Findings of the sizing runs
+=============================
+
+The sizing script and the ring study of this project found the points in the
+following table. Each gives the run that showed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Point
+     - Finding
+     - State
+   * - Trim range against the R and C corners
+     - ``make sizing`` takes the centre frequency as 1/(RR Cf) from the
+       characterised sheet resistance and MIM capacitance. At ss_hot RR is
+       1.177 and Cf 1.156 times nominal, and at ff_cold 0.828 and 0.856
+       times, so the centre spreads by 1.92 to 1 while the trim range is
+       1.61 to 1. At ss_hot code 7 leaves the centre at 445 MHz, and with
+       x = 0.221 f(ENV min) reaches only 543 MHz against 550 MHz. The plan
+       expected a spread of about 1.3 each way.
+     - Open. A 3-bit trim with steps of at most 9% spans at most 1.83 to 1,
+       so the reference or the feedback current must track the resistor
+       corner. The choice changes the plan and comes with the reference,
+       after a design review. It stands in the pending row
+       ``pfm:spec:coverage*``.
+   * - Keeper pair at the tile's smallest size
+     - The keeper tile holds at least four fingers of 0.42 um a side.
+       Exploratory schematic runs, which the project does not keep, showed a
+       pair that size tied to the rails holding the ring latched well above
+       the start currents of the feasibility ring, and a PMOS pair beside it
+       lowering the top of the ring's range.
+     - The ring uses one NMOS keeper pair with its sources on the starved
+       NMOS node of its stage. The ring study of ``doc/ring_study.rst``,
+       section 2, found start currents of 1.0 to 3.75 uA at every condition.
+   * - Clock phases at the top of the range
+     - Exploratory schematic runs, which the project does not keep, showed
+       phases taken from single-ended inverters on one ring half with
+       unequal widths near 1 GHz, and a non-overlap latch whose feedback ran
+       through the driver chain failing to close within half a period.
+     - The input inverters are latched so that they switch at the
+       differential crossing, and the NAND latch takes its feedback before
+       the driver chains. The ring study records the least and largest gap
+       at every condition.

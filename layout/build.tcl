@@ -11,7 +11,7 @@ proc build_tile {} {
     set cell $env(ALF_CELL)
     set out  $env(ALF_OUT)
     if {![info exists tile($cell)]} {
-        error "$cell has no parameters in layout/defaults.tcl"
+        error "$cell has no parameters in the sizing table"
     }
     set params [dict merge $tile($cell) [dict create kit $env(ALF_KIT)]]
     if {[info exists env(ALF_PARAMS)]} {

@@ -8,10 +8,16 @@ foreach source {
     tiles/ring.tcl tiles/row.tcl tiles/finger.tcl tiles/pair.tcl tiles/mirror.tcl
     tiles/xpair.tcl tiles/follower.tcl
     tiles/res.tcl
-    defaults.tcl
 } {
     source [file join $layout_dir $source]
 }
+
+# Tile parameters come from the sizing script's Tcl table.
+set sizing_table [file join [file dirname $layout_dir] build sizing params.tcl]
+if {![file readable $sizing_table]} {
+    error "$sizing_table is missing, make sizing writes it"
+}
+source $sizing_table
 
 # Each generator namespace has size, which refuses bad parameters, build, pins
 # in netlist order, and values where the netlist needs derived placeholders.

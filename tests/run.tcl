@@ -5,6 +5,7 @@
 set tests_dir [file dirname [file normalize [info script]]]
 set root      [file dirname $tests_dir]
 source [file join $root layout tiles.tcl]
+source [file join $root scripts spice.tcl]
 source [file join $tests_dir lib.tcl]
 
 # ------------------------------------------------------------------------------

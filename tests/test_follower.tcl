@@ -43,8 +43,8 @@ proc follower_vgs {netlist name} {
         error "netlist $netlist is missing"
     }
     set dir [scratch_dir follower_vgs_$name]
-    set output [run_ngspice [follower_deck $netlist] $dir]
-    return [ngspice_figures $output {vgs1 vgs2 vgs3}]
+    set output [spice::run [follower_deck $netlist] $dir]
+    return [spice::figures $output {vgs1 vgs2 vgs3}]
 }
 
 # ------------------------------------------------------------------------------
@@ -83,18 +83,18 @@ proc case_text {name} {
 }
 
 test figures_read_in_order {
-    expect_equal "figures" [ngspice_figures "b = 2\na = 1.5e-3\n" {a b}] {1.5e-3 2}
+    expect_equal "figures" [spice::figures "b = 2\na = 1.5e-3\n" {a b}] {1.5e-3 2}
 }
 test figures_missing_name_fails {
-    expect_error {ngspice_figures [case_text ngspice_missing.txt] {vgs1 vgs2 vgs3}} \
+    expect_error {spice::figures [case_text ngspice_missing.txt] {vgs1 vgs2 vgs3}} \
         "ngspice printed no figure vgs3"
 }
 test figures_garbled_number_fails {
-    expect_error {ngspice_figures [case_text ngspice_garbled.txt] {vgs1 vgs2 vgs3}} \
+    expect_error {spice::figures [case_text ngspice_garbled.txt] {vgs1 vgs2 vgs3}} \
         "figure vgs2 = '0.0871x' is not a number"
 }
 test figures_empty_output_fails {
-    expect_error {ngspice_figures "" {vgs1}} "ngspice printed no figure vgs1"
+    expect_error {spice::figures "" {vgs1}} "ngspice printed no figure vgs1"
 }
 test follower_missing_netlist_fails {
     expect_error {follower_vgs [file join $::root build nothing.spice] missing} \

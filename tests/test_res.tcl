@@ -228,7 +228,7 @@ echo \"current = \$&current\"
 .endc
 .end
 "
-    set current [ngspice_figures [run_ngspice $deck [scratch_dir res_resistance_$name]] current]
+    set current [spice::figures [spice::run $deck [scratch_dir res_resistance_$name]] current]
     if {$current <= 0} {
         error "ngspice gives a current of $current A into PLUS, which does not flow from PLUS"
     }

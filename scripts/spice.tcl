@@ -1,0 +1,61 @@
+# ==============================================================================
+# spice.tcl : batch ngspice runs and their printed figures
+# ==============================================================================
+
+namespace eval spice {}
+
+proc spice::models {} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set path [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file readable $path]} {
+        error "the kit model library $path is missing"
+    }
+    return $path
+}
+
+# Write the deck into dir, run it in one batch ngspice, and return what it
+# printed. ngspice exits 0 after some errors, so its output is searched too.
+proc spice::run {deck dir} {
+    file mkdir $dir
+    set path [file join $dir deck.cir]
+    set channel [open $path w]
+    puts -nonewline $channel $deck
+    close $channel
+    if {[catch {exec ngspice -b $path 2>@1} output]} {
+        error "ngspice failed on $path: [string range $output end-800 end]"
+    }
+    check $output $path
+    return $output
+}
+
+proc spice::check {output path} {
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*error\b} $line]} {
+            error "ngspice reported '$line' on $path"
+        }
+    }
+}
+
+# Each name must be printed once as "name = number". A missing, repeated or
+# non-numeric figure is an error.
+proc spice::figures {output names} {
+    set values {}
+    foreach name $names {
+        set found [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S+)\\s*$" $output]
+        if {[llength $found] == 0} {
+            error "ngspice printed no figure $name"
+        }
+        if {[llength $found] > 2} {
+            error "ngspice printed figure $name more than once"
+        }
+        set value [lindex $found 1]
+        if {![string is double -strict $value]} {
+            error "figure $name = '$value' is not a number"
+        }
+        lappend values $value
+    }
+    return $values
+}

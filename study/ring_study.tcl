@@ -1,0 +1,487 @@
+# ==============================================================================
+# ring_study.tcl : ring frequency against control current
+# ==============================================================================
+
+namespace eval study {
+    variable script [file normalize [info script]]
+    variable root   [file dirname [file dirname $script]]
+
+    variable supplies  {1.2 1.08}
+    variable currents  {1 2 3 4 6 8 10 12 14 16 18 20 25 30 35 40 45 50 60 70 80 90 100 110 120 140}
+    variable bisection 3
+    variable ramp      5
+    variable stop      100
+    variable window    50
+    variable step      20
+
+    variable runs    {}
+    variable queue   {}
+    variable running 0
+    variable failure {}
+}
+
+source [file join $study::root scripts spice.tcl]
+source [file join $study::root study edges.tcl]
+source [file join $study::root sizing sizing.tcl]
+
+# ------------------------------------------------------------------------------
+# Conditions
+# ------------------------------------------------------------------------------
+
+# The corners are read from the specification table, so the study follows it.
+proc study::corners {limits} {
+    set channel [open $limits]
+    set text [read $channel]
+    close $channel
+    set corners {}
+    foreach block [lrange [split [string map {{[[corner]]} \x01} $text] \x01] 1 end] {
+        set block [lindex [split [string map {{[[} \x02} $block] \x02] 0]
+        set fields {}
+        foreach key {name process temp} {
+            if {![regexp -line "^$key\\s*=\\s*\"?(\[^\"\\s\]+)\"?\\s*$" $block -> value]} {
+                error "$limits: a corner has no $key"
+            }
+            dict set fields $key $value
+        }
+        lappend corners $fields
+    }
+    if {[llength $corners] != 7} {
+        error "$limits holds [llength $corners] corners, not seven"
+    }
+    return $corners
+}
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+# VDD ramps from 0 with no initial condition, so the ring starts from rest.
+# The clock phases carry the gates of the SC switches as bench devices.
+proc study::deck {corner vdd current wave {stop ""} {window ""}} {
+    variable root
+    variable ramp
+    variable step
+    if {$stop eq ""} {
+        set stop $study::stop
+    }
+    if {$window eq ""} {
+        set window $study::window
+    }
+    set netlists [file join $root build netlists]
+    set switch "sky130_fd_pr__nfet_01v8_lvt  w=[sizing::value switch_w]\
+        l=[sizing::value switch_l]  m=[sizing::value switch_count]"
+    return "* ring study at [dict get $corner name], $vdd V, $current uA
+.lib [spice::models] [dict get $corner process]
+.include [file join $netlists alf_xpair_n.spice]
+.include [file join $netlists alf_ring.spice]
+.temp [dict get $corner temp]
+
+VDD      vdd    0      pwl 0 0 ${ramp}n $vdd
+IS       s      0      dc ${current}u
+XRING    s vgn r1a r1b r2a r2b r3a r3b p1 p2 vdd 0  alf_ring
+
+* switch load
+XLOAD1   x      p1     x    0  $switch
+XLOAD2   x      p2     x    0  $switch
+VX       x      0      [sizing::value switch_level]
+
+.control
+set num_threads=1
+tran ${step}p ${stop}n [expr {$stop - $window}]n
+wrdata $wave v(r1a)-v(r1b) v(p1) v(p2)
+.endc
+.end
+"
+}
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+proc study::key {corner vdd current} {
+    return [list [dict get $corner name] $vdd $current]
+}
+
+proc study::enqueue {corner vdd current} {
+    variable queue
+    variable runs
+    set key [key $corner $vdd $current]
+    if {[dict exists $runs $key] || $key in [lmap job $queue {lindex $job 0}]} {
+        return
+    }
+    lappend queue [list $key $corner $vdd $current]
+}
+
+proc study::launch {} {
+    variable queue
+    variable running
+    variable root
+    set job   [lindex $queue 0]
+    set queue [lrange $queue 1 end]
+    lassign $job key corner vdd current
+    set dir [file join $root build ring_study [join $key _]]
+    file delete -force $dir
+    file mkdir $dir
+    set wave [file join $dir wave.txt]
+    set path [file join $dir deck.cir]
+    set channel [open $path w]
+    puts -nonewline $channel [deck $corner $vdd $current $wave]
+    close $channel
+    set pipe [open [list |ngspice -b $path 2>@1] r]
+    fconfigure $pipe -blocking 0
+    fileevent $pipe readable [list study::collect $pipe $job $path $wave {}]
+    incr running
+}
+
+proc study::collect {pipe job path wave output} {
+    variable runs
+    variable running
+    variable failure
+    append output [read $pipe]
+    if {![eof $pipe]} {
+        fileevent $pipe readable [list study::collect $pipe $job $path $wave $output]
+        return
+    }
+    fconfigure $pipe -blocking 1
+    set code [catch {close $pipe} message]
+    incr running -1
+    lassign $job key corner vdd current
+    if {$code != 0} {
+        lappend failure "ngspice failed on $path: $message"
+        return
+    }
+    if {[catch {
+        spice::check $output $path
+        measure $wave $vdd
+    } result]} {
+        lappend failure $result
+        return
+    }
+    dict set runs $key $result
+    puts [format "%-8s %-5s %6s uA  %s" {*}$key [dict get $result text]]
+}
+
+proc study::measure {wave vdd} {
+    set rows  [edges::load $wave 3]
+    set times [edges::rising $rows 1 0.0 [expr {$vdd / 4.0}]]
+    set frequency [edges::frequency $times]
+    if {$frequency eq "no start"} {
+        return [dict create started 0 freq 0 gap {} text "no start"]
+    }
+    set gap [edges::phase_gap $rows 2 3 $vdd]
+    return [dict create started 1 freq $frequency gap $gap \
+        text [format "%7.1f MHz, gap %4.0f ps" $frequency $gap]]
+}
+
+# Runs the queue with one ngspice thread per run and jobs runs at once.
+proc study::drain {jobs} {
+    variable queue
+    variable running
+    variable failure
+    while {[llength $queue] > 0 || $running > 0} {
+        while {$running < $jobs && [llength $queue] > 0} {
+            launch
+        }
+        vwait study::running
+    }
+    if {[llength $failure] > 0} {
+        error [join $failure \n]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Start current
+# ------------------------------------------------------------------------------
+
+# Between the highest current that does not start and the next one up, the
+# interval is halved a fixed number of times.
+proc study::bracket {corner vdd} {
+    variable runs
+    set name [dict get $corner name]
+    set points [lsort -real -index 0 [lmap key [dict keys $runs] {
+        if {[lrange $key 0 1] ne [list $name $vdd]} continue
+        list [lindex $key 2] [dict get $runs $key started]
+    }]]
+    set low {}
+    set high {}
+    foreach point $points {
+        lassign $point current started
+        if {!$started} {
+            set low $current
+            set high {}
+        } elseif {$high eq ""} {
+            set high $current
+        }
+    }
+    return [list $low $high]
+}
+
+proc study::bisect {corners jobs} {
+    variable supplies
+    variable bisection
+    for {set round 0} {$round < $bisection} {incr round} {
+        foreach corner $corners {
+            foreach vdd $supplies {
+                lassign [bracket $corner $vdd] low high
+                if {$low ne "" && $high ne ""} {
+                    enqueue $corner $vdd [format %g [expr {($low + $high) / 2.0}]]
+                }
+            }
+        }
+        drain $jobs
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Outputs
+# ------------------------------------------------------------------------------
+
+proc study::write_csv {path corners} {
+    variable runs
+    variable supplies
+    set lines {corner,vdd,current_ua,freq_mhz,started}
+    foreach vdd $supplies {
+        foreach corner $corners {
+            set name [dict get $corner name]
+            set keys [lsort -real -index 2 [lmap key [dict keys $runs] {
+                if {[lrange $key 0 1] ne [list $name $vdd]} continue
+                set key
+            }]]
+            foreach key $keys {
+                set run [dict get $runs $key]
+                lappend lines [format "%s,%s,%s,%.2f,%d" $name $vdd [lindex $key 2] \
+                    [dict get $run freq] [dict get $run started]]
+            }
+        }
+    }
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# Each ngspice run first loads the kit library, which costs the same at any
+# length. Two runs at tt, one of 2 ns and one of 300 ns, each alone on one
+# thread, split the cost into that load and the cost per simulated ns.
+proc study::cost {corner} {
+    variable root
+    set times {}
+    foreach {stop window} {2 1 300 50} {
+        set dir [file join $root build ring_study cost_$stop]
+        file delete -force $dir
+        file mkdir $dir
+        set deck [deck $corner 1.2 40 [file join $dir wave.txt] $stop $window]
+        set started [clock milliseconds]
+        spice::run $deck $dir
+        lappend times [expr {([clock milliseconds] - $started) / 1000.0}]
+    }
+    lassign $times short long
+    set per_ns [expr {($long - $short) / 298.0}]
+    return [dict create per_ns $per_ns load [expr {$short - 2.0 * $per_ns}]]
+}
+
+proc study::main {jobs} {
+    variable root
+    variable supplies
+    variable currents
+    variable runs
+    set corners [corners [file join $root signoff pfm.limits.toml]]
+    sizing::evaluate [characterise::read_table [file join $root sizing devices.tcl]]
+
+    foreach vdd $supplies {
+        foreach corner $corners {
+            foreach current $currents {
+                enqueue $corner $vdd $current
+            }
+        }
+    }
+    drain $jobs
+    bisect $corners $jobs
+
+    set csv [file join $root doc ring_study.csv]
+    write_csv $csv $corners
+    set cost [cost [lindex $corners 0]]
+    puts [format "cost %.4f s per simulated ns at tt, and %.1f s to load the kit in each run" \
+        [dict get $cost per_ns] [dict get $cost load]]
+    write_rst [file join $root doc ring_study.rst] $csv $corners \
+        [dict merge $cost [dict create runs [dict size $runs] jobs $jobs]]
+}
+
+# ------------------------------------------------------------------------------
+# Datasheet section
+# ------------------------------------------------------------------------------
+
+namespace eval study {
+    variable shown {
+        ring_l ring_wn ring_wp ring_starve_wn ring_starve_wp ring_starve_nf
+        ring_diode_nf ring_keeper_w ring_keeper_nf
+        clock_input_wn clock_input_wp clock_latch_wn clock_latch_wp
+        clock_second_wn clock_second_wp clock_nand_wn clock_nand_wp
+        clock_buffer_wn clock_buffer_wp clock_predriver_wn clock_predriver_wp
+        clock_driver_wn clock_driver_wp switch_w switch_l switch_count switch_level
+    }
+}
+
+proc study::table {header rows} {
+    set widths [lmap cell $header {string length $cell}]
+    foreach row $rows {
+        set index 0
+        foreach cell $row {
+            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
+            incr index
+        }
+    }
+    set rule [join [lmap width $widths {string repeat = $width}] "  "]
+    set lines [list $rule]
+    lappend lines [join [lmap cell $header width $widths {format %-*s $width $cell}] "  "]
+    lappend lines $rule
+    foreach row $rows {
+        lappend lines [string trimright [join [lmap cell $row width $widths {format %-*s $width $cell}] "  "]]
+    }
+    lappend lines $rule
+    return [join $lines \n]
+}
+
+proc study::cell {value format} {
+    if {[string is double -strict $value]} {
+        return [format $format $value]
+    }
+    return $value
+}
+
+proc study::gaps {condition} {
+    variable runs
+    set gaps {}
+    dict for {key run} $runs {
+        if {[lrange $key 0 1] eq $condition && [dict get $run started]} {
+            lappend gaps [list [lindex $key 2] [dict get $run gap]]
+        }
+    }
+    return [lsort -real -index 0 $gaps]
+}
+
+proc study::write_rst {path csv corners cost} {
+    variable shown
+    variable supplies
+    variable currents
+    variable stop
+    variable window
+    variable ramp
+    variable step
+    set curves [curve::read $csv]
+    set slopes [bounds::slopes $csv]
+    set lines {}
+
+    lappend lines ".. Generated by make ring-study (tclsh study/ring_study.tcl), with ring_study.csv. Not edited by hand." ""
+    lappend lines "Ring study" "==========" ""
+    lappend lines "This section gives the frequency of the ring cell alf_ring against its control current IS, on schematic, at the seven corners of the specification at 1.2 V and at 1.08 V."
+    lappend lines "The control current is drawn from node S, the PMOS bias diode, by a bench source."
+    lappend lines "Each clock phase drives the gates of [sizing::value switch_count] SC switches, nfet_01v8_lvt of [sizing::value switch_w] um by [sizing::value switch_l] um with source and drain at [sizing::value switch_level] V, so the ring runs under the load that the converter puts on it."
+    lappend lines "Every point is its own transient, with VDD ramped from 0 in $ramp ns and no initial condition, so the ring starts from rest."
+    lappend lines "The frequency is taken over whole periods of the differential output of the first stage between [expr {$stop - $window}] and $stop ns."
+    lappend lines "A point with fewer than four rising edges in that window is recorded as not started, so a ring slower than about [expr {round(3000.0 / $window)}] MHz counts as stopped."
+    lappend lines "The start current is the least current at which the ring started and above which every point started, found by halving the interval above the highest stopped grid point three times."
+    lappend lines ""
+
+    lappend lines "1 Ring under test" "-----------------" ""
+    lappend lines "The sizes of the ring, its clock drivers and the switch load are listed in the following table, as the sizing script wrote them for this study." ""
+    set rows {}
+    foreach name $shown {
+        lappend rows [list $name [sizing::value $name] [dict get $sizing::table $name unit]]
+    }
+    lappend lines [table {Name Value Unit} $rows] ""
+
+    lappend lines "2 Start current and band edges" "------------------------------" ""
+    lappend lines "The start current, the currents that give 400 and 550 MHz and the slope df/dIS there are listed in the following table for every condition. The slope is the derivative of the quadratic through the three nearest points. The phase gap is the time between one clock phase falling and the other rising, both at half the supply. The table gives its least and largest value over the started points, and the gap grows with the frequency." ""
+    set rows {}
+    foreach vdd $supplies {
+        foreach corner $corners {
+            set condition "[dict get $corner name] $vdd"
+            set points [dict get $curves $condition]
+            if {[catch {curve::start $points} start]} {
+                set start "no start"
+            }
+            set row [list [dict get $corner name] $vdd [cell $start %.2f]]
+            foreach edge {400 550} {
+                if {[catch {curve::current_at $points $edge} current]} {
+                    set current "not reached"
+                }
+                lappend row [cell $current %.1f] [cell [dict get $slopes $condition $edge] %.2f]
+            }
+            set gaps [gaps [list [dict get $corner name] $vdd]]
+            if {[llength $gaps] == 0} {
+                lappend row none none
+            } else {
+                set values [lmap gap $gaps {lindex $gap 1}]
+                lappend row [format %.0f [tcl::mathfunc::min {*}$values]] \
+                    [format %.0f [tcl::mathfunc::max {*}$values]]
+            }
+            lappend rows $row
+        }
+    }
+    lappend lines [table {Corner "VDD (V)" "Start (uA)" "I400 (uA)" "df/dIS 400 (MHz/uA)" "I550 (uA)" "df/dIS 550 (MHz/uA)" "Least gap (ps)" "Largest gap (ps)"} $rows] ""
+
+    set section 3
+    foreach vdd $supplies {
+        set title "$section Frequency at $vdd V"
+        lappend lines $title [string repeat - [string length $title]] ""
+        lappend lines "The frequency in MHz at each grid current at $vdd V is listed in the following table. A dash marks a point that did not start." ""
+        set rows {}
+        foreach current $currents {
+            set row [list $current]
+            foreach corner $corners {
+                set found "-"
+                foreach point [dict get $curves "[dict get $corner name] $vdd"] {
+                    lassign $point at freq started
+                    if {$at == $current && $started} {
+                        set found [format %.1f $freq]
+                    }
+                }
+                lappend row $found
+            }
+            lappend rows $row
+        }
+        lappend lines [table [list "IS (uA)" {*}[lmap corner $corners {dict get $corner name}]] $rows] ""
+        incr section
+    }
+
+    set title "$section Control range bounds"
+    lappend lines $title [string repeat - [string length $title]] ""
+    lappend lines "The bound check of the sizing script read this study with the control range of the sizing table and printed the following report. The settle limits are the sizing script's estimates from the characterised switch resistance, the capacitor corner and the clock gap." ""
+    set settle [dict create]
+    set devices [characterise::read_table [file join $study::root sizing devices.tcl]]
+    foreach condition {{ss_cold 1.08} {ff_cold 1.2}} {
+        dict set settle $condition [sizing::settle_frequency $devices $condition]
+    }
+    set channel [file tempfile temporary]
+    bounds::report $csv [sizing::value imin] [sizing::value it] $settle $channel
+    seek $channel 0
+    set text [::read $channel]
+    close $channel
+    lappend lines "::" ""
+    foreach line [split [string trimright [string map [list $csv ring_study.csv] $text]] \n] {
+        lappend lines [string trimright "    $line"]
+    }
+    lappend lines ""
+    incr section
+
+    set title "$section Simulation cost"
+    lappend lines $title [string repeat - [string length $title]] ""
+    lappend lines "The study ran [dict get $cost runs] transients of $stop ns with a largest time step of $step ps, [dict get $cost jobs] at a time with one ngspice thread each."
+    lappend lines "Its cost was then measured at tt, 1.2 V and 40 uA by two runs alone on one thread, of 2 ns and of 300 ns."
+    lappend lines "Their difference gives [format %.4f [dict get $cost per_ns]] s per simulated ns, and each run spends a further [format %.1f [dict get $cost load]] s loading the kit library, whatever its length."
+
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq $study::script} {
+    set jobs [exec nproc]
+    if {[info exists env(ALF_JOBS)]} {
+        set jobs $env(ALF_JOBS)
+    }
+    if {[catch {study::main $jobs} message]} {
+        puts stderr "ring_study.tcl: $message"
+        exit 1
+    }
+}

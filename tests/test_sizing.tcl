@@ -1,0 +1,118 @@
+# ==============================================================================
+# test_sizing.tcl : sizing table, its two outputs and its figures
+# ==============================================================================
+
+source [file join $root sizing sizing.tcl]
+
+proc sizing_devices {} {
+    return [characterise::read_table [file join $::root sizing devices.tcl]]
+}
+
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# ------------------------------------------------------------------------------
+# Table outputs
+# ------------------------------------------------------------------------------
+
+test sizing_writes_one_table_twice {
+    sizing::evaluate [sizing_devices]
+    set dir [scratch_dir sizing_outputs]
+    sizing::write_spice [file join $dir params.spice]
+    sizing::write_tcl   [file join $dir params.tcl]
+    set spice [dict create]
+    foreach {line name value} [regexp -all -inline -line {^\.param\s+(\S+)\s+=\s+(\S+)} \
+            [read_text [file join $dir params.spice]]] {
+        dict set spice $name $value
+    }
+    set reader [interp create]
+    $reader eval [list source [file join $dir params.tcl]]
+    foreach name $sizing::order {
+        expect_equal "$name in params.spice" [dict get $spice $name] [sizing::value $name]
+        expect_equal "$name in params.tcl" [$reader eval [list set sizing($name)]] \
+            [sizing::value $name]
+    }
+    expect_equal "alf_xpair_n tile" [$reader eval {set tile(alf_xpair_n)}] \
+        [list W [sizing::value ring_keeper_w] L [sizing::value ring_l] U 2]
+    interp delete $reader
+}
+
+test sizing_keeps_an_unchanged_file {
+    set dir [scratch_dir sizing_unchanged]
+    set path [file join $dir params.tcl]
+    sizing::write_tcl $path
+    file mtime $path 1000000000
+    sizing::write_tcl $path
+    expect_equal "modification time" [file mtime $path] 1000000000
+}
+
+# ------------------------------------------------------------------------------
+# Refusals
+# ------------------------------------------------------------------------------
+
+test sizing_refuses_a_value_set_twice {
+    expect_error {sizing::row ring_l 0.5 um} "sizing value ring_l is set twice"
+}
+
+test sizing_refuses_an_unknown_value {
+    expect_error {sizing::value ring_length} "sizing value ring_length does not exist"
+}
+
+test sizing_refuses_a_missing_device_figure {
+    set devices [dict remove [sizing_devices] res_high_po_0p69,ohm_per_square,ss_hot]
+    expect_error {sizing::span $devices ss_hot} "*has no figure res_high_po_0p69,ohm_per_square,ss_hot"
+}
+
+test sizing_refuses_a_non_numeric_result {
+    set saved [list $sizing::table $sizing::order]
+    sizing::row broken {"wide"} um
+    set code [catch {sizing::evaluate [sizing_devices]} message]
+    lassign $saved sizing::table sizing::order
+    if {!$code || ![string match "*broken*" $message]} {
+        error "a word as a value was taken: $message"
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Figures against hand values
+# ------------------------------------------------------------------------------
+
+# x = 0.1 / (Rin IF) with IF fixed, and Rin follows the sheet resistance.
+# At tt that is the target 0.26. At ss_hot the sheet is 382.4 ohm against
+# 325.0 ohm, so x falls to 0.26 x 325.0 / 382.4.
+test sizing_span_at_tt_and_ss_hot {
+    set devices [sizing_devices]
+    sizing::evaluate $devices
+    set tt [sizing::span $devices tt]
+    set hot [sizing::span $devices ss_hot]
+    if {abs($tt - 0.26) > 0.001} {
+        error "x at tt is $tt"
+    }
+    set hand [expr {0.26 * 324.972 / 382.377}]
+    if {abs($hot - $hand) > 0.002} {
+        error "x at ss_hot is $hot, hand [format %.4f $hand]"
+    }
+}
+
+# The slow corner needs the highest code and the fast corner the lowest,
+# and tt sits at the code that the table centres.
+test sizing_trim_codes_at_both_ends {
+    set devices [sizing_devices]
+    sizing::evaluate $devices
+    expect_equal "code at tt" [sizing::best_code $devices tt] [sizing::value trim_code_tt]
+    expect_equal "code at ss_hot" [sizing::best_code $devices ss_hot] 7
+    expect_equal "code at ff_cold" [sizing::best_code $devices ff_cold] 0
+}
+
+# VRP - VRN = IF / (2 Cf fc) = 12.019 uA / (2 x 50 fF x 475 MHz) = 253.0 mV.
+test sizing_reference_voltage_against_hand {
+    sizing::evaluate [sizing_devices]
+    set vref [sizing::value vref]
+    if {abs($vref - 253.04) > 0.1} {
+        error "VRP - VRN is $vref mV"
+    }
+}

@@ -9,8 +9,13 @@ Two commands do all the work on a fresh machine, from the project root.
 | Command     | What it does                                                                   |
 |-------------|--------------------------------------------------------------------------------|
 | `make`      | writes every netlist and layout from source and runs `signoff run signoff/pfm.toml` |
+| `make sizing` | runs the sizing script, writes its table and prints the span, trim and control range report |
+| `make characterise` | measures the device figures that the sizing script reads and rewrites `sizing/devices.tcl` |
+| `make ring-study` | simulates the ring at fourteen conditions and rewrites `doc/ring_study.rst` and `doc/ring_study.csv` |
 | `make check-layout` | writes the layouts and runs the layout check on every tile                |
 | `make test` | writes the netlists and layouts, runs the layout check and the tests of the project's own code |
+
+`make characterise` and `make ring-study` are not part of `make test`. Their outputs are committed, and the tests fail when the ring study no longer matches the sizing table.
 
 `.ci/run` installs what the machine lacks, runs `make test`, then runs sign-off whole and prints `signoff/pending`.
 
@@ -38,17 +43,19 @@ The folders of the project are listed in the following table.
 
 | Folder        | Contents                                                             |
 |---------------|----------------------------------------------------------------------|
-| `layout/`     | rule values, painting primitives, tile generators, default parameters |
-| `netlists/`   | tile schematics with `{name}` placeholders                          |
-| `scripts/`    | the netlist writer                                                   |
+| `layout/`     | rule values, painting primitives, tile generators                    |
+| `netlists/`   | tile and cell schematics with `{name}` placeholders                  |
+| `sizing/`     | device characterisation, its table, the sizing script and the bound check |
+| `study/`      | the ring study, its edge counter and the curve reader                |
+| `scripts/`    | the netlist writer and the ngspice runner                            |
 | `checks/`     | the layout check and the ring check                                  |
 | `signoff/`    | sign-off configuration, locked specification table, pending list     |
 | `tests/`      | test runner, tests, test cases in `tests/cases/`, fault patches in `tests/faults/` |
-| `doc/`        | the design review table                                              |
+| `doc/`        | the design review table and the ring study                           |
 
 ## 5 Tiles
 
-The tiles drawn so far are listed in the following table. Their parameters come from `layout/defaults.tcl` until the sizing script writes them.
+The tiles drawn so far are listed in the following table. Their parameters come from the table that `make sizing` writes. Tiles whose block is not sized yet keep the sizes they were first drawn with.
 
 | Tile            | Devices                  | Pins                  | Contents                                                        |
 |-----------------|--------------------------|-----------------------|-----------------------------------------------------------------|
@@ -73,7 +80,7 @@ The follower tile holds three gate nets, which two poly buses cannot carry. Each
 
 The resistor tile draws its segments side by side, each a body of W by L between two contact heads of 2.16 um. Series straps on li join neighbouring heads, alternately at the top and at the bottom, and PLUS and MINUS are met1 pads beyond the first and last heads of the chain. Magic extracts each segment as the kit's fixed-width model, such as sky130_fd_pr__res_high_po_0p69, with l of L + 0.16 um, the span between its contact slots. The netlist has one line for each segment at that l, written by the generator because their count follows N.
 
-The pair has 2U fingers in each device. A mirror leg of weight w has w units on each side of the centre, which is 4w fingers, so that two legs of odd weight can both be centred. The trim mirror needs a reference leg of B units and legs of 1, 2 and 4 units, and the default LEGS of alf_mirror_n is {11 1 2 4 11}.
+The pair has 2U fingers in each device. A mirror leg of weight w has w units on each side of the centre, which is 4w fingers, so that two legs of odd weight can both be centred. The trim mirror needs a reference leg of B units and legs of 1, 2 and 4 units, and LEGS of alf_mirror_n is {11 1 2 4 11} until the trim mirror is sized.
 
 The generators refuse a finger length under 0.35 um, a follower length outside 0.5 to 0.9 um, a resistor length under 0.5 um or a resistor width that is not one of the kit's widths, a segment count under 1, a finger width under 0.42 um, an odd finger count, an odd unit count in a pair or in the followers, a mirror with fewer than two legs or a weight that is not a whole number of 1 or more, a missing or non-numeric parameter, and a kit that is not installed. The dummies hold their gates on the body pin B and share the end source regions. The netlist writer refuses a netlist whose ports differ from the pins of its tile.
 
@@ -92,3 +99,48 @@ The tile's centroid is the centre of the bounding box of all device diffusion, d
 A resistor segment is a dummy when both its heads lie on one net. Segments that lie along one axis with overlapping lengths form one row, whose ends are the outermost segments across that axis. The segments of a series resistor are not matched devices within the tile, so the centroid line of a tile with resistors and no transistor passes and says so.
 
 The fault `ring_guard_deleted` in `tests/faults/` removes the guard ring from the ABBA drawing that the pair and keeper tiles share. Signoff plants it in a copy, rebuilds the tiles and expects `make check-layout` to fail with a line about the guard ring.
+
+## 7 Sizing
+
+The sizing script `sizing/sizing.tcl` holds one table of values, each with its unit. A value is a number or an expression of earlier values and of device figures. `make sizing` evaluates the table and writes it twice, as `build/sizing/params.spice` with one `.param` line for each value and as `build/sizing/params.tcl` with the arrays `sizing` and `tile`. The netlist writer fills the `{name}` placeholders of each netlist from these arrays, a tile's own parameters first. The tile generators read the `tile` array. A file whose content does not change is not rewritten, so an unchanged sizing does not redraw the tiles.
+
+The device figures come from `make characterise`, which runs `sizing/characterise.tcl` and writes `sizing/devices.tcl`. It measures the figures listed in the following table.
+
+| Device              | Figures                                                                      |
+|---------------------|------------------------------------------------------------------------------|
+| nfet_01v8_lvt, L 0.35 um | Vgs at 2.5 uA/um at tt, ss, -40 C, 1.08 V and ff, 85 C, 1.2 V; gm/Id, gate capacitance in saturation and fully on at tt; on-resistance of a switch at 0.3 V at tt, ss, -40 C, 1.08 V and ff, -40 C, 1.2 V |
+| pfet_01v8_lvt, L 0.35 um | Vgs at 2.5 uA/um at the same three conditions; gm/Id and gate capacitance at tt |
+| nfet_03v3_nvt, L 0.5 um  | Vgs at 1.25 uA/um at the same three conditions; gm/Id and gate capacitance at tt |
+| res_high_po_0p69    | sheet resistance at the seven corners, head resistance at tt                  |
+| cap_mim_m3_1        | area and perimeter capacitance at the nominal, high and low corners          |
+
+`make sizing` prints x and the centre frequency at every corner with the trim code that brings the centre nearest to 475 MHz, the trim range and largest step, the settle frequency of the SC capacitor at ss, -40 C, 1.08 V and at ff, -40 C, 1.2 V, and the report of the bound check. The settle frequency is the sizing script's estimate. It takes two switches in series at the characterised on-resistance, the capacitor at its corner, ln(1000) time constants and the clock gap of the sizing table in each half period.
+
+The bound check `sizing/bounds.tcl` reads `doc/ring_study.csv` and judges the control range [IMIN, IMIN + IT] against the bounds listed in the following table.
+
+| Bound      | Conditions                          | Met when                                             |
+|------------|-------------------------------------|------------------------------------------------------|
+| start      | every corner at 1.2 V and 1.08 V     | IMIN is at least 1.3 times the start current          |
+| reach_high | every corner at 1.08 V               | f(IMIN + IT) is at least 633 MHz                      |
+| reach_low  | every corner at 1.2 V and 1.08 V     | f(IMIN) is at most 340 MHz                            |
+| settle     | ss, -40 C, 1.08 V and ff, -40 C, 1.2 V | f(IMIN + IT) is no higher than the settle frequency |
+
+It also prints df/dIS at 400 and 550 MHz at every condition and the spread between the largest and the smallest. An unmet bound is printed as unmet with its measured figure and does not stop the build. It must be named in the sizing row of `signoff/pending`, which a test confirms. A missing or garbled study, a missing condition or a curve that never starts where a figure is asked is an error or an unmet bound, never a pass.
+
+## 8 Ring
+
+The ring cell `alf_ring` in `netlists/alf_ring.spice` is drawn on schematic from kit devices and the keeper tile. Its ports are listed in the following table.
+
+| Port          | Direction | Description                                                        |
+|---------------|-----------|--------------------------------------------------------------------|
+| S             | input     | control current node, the drain and gate of the PMOS bias diode, which is also VGP |
+| VGN           | output    | gate of the NMOS bias diode and of the NMOS starve devices          |
+| R1A to R3B    | output    | the two halves of the outputs of the three stages                   |
+| P1, P2        | output    | non-overlapping clock phases for the SC switches                    |
+| VDD, VSS      | supply    | supply and ground, also the bodies                                  |
+
+Each of the three stages has two lvt inverters on a starved source pair, one NMOS and one PMOS starve device, and an NMOS cross-coupled keeper pair, the tile alf_xpair_n, with its sources on the starved NMOS node. A PMOS copy of the bias diode feeds the NMOS bias diode, so rise and fall run from one current. Every starve device has twice the fingers of its bias diode, so each stage carries twice IS.
+
+The clock phases come from the third stage. An input inverter on each half and a weak latch across the two make both switch at the differential crossing. Two NAND gates in a latch make the phases, so they are never high together, and the latch feedback is taken before the three-inverter driver chains so that the load on the phases does not slow it.
+
+The ring study, `make ring-study`, runs `study/ring_study.tcl`. It reads the corners from the specification table, runs one transient per point from a VDD ramp with no initial condition, with one ngspice thread per run and one run folder per point under `build/ring_study/`, and counts edges with `study/edges.tcl`. A point with fewer than four rising edges in the last 50 ns is recorded as not started. It writes `doc/ring_study.csv` and the datasheet section `doc/ring_study.rst`, which holds the sizes it ran with, the start currents, the currents and slopes at both band edges, the frequency tables, the bound report and the cost per simulated ns.

@@ -44,3 +44,33 @@ The figure reader of the tests reads the lines that ngspice prints as `name = nu
 | ngspice_missing.txt  | vgs3 is not printed                      | fails, names vgs3               |
 | ngspice_garbled.txt  | vgs2 has a letter after its number       | fails, names vgs2 and its value |
 
+## 4 Ring study cases
+
+The ring study cases are written by `make_study_cases.tcl`, run by tclsh from the project root as its first lines say. Each started point runs at f = 12 x (I - I0) MHz, with I0 from 2 to 8 uA per condition, on currents of 10 to 80 uA. The slope cases replace two conditions with the quadratics f = 6 I + I²/10 and f = 160 + 5 I + I²/40. The cases are listed in the following table.
+
+| Case                          | Defect                                                    | Expected result                                     |
+|-------------------------------|-----------------------------------------------------------|-----------------------------------------------------|
+| study_limits.csv              | none, ss_cold 1.08 starts at 20 uA and the others at 10 uA | passes all 37 bounds at IMIN 30 uA and IT 40 uA, fails one bound just past each limit |
+| study_no_start.csv            | ss_cold 1.08 never starts                                 | fails start, reach_high, reach_low and settle at ss_cold 1.08 with no start |
+| study_slopes_ab.csv           | steep quadratic at tt 1.2 and shallow one at ss_hot 1.08  | spread 16/7, largest at tt 1.2 and 550 MHz, smallest at ss_hot 1.08 and 400 MHz |
+| study_slopes_ba.csv           | rows of study_slopes_ab.csv in reverse order              | same spread and picks as study_slopes_ab.csv        |
+| study_slopes_swap.csv         | steep and shallow curves exchanged                        | same spread, largest at ss_hot 1.08, smallest at tt 1.2 |
+| study_missing_column.csv      | started column left out                                   | fails, names the column started on line 1           |
+| study_bad_frequency.csv       | 408 MHz typed as 4o8 on line 17                           | fails, names line 17 and 4o8                        |
+| study_missing_condition.csv   | rows of ff_hot 1.08 left out                              | fails, names ff_hot 1.08                            |
+| study_empty.csv               | no content                                                | fails, the file is empty                            |
+
+The tests also read a study file that does not exist, and fail it.
+
+## 5 Ring waveform cases
+
+The waveform cases are recorded from the ring study's own deck at tt, 1.2 V by `make_wave_cases.tcl`, run by tclsh from the project root after `make sizing` and `make netlists`. Each holds the columns that the study writes, time and value for the differential output of the first stage and for the two clock phases. They are listed in the following table.
+
+| Case                          | Record                                                    | Expected result                                     |
+|-------------------------------|-----------------------------------------------------------|-----------------------------------------------------|
+| study_wave_stopped.txt        | 1 uA, every fifth sample, the ring does not run            | no start                                            |
+| study_wave_three_edges.txt    | 40 uA, cut just after the third rising edge               | no start                                            |
+| study_wave_running.txt        | 40 uA, cut just after the sixth rising edge               | a frequency within 0.5% of study_wave_running.ref, and a frequency from its first four edges |
+| study_wave_running.ref        | ngspice's own measure of ten periods of the same run      | the reference frequency                             |
+| study_wave_garbled.txt        | study_wave_running.txt with the exponents of line 11 spoiled | fails, names line 11                             |
+
