@@ -16,15 +16,15 @@ source [file join $sizing::root sizing bounds.tcl]
 # Table
 # ------------------------------------------------------------------------------
 
-# Each row is a name, a value and its unit. A value may be an expression of
-# earlier names and of device figures, device(model,figure,condition).
-proc sizing::row {name value unit} {
+# Each row is a name, a value and its unit. A value is a number or an
+# expression of earlier rows, written as $name.
+proc sizing::row {name expression unit} {
     variable table
     variable order
     if {[dict exists $table $name]} {
         error "sizing value $name is set twice"
     }
-    dict set table $name [dict create value $value unit $unit]
+    dict set table $name [dict create expression $expression unit $unit]
     lappend order $name
 }
 
@@ -33,32 +33,27 @@ proc sizing::value {name} {
     if {![dict exists $table $name]} {
         error "sizing value $name does not exist"
     }
+    if {![dict exists $table $name value]} {
+        error "sizing value $name is not evaluated yet"
+    }
     return [dict get $table $name value]
 }
 
 proc sizing::rows {text} {
-    foreach {name value unit} $text {
-        row $name $value $unit
+    foreach {name expression unit} $text {
+        row $name $expression $unit
     }
 }
 
-# Expressions name earlier rows as $name and device figures as
-# $device(key); both are looked up when the row is evaluated.
-proc sizing::evaluate {devices} {
+proc sizing::evaluate {} {
     variable table
     variable order
     set scope [dict create]
     foreach name $order {
-        set text [dict get $table $name value]
-        if {[string is double -strict $text]} {
-            set result $text
-        } else {
-            set result [apply {{scope devices text} {
-                dict with scope {}
-                array set device $devices
-                expr $text
-            }} $scope $devices $text]
-        }
+        set result [apply {{scope text} {
+            dict with scope {}
+            expr $text
+        }} $scope [dict get $table $name expression]]
         if {![string is double -strict $result]} {
             error "sizing value $name = '$result' is not a number"
         }
@@ -322,13 +317,17 @@ proc sizing::report {devices study} {
     variable corners
     puts "Span and trim"
     puts ""
-    puts [format "%-9s %-7s %-6s %-11s %-11s %s" corner x code "fc MHz" "f high MHz" "f low MHz"]
+    puts [format "%-9s %-7s %-6s %-11s %-11s %-11s %s" corner x code "fc MHz" \
+        "f high MHz" "f low MHz" "margin MHz"]
     foreach corner $corners {
         set x    [span $devices $corner]
         set code [best_code $devices $corner]
         set fc   [centre $devices $corner $code]
-        puts [format "%-9s %-7.3f %-6d %-11.1f %-11.1f %.1f" $corner $x $code $fc \
-            [expr {$fc * (1 + $x)}] [expr {$fc * (1 - $x)}]]
+        set high [expr {$fc * (1 + $x)}]
+        set low  [expr {$fc * (1 - $x)}]
+        set margin [expr {min($high - [value freq_high], [value freq_low] - $low)}]
+        puts [format "%-9s %-7.3f %-6d %-11.1f %-11.1f %-11.1f %.1f" $corner $x $code $fc \
+            $high $low $margin]
     }
     puts ""
     puts [format "trim range %.3f, largest step %.1f%%" \
@@ -348,7 +347,7 @@ proc sizing::report {devices study} {
 
 proc sizing::main {devices_path study out} {
     set devices [characterise::read_table $devices_path]
-    evaluate $devices
+    evaluate
     write_spice [file join $out params.spice]
     write_tcl   [file join $out params.tcl]
     set unmet [report $devices $study]

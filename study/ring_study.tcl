@@ -285,7 +285,7 @@ proc study::main {jobs} {
     variable currents
     variable runs
     set corners [corners [file join $root signoff pfm.limits.toml]]
-    sizing::evaluate [characterise::read_table [file join $root sizing devices.tcl]]
+    sizing::evaluate
 
     foreach vdd $supplies {
         foreach corner $corners {

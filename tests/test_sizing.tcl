@@ -20,7 +20,7 @@ proc read_text {path} {
 # ------------------------------------------------------------------------------
 
 test sizing_writes_one_table_twice {
-    sizing::evaluate [sizing_devices]
+    sizing::evaluate
     set dir [scratch_dir sizing_outputs]
     sizing::write_spice [file join $dir params.spice]
     sizing::write_tcl   [file join $dir params.tcl]
@@ -70,7 +70,7 @@ test sizing_refuses_a_missing_device_figure {
 test sizing_refuses_a_non_numeric_result {
     set saved [list $sizing::table $sizing::order]
     sizing::row broken {"wide"} um
-    set code [catch {sizing::evaluate [sizing_devices]} message]
+    set code [catch {sizing::evaluate} message]
     lassign $saved sizing::table sizing::order
     if {!$code || ![string match "*broken*" $message]} {
         error "a word as a value was taken: $message"
@@ -86,7 +86,7 @@ test sizing_refuses_a_non_numeric_result {
 # 325.0 ohm, so x falls to 0.26 x 325.0 / 382.4.
 test sizing_span_at_tt_and_ss_hot {
     set devices [sizing_devices]
-    sizing::evaluate $devices
+    sizing::evaluate
     set tt [sizing::span $devices tt]
     set hot [sizing::span $devices ss_hot]
     if {abs($tt - 0.26) > 0.001} {
@@ -102,7 +102,7 @@ test sizing_span_at_tt_and_ss_hot {
 # and tt sits at the code that the table centres.
 test sizing_trim_codes_at_both_ends {
     set devices [sizing_devices]
-    sizing::evaluate $devices
+    sizing::evaluate
     expect_equal "code at tt" [sizing::best_code $devices tt] [sizing::value trim_code_tt]
     expect_equal "code at ss_hot" [sizing::best_code $devices ss_hot] 7
     expect_equal "code at ff_cold" [sizing::best_code $devices ff_cold] 0
@@ -110,7 +110,7 @@ test sizing_trim_codes_at_both_ends {
 
 # VRP - VRN = IF / (2 Cf fc) = 12.019 uA / (2 x 50 fF x 475 MHz) = 253.0 mV.
 test sizing_reference_voltage_against_hand {
-    sizing::evaluate [sizing_devices]
+    sizing::evaluate
     set vref [sizing::value vref]
     if {abs($vref - 253.04) > 0.1} {
         error "VRP - VRN is $vref mV"

@@ -113,7 +113,7 @@ test edges_phase_overlap_is_negative {
 # to 1.6 times faster. A factor of 2 either way falls outside.
 test study_frequency_against_hand_calculation {
     global root
-    sizing::evaluate [study_devices]
+    sizing::evaluate
     set devices [study_devices]
     set current 20.0
     set curves [curve::read [file join $root doc ring_study.csv]]
@@ -139,7 +139,7 @@ test study_frequency_against_hand_calculation {
 # sizing table without a new study fails here.
 test study_document_matches_the_sizing {
     global root
-    sizing::evaluate [study_devices]
+    sizing::evaluate
     set channel [open [file join $root doc ring_study.rst]]
     set text [read $channel]
     close $channel
@@ -171,7 +171,7 @@ test study_holds_all_fourteen_conditions {
 test pending_names_every_unmet_bound {
     global root
     set devices [study_devices]
-    sizing::evaluate $devices
+    sizing::evaluate
     set settle [dict create]
     foreach condition {{ss_cold 1.08} {ff_cold 1.2}} {
         dict set settle $condition [sizing::settle_frequency $devices $condition]

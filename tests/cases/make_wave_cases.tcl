@@ -9,7 +9,7 @@ source [file join [file dirname [file dirname $cases]] study ring_study.tcl]
 
 set corners [study::corners [file join $study::root signoff pfm.limits.toml]]
 set tt      [lindex $corners 0]
-sizing::evaluate [characterise::read_table [file join $study::root sizing devices.tcl]]
+sizing::evaluate
 
 # ------------------------------------------------------------------------------
 # Runs

@@ -114,7 +114,7 @@ The device figures come from `make characterise`, which runs `sizing/characteris
 | res_high_po_0p69    | sheet resistance at the seven corners, head resistance at tt                  |
 | cap_mim_m3_1        | area and perimeter capacitance at the nominal, high and low corners          |
 
-`make sizing` prints x and the centre frequency at every corner with the trim code that brings the centre nearest to 475 MHz, the trim range and largest step, the settle frequency of the SC capacitor at ss, -40 C, 1.08 V and at ff, -40 C, 1.2 V, and the report of the bound check. The settle frequency is the sizing script's estimate. It takes two switches in series at the characterised on-resistance, the capacitor at its corner, ln(1000) time constants and the clock gap of the sizing table in each half period.
+`make sizing` prints x and the centre frequency at every corner with the trim code that brings the centre nearest to 475 MHz, the band edges and coverage margin that follow from them, the trim range and largest step, the settle frequency of the SC capacitor at ss, -40 C, 1.08 V and at ff, -40 C, 1.2 V, and the report of the bound check. The settle frequency is the sizing script's estimate. It takes two switches in series at the characterised on-resistance, the capacitor at its corner, ln(1000) time constants and the clock gap of the sizing table in each half period.
 
 The bound check `sizing/bounds.tcl` reads `doc/ring_study.csv` and judges the control range [IMIN, IMIN + IT] against the bounds listed in the following table.
 
