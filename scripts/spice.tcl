@@ -31,6 +31,71 @@ proc spice::run {deck dir} {
     return $output
 }
 
+# ------------------------------------------------------------------------------
+# Batches
+# ------------------------------------------------------------------------------
+
+namespace eval spice {
+    variable pending {}
+    variable running 0
+    variable outputs {}
+    variable failures {}
+}
+
+# Runs each {name deck dir} of jobs in its own batch ngspice, at most limit
+# at once, and returns a dict of name and output. Every run is waited for,
+# and any failure then fails the batch.
+proc spice::batch {jobs limit} {
+    variable pending  $jobs
+    variable running  0
+    variable outputs  {}
+    variable failures {}
+    while {[llength $pending] > 0 || $running > 0} {
+        while {$running < $limit && [llength $pending] > 0} {
+            set pending [lassign $pending job]
+            launch {*}$job
+        }
+        vwait spice::running
+    }
+    if {[llength $failures] > 0} {
+        error [join $failures \n]
+    }
+    return $outputs
+}
+
+proc spice::launch {name deck dir} {
+    variable running
+    file mkdir $dir
+    set path [file join $dir deck.cir]
+    set channel [open $path w]
+    puts -nonewline $channel $deck
+    close $channel
+    set pipe [open [list |ngspice -b $path 2>@1] r]
+    fconfigure $pipe -blocking 0
+    fileevent $pipe readable [list spice::collect $pipe $name $path {}]
+    incr running
+}
+
+proc spice::collect {pipe name path output} {
+    variable running
+    variable outputs
+    variable failures
+    append output [::read $pipe]
+    if {![eof $pipe]} {
+        fileevent $pipe readable [list spice::collect $pipe $name $path $output]
+        return
+    }
+    fconfigure $pipe -blocking 1
+    if {[catch {close $pipe} message]} {
+        lappend failures "ngspice failed on $path: $message"
+    } elseif {[catch {check $output $path} message]} {
+        lappend failures $message
+    } else {
+        dict set outputs $name $output
+    }
+    incr running -1
+}
+
 proc spice::check {output path} {
     foreach line [split $output \n] {
         if {[regexp -nocase {^\s*error\b} $line]} {

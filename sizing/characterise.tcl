@@ -265,47 +265,6 @@ proc characterise::decks {} {
 }
 
 # ------------------------------------------------------------------------------
-# Runs
-# ------------------------------------------------------------------------------
-
-# Each deck runs in a child tclsh so that two decks load the kit library at
-# once. The load takes some 6 s a deck and dominates the run time.
-proc characterise::start {deck dir} {
-    variable root
-    set script [list source [file join $root scripts spice.tcl]]
-    append script "\nif {\[catch {puts -nonewline \[spice::run [list $deck] [list $dir]\]} message\]} {
-    puts \$message
-    exit 1
-}\n"
-    return [open |[list [info nameofexecutable] << $script 2>@1] r]
-}
-
-proc characterise::finish {name channel} {
-    set output [read $channel]
-    if {[catch {close $channel}]} {
-        error "deck $name failed: $output"
-    }
-    return $output
-}
-
-# Decks run two at a time and finish in the order given.
-proc characterise::run_decks {decks base} {
-    set running {}
-    set outputs {}
-    foreach {name deck} $decks {
-        if {[llength $running] == 4} {
-            set running [lassign $running first channel]
-            dict set outputs $first [finish $first $channel]
-        }
-        lappend running $name [start $deck [file join $base $name]]
-    }
-    foreach {name channel} $running {
-        dict set outputs $name [finish $name $channel]
-    }
-    return $outputs
-}
-
-# ------------------------------------------------------------------------------
 # Table
 # ------------------------------------------------------------------------------
 
@@ -465,9 +424,13 @@ proc characterise::figure {path key} {
 # ------------------------------------------------------------------------------
 
 # Runs the decks of the table and any extra decks into folders under base,
-# writes the table to path and returns the output of every deck.
+# two at a time, writes the table to path and returns the output of every
+# deck.
 proc characterise::main {path base {extra {}}} {
-    set outputs [run_decks [concat [decks] $extra] $base]
+    set jobs [lmap {name deck} [concat [decks] $extra] {
+        list $name $deck [file join $base $name]
+    }]
+    set outputs [spice::batch $jobs 2]
     write $path [table $outputs]
     return $outputs
 }

@@ -16,8 +16,6 @@ namespace eval study {
 
     variable runs    {}
     variable queue   {}
-    variable running 0
-    variable failure {}
 }
 
 source [file join $study::root scripts spice.tcl]
@@ -112,55 +110,6 @@ proc study::enqueue {corner vdd current} {
     lappend queue [list $key $corner $vdd $current]
 }
 
-proc study::launch {} {
-    variable queue
-    variable running
-    variable root
-    set job   [lindex $queue 0]
-    set queue [lrange $queue 1 end]
-    lassign $job key corner vdd current
-    set dir [file join $root build ring_study [join $key _]]
-    file delete -force $dir
-    file mkdir $dir
-    set wave [file join $dir wave.txt]
-    set path [file join $dir deck.cir]
-    set channel [open $path w]
-    puts -nonewline $channel [deck $corner $vdd $current $wave]
-    close $channel
-    set pipe [open [list |ngspice -b $path 2>@1] r]
-    fconfigure $pipe -blocking 0
-    fileevent $pipe readable [list study::collect $pipe $job $path $wave {}]
-    incr running
-}
-
-proc study::collect {pipe job path wave output} {
-    variable runs
-    variable running
-    variable failure
-    append output [read $pipe]
-    if {![eof $pipe]} {
-        fileevent $pipe readable [list study::collect $pipe $job $path $wave $output]
-        return
-    }
-    fconfigure $pipe -blocking 1
-    set code [catch {close $pipe} message]
-    incr running -1
-    lassign $job key corner vdd current
-    if {$code != 0} {
-        lappend failure "ngspice failed on $path: $message"
-        return
-    }
-    if {[catch {
-        spice::check $output $path
-        measure $wave $vdd
-    } result]} {
-        lappend failure $result
-        return
-    }
-    dict set runs $key $result
-    puts [format "%-8s %-5s %6s uA  %s" {*}$key [dict get $result text]]
-}
-
 proc study::measure {wave vdd} {
     set rows  [edges::load $wave 3]
     set times [edges::rising $rows 1 0.0 [expr {$vdd / 4.0}]]
@@ -173,19 +122,26 @@ proc study::measure {wave vdd} {
         text [format "%7.1f MHz, gap %4.0f ps" $frequency $gap]]
 }
 
-# Runs the queue with one ngspice thread per run and jobs runs at once.
+# Runs the queue with one ngspice thread per run and jobs runs at once, and
+# measures each run from its waveform.
 proc study::drain {jobs} {
     variable queue
-    variable running
-    variable failure
-    while {[llength $queue] > 0 || $running > 0} {
-        while {$running < $jobs && [llength $queue] > 0} {
-            launch
-        }
-        vwait study::running
+    variable runs
+    variable root
+    set batch {}
+    foreach job $queue {
+        lassign $job key corner vdd current
+        set dir [file join $root build ring_study [join $key _]]
+        file delete -force $dir
+        lappend batch [list $key [deck $corner $vdd $current [file join $dir wave.txt]] $dir]
     }
-    if {[llength $failure] > 0} {
-        error [join $failure \n]
+    set queue {}
+    spice::batch $batch $jobs
+    foreach job $batch {
+        lassign $job key deck dir
+        set result [measure [file join $dir wave.txt] [lindex $key 1]]
+        dict set runs $key $result
+        puts [format "%-8s %-5s %6s uA  %s" {*}$key [dict get $result text]]
     }
 }
 

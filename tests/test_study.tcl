@@ -196,3 +196,34 @@ test pending_names_every_unmet_bound {
         }
     }
 }
+
+# ------------------------------------------------------------------------------
+# Batch runner
+# ------------------------------------------------------------------------------
+
+# One good deck and one that names a model the kit does not have. The batch
+# waits for both and then fails, naming the broken deck.
+test spice_batch_fails_on_a_broken_deck {
+    set dir [scratch_dir spice_batch]
+    set good "* good\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"current = \$&i(v1)\"\n.endc\n.end\n"
+    set bad  "* broken\nV1 a 0 1\nX1 a 0 nokit_resistor\n.control\nop\n.endc\n.end\n"
+    expect_error {spice::batch [list [list good $good [file join $dir good]] \
+        [list bad $bad [file join $dir bad]]] 2} "*[file join $dir bad]*"
+}
+
+test spice_batch_returns_every_output {
+    set dir [scratch_dir spice_batch_good]
+    set jobs {}
+    foreach value {1 2 3} {
+        lappend jobs [list run$value \
+            "* good\nV1 a 0 $value\nR1 a 0 1k\n.control\nop\nlet current = -i(v1) * 1e3\necho \"current = \$&current\"\n.endc\n.end\n" \
+            [file join $dir run$value]]
+    }
+    set outputs [spice::batch $jobs 2]
+    foreach value {1 2 3} {
+        set current [spice::figures [dict get $outputs run$value] current]
+        if {abs($current - $value) > 1e-6} {
+            error "run$value printed $current mA"
+        }
+    }
+}
