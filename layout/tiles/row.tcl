@@ -17,6 +17,34 @@ proc row::finger_size {cell params} {
 }
 
 # ------------------------------------------------------------------------------
+# Junctions
+# ------------------------------------------------------------------------------
+
+# Every source and drain region of a row, the end regions too, is one contact
+# wide with the contact-to-gate space on both sides.
+proc row::region {} {
+    return [expr {[rule::nm licon.1] + 2 * [rule::nm licon.11]}]
+}
+
+# Drain and source area in um2 and perimeter in um of one finger of width W,
+# in the units that the kit models take under their scale of 1u. The
+# perimeter holds the gate edge, as Magic extracts it and as the models'
+# permod = 1 expects. A region is shared by the two fingers beside it. A
+# dummy also owns the whole end region of the row, on its source side.
+proc row::junctions {width role} {
+    set length    [expr {[region] / 1000.0}]
+    set area      [expr {$length * $width}]
+    set perimeter [expr {2.0 * ($length + $width)}]
+    set half      [dict create ad [expr {$area / 2.0}] as [expr {$area / 2.0}] \
+                      pd [expr {$perimeter / 2.0}] ps [expr {$perimeter / 2.0}]]
+    switch -- $role {
+        finger  { return $half }
+        dummy   { return [dict replace $half as $area ps $perimeter] }
+        default { error "finger role $role is neither finger nor dummy" }
+    }
+}
+
+# ------------------------------------------------------------------------------
 # Unit orders
 # ------------------------------------------------------------------------------
 
@@ -89,7 +117,6 @@ proc row::draw {polarity width length units devices {source S}} {
 
     set cut          [rule::nm licon.1]
     set cut_space    [rule::nm licon.2]
-    set cut_to_gate  [rule::nm licon.11]
     set diff_end     [rule::nm licon.5c]
     set li_end       [rule::nm li.5]
     set li_space     [rule::nm li.3]
@@ -112,7 +139,7 @@ proc row::draw {polarity width length units devices {source S}} {
     set via_m1       [expr {[rule::nm via.5a] - [rule::nm via.4a]}]
     set via_m2       [expr {[rule::nm m2.5] - [rule::nm m2.4]}]
 
-    set region       [expr {$cut + 2 * $cut_to_gate}]
+    set region       [row::region]
     set pitch        [expr {$length + $region}]
     set fingers      [expr {2 * [llength $units]}]
     set row_length   [expr {($fingers + 2) * $pitch + $region}]
