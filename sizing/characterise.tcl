@@ -6,6 +6,8 @@ namespace eval characterise {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 source [file join $characterise::root scripts spice.tcl]
+source [file join $characterise::root layout rules.tcl]
+source [file join $characterise::root layout tiles row.tcl]
 
 # ------------------------------------------------------------------------------
 # Devices and conditions
@@ -22,6 +24,8 @@ namespace eval characterise {
     }
     variable switch_width  10
     variable switch_length 0.35
+    variable junction_models  {nfet_01v8_lvt n pfet_01v8_lvt p}
+    variable junction_ramp    1
     variable resistor_lengths {20 40}
     variable resistor_width   0.69
     variable capacitor_sides  {5 10}
@@ -30,7 +34,7 @@ namespace eval characterise {
     # Each deck loads one library section and holds one supply. Its runs
     # are a temperature and the parts printed at that temperature.
     variable decks {
-        tt  1.2   {27 {diode on switch resistor capacitor} -40 resistor 85 resistor}
+        tt  1.2   {27 {diode on switch resistor capacitor junction} -40 resistor 85 resistor}
         ss  1.08  {-40 {diode switch}}
         ff  1.2   {85 diode -40 switch}
         hh  1.2   {27 capacitor -40 resistor 85 resistor}
@@ -123,6 +127,40 @@ VSD sd 0 0.31
 XSW sd vdd ss 0 [subckt nfet_01v8_lvt] w=$switch_width l=$switch_length"
 }
 
+# Each junction pair is a device with the drain of an inner finger of its
+# row tile and the same device with no drain area, both held off, their
+# drains swung over the whole supply. The device with no drain area still
+# has its overlap and the junction along its gate edge, which the models
+# take from W alone. The difference of the two charges is what the drain
+# area and perimeter add.
+proc characterise::junction_netlist {} {
+    variable width
+    variable junction_models
+    variable junction_ramp
+    set junction [row::junctions $width finger]
+    set areas "ad=[dict get $junction ad] pd=[dict get $junction pd]"
+    set lines {}
+    foreach {model type} $junction_models {
+        set name [subckt $model]
+        if {$type eq "n"} {
+            set ramp "pwl 0 0 0.1n 0 [expr {0.1 + $junction_ramp}]n {supply}"
+            set rail 0
+        } else {
+            set ramp "pwl 0 {supply} 0.1n {supply} [expr {0.1 + $junction_ramp}]n 0"
+            set rail vdd
+        }
+        foreach variant {1 0} {
+            lappend lines "VJ${type}$variant j${type}$variant 0 $ramp"
+            set line "XJ${type}$variant j${type}$variant $rail $rail $rail $name w=$width l=0.35"
+            if {$variant} {
+                append line " $areas"
+            }
+            lappend lines $line
+        }
+    }
+    return [join $lines \n]
+}
+
 proc characterise::resistor_netlist {} {
     variable resistor_lengths
     set lines {}
@@ -199,6 +237,21 @@ proc characterise::resistor_print {tag} {
     return [join $lines \n]
 }
 
+proc characterise::junction_print {tag} {
+    variable junction_models
+    variable junction_ramp
+    set stop [expr {0.2 + $junction_ramp}]n
+    set lines {}
+    foreach {model type} $junction_models {
+        foreach variant {1 0} {
+            lappend lines "meas tran charge_${type}$variant integ i(vj${type}$variant) from=0 to=$stop"
+        }
+        lappend lines [print ${model}_cjd_$tag "abs(charge_${type}1 - charge_${type}0) / v(vdd)\[0\]"]
+        lappend lines [print ${model}_cdo_$tag "abs(charge_${type}0) / v(vdd)\[0\]"]
+    }
+    return [join $lines \n]
+}
+
 proc characterise::capacitor_print {tag} {
     variable capacitor_sides
     variable frequency
@@ -216,6 +269,7 @@ proc characterise::capacitor_print {tag} {
 
 proc characterise::deck {section supply runs} {
     variable frequency
+    variable junction_ramp
     set parts {}
     foreach {temperature names} $runs {
         foreach name $names {
@@ -233,17 +287,21 @@ proc characterise::deck {section supply runs} {
         set tag [tag $temperature]
         lappend control "option temp = $temperature" op
         foreach name $names {
-            if {$name ne "capacitor"} {
+            if {$name ni {capacitor junction}} {
                 lappend control [${name}_print $tag]
             }
         }
         if {"capacitor" in $names} {
             lappend control "ac lin 1 $frequency $frequency" [capacitor_print $tag]
         }
+        if {"junction" in $names} {
+            lappend control "tran 2p [expr {0.2 + $junction_ramp}]n" [junction_print $tag]
+        }
     }
     return "* alftiles device figures, $section models, supply $supply V
 .lib [spice::models] $section
 .temp 27
+.param supply = $supply
 VDD vdd 0 $supply
 
 [join $netlist \n]
@@ -280,6 +338,7 @@ proc characterise::table {outputs} {
     variable transistors
     variable vgs_conditions
     variable ron_conditions
+    variable junction_models
     variable switch_width
     variable resistor_lengths
     variable resistor_width
@@ -301,6 +360,12 @@ proc characterise::table {outputs} {
         dict set table $model,cgg_sat,tt [expr {$cgg * 1e15 / $width}]
         set cgg [printed $outputs tt ${model}_cgg_on_27]
         dict set table $model,cgg_on,tt [expr {$cgg * 1e15 / $width}]
+        if {[dict exists $junction_models $model]} {
+            foreach figure {cjd cdo} {
+                set capacitance [printed $outputs tt ${model}_${figure}_27]
+                dict set table $model,$figure,tt [expr {$capacitance * 1e15 / $width}]
+            }
+        }
         if {$model eq "nfet_01v8_lvt"} {
             foreach {condition section tag} $ron_conditions {
                 set resistance [printed $outputs $section switch_r_$tag]
@@ -343,9 +408,13 @@ proc characterise::table {outputs} {
 proc characterise::group_labels {} {
     variable width
     variable transistors
+    variable junction_models
     set labels {}
     foreach {model type length density} $transistors {
         set label "$model at L $length um and $density uA/um, vgs V, gm_id 1/V, cgg fF/um"
+        if {[dict exists $junction_models $model]} {
+            append label ", cjd and cdo fF/um"
+        }
         if {$model eq "nfet_01v8_lvt"} {
             append label ", ron ohm um"
         }

@@ -165,6 +165,42 @@ test characterise_cgg_on_matches_hand {
 }
 
 # ------------------------------------------------------------------------------
+# Drain junction against a hand figure
+# ------------------------------------------------------------------------------
+
+# Charge of a junction of zero-bias capacitance c0, grading m and built-in
+# voltage pb over a reverse swing from 0 to v, over v.
+proc characterise_junction_average {c0 m pb v} {
+    return [expr {$c0 * $pb / ((1.0 - $m) * $v) * (pow(1.0 + $v / $pb, 1.0 - $m) - 1.0)}]
+}
+
+# The drain of an inner finger of 4 um has ad = 0.28 x 4 / 2 = 0.56 um2 and
+# pd = 0.28 + 4 = 4.28 um, of which 0.28 um lies along the field and the
+# rest along the gate. At tt the bin of nfet_01v8_lvt at 4/0.35 has
+# cjs = 1.21e-3 F/m2, mjs 0.422 and pbs 0.748 V, which average to 0.797 of
+# the zero-bias value over 0 to 1.2 V, and cjsws = 3.23e-11 F/m with almost
+# no grading:
+#   area        1.21 fF/um2 x 0.797 x 0.56 um2   = 0.540 fF
+#   field edge  0.0323 fF/um x 0.28 um           = 0.009 fF
+#   per um of width                              = 0.137 fF/um
+# The gate edge is in cdo, not in cjd. A tolerance of 10% catches a factor
+# of 2 or a region of the wrong width.
+test characterise_cjd_matches_hand {
+    global characterise_table
+    set bin [characterise_bin nlowvt_model 0.35e-6 4e-6]
+    set junction [row::junctions 4.0 finger]
+    set field [expr {[dict get $junction pd] - 4.0}]
+    set area [characterise_junction_average [dict get $bin cjs] [dict get $bin mjs] [dict get $bin pbs] 1.2]
+    set edge [characterise_junction_average [dict get $bin cjsws] [dict get $bin mjsws] [dict get $bin pbsws] 1.2]
+    set hand [expr {($area * [dict get $junction ad] * 1e-12 + $edge * $field * 1e-6) * 1e15 / 4.0}]
+    set table [characterise::figure $characterise_table nfet_01v8_lvt,cjd,tt]
+    if {abs($table - $hand) > 0.1 * $hand} {
+        error "cjd is $table fF/um in the table and $hand fF/um by hand"
+    }
+    puts [format "      cjd %.4f fF/um in the table, %.4f fF/um by hand" $table $hand]
+}
+
+# ------------------------------------------------------------------------------
 # Table reader
 # ------------------------------------------------------------------------------
 

@@ -110,11 +110,13 @@ The device figures come from `make characterise`, which runs `sizing/characteris
 
 | Device              | Figures                                                                      |
 |---------------------|------------------------------------------------------------------------------|
-| nfet_01v8_lvt, L 0.35 um | Vgs at 2.5 uA/um at tt, ss, -40 C, 1.08 V and ff, 85 C, 1.2 V; gm/Id, gate capacitance in saturation and fully on at tt; on-resistance of a switch at 0.3 V at tt, ss, -40 C, 1.08 V and ff, -40 C, 1.2 V |
-| pfet_01v8_lvt, L 0.35 um | Vgs at 2.5 uA/um at the same three conditions; gm/Id and gate capacitance at tt |
+| nfet_01v8_lvt, L 0.35 um | Vgs at 2.5 uA/um at tt, ss, -40 C, 1.08 V and ff, 85 C, 1.2 V; gm/Id, gate capacitance in saturation and fully on at tt; drain capacitance at tt; on-resistance of a switch at 0.3 V at tt, ss, -40 C, 1.08 V and ff, -40 C, 1.2 V |
+| pfet_01v8_lvt, L 0.35 um | Vgs at 2.5 uA/um at the same three conditions; gm/Id, gate capacitance and drain capacitance at tt |
 | nfet_03v3_nvt, L 0.5 um  | Vgs at 1.25 uA/um at the same three conditions; gm/Id and gate capacitance at tt |
 | res_high_po_0p69    | sheet resistance at the seven corners, head resistance at tt                  |
 | cap_mim_m3_1        | area and perimeter capacitance at the nominal, high and low corners          |
+
+The drain capacitance of an off device is averaged over a swing of the whole supply and split in two figures per um of width. cjd is what the drain area and perimeter of an inner finger add, and cdo is what a device with no drain area already has, its gate-drain overlap and the junction along its gate edge, which the models take from W alone.
 
 `make sizing` prints x and the centre frequency at every corner with the trim code that brings the centre nearest to 475 MHz, the band edges and coverage margin that follow from them, the trim range and largest step, the settle frequency of the SC capacitor at ss, -40 C, 1.08 V and at ff, -40 C, 1.2 V, and the report of the bound check. The settle frequency is the sizing script's estimate. It takes two switches in series at the characterised on-resistance, the capacitor at its corner, ln(1000) time constants and the clock gap of the sizing table in each half period.
 
