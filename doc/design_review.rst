@@ -221,9 +221,9 @@ state in this project.
        with 400 to 550 MHz. Set the start current limit per corner.
      - Start bound built. The ring study measures the start current from
        rest at every condition, and the bound check of ``make sizing``
-       requires IMIN of at least 1.3 times it. The study of
-       ``doc/ring_study.rst``, section 2, found the largest start current
-       3.75 uA at ss, -40 C, 1.2 V, and IMIN is 16 uA. The startup bench at
+       requires IMIN of at least 1.3 times it. The ring study with junction
+       areas (Ring study, section 2) found the largest start current 5.50 uA
+       at ss, -40 C, 1.08 V, and IMIN is 10 uA. The startup bench at
        both envelope ends is not written yet and stands in the pending row
        ``pfm:spec:startup*``.
    * - S2 Ring and span chosen without ss_hot at 1.08 V
@@ -280,8 +280,9 @@ they concern are not built yet.
 ===========================
 
 The loop plan was reviewed once more, and a feasibility run found L1 before
-it. The following table lists L1 and the findings R14 to R18, with the test
-or run of this project that covers each.
+it. A later run on the project's ring cell found R25. The following table
+lists L1, the findings R14 to R18 and R25, with the test or run of this
+project that covers each.
 
 .. list-table::
    :header-rows: 1
@@ -341,8 +342,8 @@ or run of this project that covers each.
      - The reach_high and reach_low rows of the specification, and the fault
        entry expects reach_high to fail.
      - The reach rows and the starve_halved fault entry. Not built yet. The
-       reach bound of the bound check judges the ring alone against the
-       same 633 and 340 MHz.
+       reach bound of the bound check judges the ring alone against 700 MHz,
+       10% above the 633 MHz row, and against 340 MHz.
    * - R18 The ring gain spread of 5 to 1 breaks the loop timing
      - medium
      - df/dIS ran from 13.5 to 2.5 MHz/uA over corners and band edges, so
@@ -350,10 +351,30 @@ or run of this project that covers each.
      - A control stage whose gain rises with IS, holding the loop gain
        within 2 to 1.
      - The ring study measures df/dIS at both band edges at every
-       condition, and the bound check prints the spread. The study of
-       ``doc/ring_study.rst`` found a spread of 3.17, from 11.0 MHz/uA at
-       ff, -40 C, 1.2 V and 400 MHz to 3.47 MHz/uA at ss, 85 C, 1.08 V and
-       550 MHz. The control stage and the loop-gain spread are not built
+       condition, and the bound check prints the spread. With junction areas
+       and the wiring estimate of R25 the ring study (Ring study, section 2)
+       found a spread of 4.91, from 11.16 MHz/uA at ff, 85 C, 1.2 V and
+       400 MHz to 2.28 MHz/uA at ss, -40 C, 1.08 V and 550 MHz. The ring
+       before R25 gave 3.17. The control stage and the loop-gain spread are
+       not built yet.
+   * - R25 The schematic ring had no junction capacitance
+     - high
+     - No netlist gave drain or source areas, so the simulator modelled no
+       junction capacitance and every schematic figure of the ring ran fast.
+       With areas of a single finger added by hand, the reach at ss, 85 C,
+       1.08 V fell from 657 to 592 MHz at 110 uA, under the 633 MHz row.
+     - The netlist writer gives every transistor line the areas and
+       perimeters of its finger row. The ring study adds 12 fF of wiring to
+       every stage output. The ring is re-sized to a reach of at least
+       700 MHz at every 1.08 V corner: inverters of 4 and 8 um, starve
+       devices and bias diodes of 12 and 24 um a finger, and a control range
+       of 10 to 220 uA.
+     - The writer's areas of device M against Magic's extraction of
+       alf_finger_n and alf_finger_p, which agree exactly, and the refusal of
+       a transistor whose row is unknown, in the tests of ``make test``. The
+       ring study (Ring study, sections 2 and 6), whose reach is 706.9 MHz at
+       ss, -40 C, 1.08 V, the lowest of the 1.08 V corners, against the
+       bound check's 700 MHz. The reach bench after extraction is not built
        yet.
 
 5 Findings of the sizing runs
@@ -389,8 +410,9 @@ following table. Each gives the run that showed it.
        the start currents of the feasibility ring, and a PMOS pair beside it
        lowering the top of the ring's range.
      - The ring uses one NMOS keeper pair with its sources on the starved
-       NMOS node of its stage. The ring study of ``doc/ring_study.rst``,
-       section 2, found start currents of 1.0 to 3.75 uA at every condition.
+       NMOS node of its stage. The ring study with junction areas (Ring
+       study, section 2) found start currents of 1.0 to 5.5 uA at every
+       condition.
    * - Clock phases at the top of the range
      - Exploratory schematic runs, which the project does not keep, showed
        phases taken from single-ended inverters on one ring half with
@@ -399,4 +421,57 @@ following table. Each gives the run that showed it.
      - The input inverters are latched so that they switch at the
        differential crossing, and the NAND latch takes its feedback before
        the driver chains. The ring study records the least and largest gap
-       at every condition.
+       at every condition, and the least current at which the phases fail.
+       A test of ``make test`` fails when that current lies within the
+       control range at any condition.
+   * - Driver chains at ss, 85 C, 1.08 V
+     - With the ring re-sized for R25, exploratory runs, which the project
+       does not keep, showed the phases failing near 720 MHz at ss, 85 C,
+       1.08 V. Each inverter of the chain rose more slowly than it fell, so
+       a high pulse shrank along the chain, and the phases no longer swung
+       to the rails.
+     - The NAND latch is 6/6 um, and the buffer, predriver and driver have
+       three times as much PMOS as NMOS width. The ring study (Ring study,
+       section 2) finds no failure up to 240 uA at any condition.
+   * - Reach at ss, -40 C, 1.08 V
+     - With junctions and 12 fF of wiring on every stage output, the slowest
+       1.08 V corner at the top of the range is ss, -40 C, where the ring
+       reaches 706.9 MHz at 220 uA and 725.6 MHz at 240 uA (Ring study,
+       sections 5 and 6). Its curve has bent over by 550 MHz, which needs
+       114.1 uA there against 74.5 uA at ss, 85 C, and its slope there,
+       2.28 MHz/uA, sets the df/dIS spread of 4.91. Exploratory runs, not
+       kept, moved the reach there by only a few MHz with wider inverters or
+       starve devices, as the inverters' own gates grow with them.
+     - Met, with 1% over the reach limit of the sizing. The top of the
+       control range, IT = 210 uA, is spent by the control stage in every
+       state of the loop. The control stage must flatten the larger spread.
+   * - Source node area in Magic's extraction
+     - Magic's extraction of alf_finger_n at W 1.5, L 0.5, NF 6 writes the
+       whole source node on one dummy terminal besides the shares of the
+       other fingers, 4.41 um2 in all against 2.52 um2 drawn. signoff
+       simulates that extraction, so a source node that moves, such as the
+       starved node of an inverter pair, would carry some 75% more junction
+       than drawn.
+     - Open. The test case of ``make test`` that compares the source node
+       is a listed miss. The drain and source of every device agree
+       exactly.
+   * - Supply current of the ring cell at 550 MHz
+     - The ring study's runs at 550 MHz (Ring study, section 3) give the
+       ring's share and the whole cell's supply current with the clock
+       drivers under the switch load of four 14/0.35 um gates on each phase.
+       At tt, 1.2 V the cell draws 880 uA, of which the ring takes 324 uA,
+       against the plan's 350 uA for the ring and 250 uA for the clock
+       drivers, the buffer and the output loads. The switch gates alone,
+       2 x 166 fF swung by 1.2 V at 550 MHz, take 219 uA, and the chains'
+       own gates about as much again.
+     - Open. The converter issue sizes the switches, and the current bench
+       judges the whole block at every corner.
+   * - Gate capacitance on node S
+     - The PMOS bias diode, its copy and the three PMOS starve devices put
+       768 um of 0.35 um gate on node S, about 1.2 pF in saturation by the
+       characterised 1.52 fF/um. The diode runs in weak inversion, where
+       gm/Id is at most 1/(n UT), about 30 1/V, so at IS of 30 uA its
+       transconductance is at most 0.9 mS and the pole at node S lies at or
+       below 120 MHz, falling with IS. This is a hand figure, not a run.
+     - Open for the control stage, whose loop crossover of 12 to 25 MHz
+       must keep its phase margin with this pole at the bottom of the band.

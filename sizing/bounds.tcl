@@ -10,8 +10,10 @@ namespace eval bounds {
     variable edges    {400 550}
     variable settled  {{ss_cold 1.08} {ff_cold 1.2}}
 
+    # The reach is held 10% above the 633 MHz of the specification, so that
+    # wiring the layout adds beyond the study's estimate leaves the row met.
     variable start_margin 1.3
-    variable reach_high   633
+    variable reach_high   700
     variable reach_low    340
 }
 

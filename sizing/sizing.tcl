@@ -98,13 +98,15 @@ sizing::rows {
 # four fingers of 0.42 um a side, with its sources on the starved node. Tied
 # to the rail, a pair that size holds the ring latched to several tens of uA.
 # Each starve device has twice the fingers of its bias diode, so the ring
-# stages carry twice the control current IS.
+# stages carry twice the control current IS. The starve devices are wide so
+# that they keep their drain room at the top of the control range, which
+# sets the reach at ss, 85 C, 1.08 V once junctions and wiring load the ring.
 sizing::rows {
     ring_l              0.35                                        um
-    ring_wn             2.0                                         um
-    ring_wp             4.0                                         um
-    ring_starve_wn      1.5                                         um
-    ring_starve_wp      3.0                                         um
+    ring_wn             4.0                                         um
+    ring_wp             8.0                                         um
+    ring_starve_wn      12.0                                        um
+    ring_starve_wp      24.0                                        um
     ring_starve_nf      8                                           fingers
     ring_diode_nf       4                                           fingers
     ring_keeper_w       0.42                                        um
@@ -117,7 +119,10 @@ sizing::rows {
 
 # The switches are the SC converter's, four on each phase. The clock gap is
 # the largest that the ring study measured at ss, -40 C, 1.08 V up to the
-# top of the control range.
+# top of the control range. The driver chains have three times as much
+# PMOS as NMOS width. With twice as much, each stage of the chain
+# rose more slowly than it fell at ss, 85 C, 1.08 V, so the high pulses
+# shrank along the chain and the phases failed near 720 MHz.
 sizing::rows {
     clock_input_wn      1.0                                         um
     clock_input_wp      2.0                                         um
@@ -125,30 +130,32 @@ sizing::rows {
     clock_latch_wp      1.0                                         um
     clock_second_wn     2.0                                         um
     clock_second_wp     4.0                                         um
-    clock_nand_wn       4.0                                         um
-    clock_nand_wp       4.0                                         um
-    clock_buffer_wn     1.5                                         um
-    clock_buffer_wp     3.0                                         um
-    clock_predriver_wn  4.0                                         um
-    clock_predriver_wp  8.0                                         um
-    clock_driver_wn     10.0                                        um
-    clock_driver_wp     20.0                                        um
+    clock_nand_wn       6.0                                         um
+    clock_nand_wp       6.0                                         um
+    clock_buffer_wn     2.0                                         um
+    clock_buffer_wp     6.0                                         um
+    clock_predriver_wn  5.0                                         um
+    clock_predriver_wp  15.0                                        um
+    clock_driver_wn     12.0                                        um
+    clock_driver_wp     36.0                                        um
     switch_w            14.0                                        um
     switch_l            0.35                                        um
     switch_count        4                                           1
     switch_level        0.3                                         V
-    clock_gap           170                                         ps
+    clock_gap           112                                         ps
 }
 
 # ------------------------------------------------------------------------------
 # Control range
 # ------------------------------------------------------------------------------
 
-# The floor keeps f(IMIN) 30 MHz under the reach bound at ff, 85 C, 1.2 V,
-# and the top gives ss, 85 C, 1.08 V about 4% over its reach bound.
+# The floor keeps f(IMIN) about 30 MHz under the reach bound at ff, 85 C,
+# 1.2 V. The top brings ss, -40 C, 1.08 V, the slowest corner there, just
+# over the reach limit of the sizing. It costs IT of the control stage in
+# every state of the loop.
 sizing::rows {
-    imin                16                                          uA
-    it                  94                                          uA
+    imin                10                                          uA
+    it                  210                                         uA
 }
 
 # ------------------------------------------------------------------------------

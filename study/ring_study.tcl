@@ -7,12 +7,14 @@ namespace eval study {
     variable root   [file dirname [file dirname $script]]
 
     variable supplies  {1.2 1.08}
-    variable currents  {1 2 3 4 6 8 10 12 14 16 18 20 25 30 35 40 45 50 60 70 80 90 100 110 120 140}
+    variable currents  {1 2 3 4 6 8 10 12 14 16 18 20 25 30 35 40 45 50 60 70 80 90 100 110 120 140
+                        160 180 200 240}
     variable bisection 3
     variable ramp      5
     variable stop      100
     variable window    50
     variable step      20
+    variable wiring    12
 
     variable runs    {}
     variable queue   {}
@@ -55,16 +57,9 @@ proc study::corners {limits} {
 
 # VDD ramps from 0 with no initial condition, so the ring starts from rest.
 # The clock phases carry the gates of the SC switches as bench devices.
-proc study::deck {corner vdd current wave {stop ""} {window ""}} {
+proc study::bench {corner vdd current} {
     variable root
     variable ramp
-    variable step
-    if {$stop eq ""} {
-        set stop $study::stop
-    }
-    if {$window eq ""} {
-        set window $study::window
-    }
     set netlists [file join $root build netlists]
     set switch "sky130_fd_pr__nfet_01v8_lvt  w=[sizing::value switch_w]\
         l=[sizing::value switch_l]  m=[sizing::value switch_count]"
@@ -83,6 +78,20 @@ XLOAD1   x      p1     x    0  $switch
 XLOAD2   x      p2     x    0  $switch
 VX       x      0      [sizing::value switch_level]
 
+* wiring estimate
+[wires]
+"
+}
+
+proc study::deck {corner vdd current wave {stop ""} {window ""}} {
+    variable step
+    if {$stop eq ""} {
+        set stop $study::stop
+    }
+    if {$window eq ""} {
+        set window $study::window
+    }
+    return "[bench $corner $vdd $current]
 .control
 set num_threads=1
 tran ${step}p ${stop}n [expr {$stop - $window}]n
@@ -90,6 +99,21 @@ wrdata $wave v(r1a)-v(r1b) v(p1) v(p2)
 .endc
 .end
 "
+}
+
+# One bench capacitor from each ring stage output to ground stands for the
+# wiring of the layout. signoff's extraction of the tiles at their drawn
+# sizes gives 1.6 and 2.2 fF to the drain buses of alf_pair_abba_n and
+# alf_pair_abba_p, 2.5 and 2.8 fF to their gate buses and 2.6 fF to a drain
+# of alf_xpair_n, the five nets that one stage output joins, 11.7 fF in all.
+# Those tiles hold about the ring's own device sizes.
+proc study::wires {} {
+    variable wiring
+    set lines {}
+    foreach node {r1a r1b r2a r2b r3a r3b} {
+        lappend lines [format "%-8s %-6s 0      %gf" CW[string toupper $node] $node $wiring]
+    }
+    return [join $lines \n]
 }
 
 # ------------------------------------------------------------------------------
@@ -117,7 +141,13 @@ proc study::measure {wave vdd} {
     if {$frequency eq "no start"} {
         return [dict create started 0 freq 0 gap {} text "no start"]
     }
-    set gap [edges::phase_gap $rows 2 3 $vdd]
+    if {[catch {edges::phase_gap $rows 2 3 $vdd} gap]} {
+        if {$gap ne "the clock phases show no edge pair"} {
+            error $gap
+        }
+        return [dict create started 1 freq $frequency gap fail \
+            text [format "%7.1f MHz, phases fail" $frequency]]
+    }
     return [dict create started 1 freq $frequency gap $gap \
         text [format "%7.1f MHz, gap %4.0f ps" $frequency $gap]]
 }
@@ -189,6 +219,93 @@ proc study::bisect {corners jobs} {
 }
 
 # ------------------------------------------------------------------------------
+# Supply current
+# ------------------------------------------------------------------------------
+
+namespace eval study {
+    variable supply_conditions {{tt 1.2} {ss_hot 1.08} {ss_cold 1.08}}
+    variable supply_frequency  550
+    variable supplied          {}
+}
+
+# two bias branches of IS and three stages of IS times the starve ratio
+proc study::ring_multiple {} {
+    return [expr {2 + 3 * [sizing::value ring_starve_nf] / [sizing::value ring_diode_nf]}]
+}
+
+# The PMOS bias diode, its copy and the three PMOS starve devices are the
+# whole path of the ring from VDD, so their average currents over the
+# window are the ring's share of the supply.
+proc study::supply_deck {corner vdd current wave} {
+    variable step
+    variable stop
+    variable window
+    set from [expr {$stop - $window}]n
+    set devices {xdp pfet xcp pfet x1.xsp pfet x2.xsp pfet x3.xsp pfet}
+    set saves    {}
+    set parts    {}
+    set measures ""
+    foreach {device type} $devices {
+        set vector @m.xring.$device.msky130_fd_pr__${type}_01v8_lvt\[id\]
+        lappend saves $vector
+        lappend parts "abs(ring_[string map {. _} $device])"
+        append measures "meas tran ring_[string map {. _} $device] avg $vector from=$from to=${stop}n\n"
+    }
+    return "[bench $corner $vdd $current]
+.control
+set num_threads=1
+save v(r1a) v(r1b) v(p1) v(p2) i(vdd) [join $saves]
+tran ${step}p ${stop}n $from
+${measures}meas tran supply_average avg i(vdd) from=$from to=${stop}n
+let ring_ua = ([join $parts { + }]) * 1e6
+let supply_ua = abs(supply_average) * 1e6
+echo \"ring_ua = \$&ring_ua\"
+echo \"supply_ua = \$&supply_ua\"
+wrdata $wave v(r1a)-v(r1b) v(p1) v(p2)
+.endc
+.end
+"
+}
+
+# One run at the current that gives 550 MHz at each supply condition, read
+# from the study's own curve.
+proc study::supply {corners jobs csv} {
+    variable root
+    variable supply_conditions
+    variable supply_frequency
+    variable supplied
+    set curves [curve::read $csv]
+    set batch {}
+    foreach condition $supply_conditions {
+        lassign $condition name vdd
+        set corner [lsearch -inline -exact -index 1 $corners $name]
+        if {$corner eq ""} {
+            error "the specification has no corner $name"
+        }
+        set current [format %.2f [curve::current_at [dict get $curves $condition] $supply_frequency]]
+        set dir [file join $root build ring_study supply_[join $condition _]]
+        file delete -force $dir
+        lappend batch [list [list $name $vdd $current] \
+            [supply_deck $corner $vdd $current [file join $dir wave.txt]] $dir]
+    }
+    set outputs [spice::batch $batch $jobs]
+    set supplied {}
+    foreach job $batch {
+        lassign $job key deck dir
+        lassign [spice::figures [dict get $outputs $key] {ring_ua supply_ua}] ring whole
+        set result [measure [file join $dir wave.txt] [lindex $key 1]]
+        if {![dict get $result started]} {
+            error "the supply run at $key did not start"
+        }
+        lappend supplied [dict create condition [lrange $key 0 1] current [lindex $key 2] \
+            count [expr {[ring_multiple] * [lindex $key 2]}] freq [dict get $result freq] \
+            ring $ring whole $whole]
+        puts [format "%-8s %-5s %6s uA  %7.1f MHz, ring %.0f uA, cell %.0f uA" {*}$key \
+            [dict get $result freq] $ring $whole]
+    }
+}
+
+# ------------------------------------------------------------------------------
 # Outputs
 # ------------------------------------------------------------------------------
 
@@ -255,6 +372,7 @@ proc study::main {jobs} {
 
     set csv [file join $root doc ring_study.csv]
     write_csv $csv $corners
+    supply $corners $jobs $csv
     set cost [cost [lindex $corners 0]]
     puts [format "cost %.4f s per simulated ns at tt, and %.1f s to load the kit in each run" \
         [dict get $cost per_ns] [dict get $cost load]]
@@ -315,6 +433,16 @@ proc study::gaps {condition} {
     return [lsort -real -index 0 $gaps]
 }
 
+# least started current whose clock phases show no edge pair
+proc study::phase_failure {condition} {
+    foreach gap [gaps $condition] {
+        if {[lindex $gap 1] eq "fail"} {
+            return [lindex $gap 0]
+        }
+    }
+    return none
+}
+
 proc study::write_rst {path csv corners cost} {
     variable shown
     variable supplies
@@ -332,6 +460,9 @@ proc study::write_rst {path csv corners cost} {
     lappend lines "This section gives the frequency of the ring cell alf_ring against its control current IS, on schematic, at the seven corners of the specification at 1.2 V and at 1.08 V."
     lappend lines "The control current is drawn from node S, the PMOS bias diode, by a bench source."
     lappend lines "Each clock phase drives the gates of [sizing::value switch_count] SC switches, nfet_01v8_lvt of [sizing::value switch_w] um by [sizing::value switch_l] um with source and drain at [sizing::value switch_level] V, so the ring runs under the load that the converter puts on it."
+    lappend lines "Every transistor line of the ring and its clock drivers carries the drain and source areas and perimeters of its finger row, as the netlist writer gives them, so the junction capacitance that the layout will have is simulated."
+    lappend lines "Each of the six ring stage outputs carries a bench capacitor of $study::wiring fF to ground for the wiring that the layout will add."
+    lappend lines "That is the wiring that signoff's extraction of the tiles at their drawn sizes gives the five tile nets that one stage output joins, the drain buses of the two inverter pairs and of the keeper pair and the gate buses of the next stage's inverter pairs. The capacitor stays until the extraction of the ring gives the figure."
     lappend lines "Every point is its own transient, with VDD ramped from 0 in $ramp ns and no initial condition, so the ring starts from rest."
     lappend lines "The frequency is taken over whole periods of the differential output of the first stage between [expr {$stop - $window}] and $stop ns."
     lappend lines "A point with fewer than four rising edges in that window is recorded as not started, so a ring slower than about [expr {round(3000.0 / $window)}] MHz counts as stopped."
@@ -347,7 +478,7 @@ proc study::write_rst {path csv corners cost} {
     lappend lines [table {Name Value Unit} $rows] ""
 
     lappend lines "2 Start current and band edges" "------------------------------" ""
-    lappend lines "The start current, the currents that give 400 and 550 MHz and the slope df/dIS there are listed in the following table for every condition. The slope is the derivative of the quadratic through the three nearest points. The phase gap is the time between one clock phase falling and the other rising, both at half the supply. The table gives its least and largest value over the started points, and the gap grows with the frequency." ""
+    lappend lines "The start current, the currents that give 400 and 550 MHz and the slope df/dIS there are listed in the following table for every condition. The slope is the derivative of the quadratic through the three nearest points. The phase gap is the time between one clock phase falling and the other rising, both at half the supply. The table gives its least and largest value over the started points where both phases switch, and the least current at which the phases show no edge pair at all. The gap grows with the frequency." ""
     set rows {}
     foreach vdd $supplies {
         foreach corner $corners {
@@ -363,20 +494,43 @@ proc study::write_rst {path csv corners cost} {
                 }
                 lappend row [cell $current %.1f] [cell [dict get $slopes $condition $edge] %.2f]
             }
-            set gaps [gaps [list [dict get $corner name] $vdd]]
-            if {[llength $gaps] == 0} {
+            set condition [list [dict get $corner name] $vdd]
+            set values {}
+            foreach gap [gaps $condition] {
+                if {[string is double -strict [lindex $gap 1]]} {
+                    lappend values [lindex $gap 1]
+                }
+            }
+            if {[llength $values] == 0} {
                 lappend row none none
             } else {
-                set values [lmap gap $gaps {lindex $gap 1}]
                 lappend row [format %.0f [tcl::mathfunc::min {*}$values]] \
                     [format %.0f [tcl::mathfunc::max {*}$values]]
             }
+            lappend row [phase_failure $condition]
             lappend rows $row
         }
     }
-    lappend lines [table {Corner "VDD (V)" "Start (uA)" "I400 (uA)" "df/dIS 400 (MHz/uA)" "I550 (uA)" "df/dIS 550 (MHz/uA)" "Least gap (ps)" "Largest gap (ps)"} $rows] ""
+    lappend lines [table {Corner "VDD (V)" "Start (uA)" "I400 (uA)" "df/dIS 400 (MHz/uA)" "I550 (uA)" "df/dIS 550 (MHz/uA)" "Least gap (ps)" "Largest gap (ps)" "Phases fail (uA)"} $rows] ""
+    set picked [bounds::spread $slopes]
+    lappend lines [format "The slope df/dIS spreads by %.2f to 1 over the fourteen conditions and both band edges, from %.2f MHz/uA at %s V and %s MHz to %.2f MHz/uA at %s V and %s MHz." \
+        [dict get $picked spread] [dict get $picked largest_value] [dict get $picked largest_condition] \
+        [dict get $picked largest_edge] [dict get $picked smallest_value] \
+        [dict get $picked smallest_condition] [dict get $picked smallest_edge]] ""
 
-    set section 3
+    lappend lines "3 Ring current at 550 MHz" "-------------------------" ""
+    lappend lines "The ring current at the control current that gives $study::supply_frequency MHz is listed in the following table. By count it is [format %g [ring_multiple]] x IS, because the two bias branches carry IS each and the starve devices of each of the three stages carry [format %g [expr {([ring_multiple] - 2) / 3.0}]] x IS."
+    lappend lines "A further transient at that current, read from the curve of the study, averaged the currents of the PMOS bias diode, its copy and the three PMOS starve devices over the window. Their sum is the ring's share of the supply. The whole supply current of the cell adds the clock drivers under the switch load."
+    lappend lines "The starve devices carry their full current only while a node is charged or discharged, so the count is an upper bound of the ring's share." ""
+    set rows {}
+    foreach run $study::supplied {
+        lappend rows [list {*}[dict get $run condition] [format %.1f [dict get $run current]] \
+            [format %.0f [dict get $run count]] [format %.1f [dict get $run freq]] \
+            [format %.0f [dict get $run ring]] [format %.0f [dict get $run whole]]]
+    }
+    lappend lines [table {Corner "VDD (V)" "IS (uA)" "Count (uA)" "Run (MHz)" "Ring (uA)" "Cell (uA)"} $rows] ""
+
+    set section 4
     foreach vdd $supplies {
         set title "$section Frequency at $vdd V"
         lappend lines $title [string repeat - [string length $title]] ""
@@ -422,7 +576,7 @@ proc study::write_rst {path csv corners cost} {
 
     set title "$section Simulation cost"
     lappend lines $title [string repeat - [string length $title]] ""
-    lappend lines "The study ran [dict get $cost runs] transients of $stop ns with a largest time step of $step ps, [dict get $cost jobs] at a time with one ngspice thread each."
+    lappend lines "The study ran [dict get $cost runs] transients of $stop ns with a largest time step of $step ps, [dict get $cost jobs] at a time with one ngspice thread each, with the junction areas and the wiring capacitors in every run."
     lappend lines "Its cost was then measured at tt, 1.2 V and 40 uA by two runs alone on one thread, of 2 ns and of 300 ns."
     lappend lines "Their difference gives [format %.4f [dict get $cost per_ns]] s per simulated ns, and each run spends a further [format %.1f [dict get $cost load]] s loading the kit library, whatever its length."
 

@@ -245,18 +245,18 @@ test bounds_start_just_inside {
     expect_equal "unmet starts" [lsearch -all -inline [unmet_bounds $results] start*] {}
 }
 
-# At IMIN + IT = 60.7 uA ss_cold 1.08 gives 12 x 52.7 = 632.4 MHz and
-# ss_hot 1.08 (I0 7.5) 12 x 53.2 = 638.4 MHz. At 60.75 uA ss_cold 1.08 gives
-# 633 MHz.
+# At IMIN + IT = 66.3 uA ss_cold 1.08 gives 12 x 58.3 = 699.6 MHz and
+# ss_hot 1.08 (I0 7.5) 12 x 58.8 = 705.6 MHz. At 66.34 uA ss_cold 1.08 gives
+# 700.08 MHz.
 test bounds_reach_high_just_short {
-    set results [bounds::check [study_case study_limits.csv] 30 30.7 $study_settle]
-    expect_bound $results reach_high {ss_cold 1.08} 632.4 0
-    expect_bound $results reach_high {ss_hot 1.08}  638.4 1
+    set results [bounds::check [study_case study_limits.csv] 30 36.3 $study_settle]
+    expect_bound $results reach_high {ss_cold 1.08} 699.6 0
+    expect_bound $results reach_high {ss_hot 1.08}  705.6 1
     expect_equal "unmet" [unmet_bounds $results] {{reach_high ss_cold 1.08}}
 }
 test bounds_reach_high_just_met {
-    set results [bounds::check [study_case study_limits.csv] 30 30.75 $study_settle]
-    expect_bound $results reach_high {ss_cold 1.08} 633 1
+    set results [bounds::check [study_case study_limits.csv] 30 36.34 $study_settle]
+    expect_bound $results reach_high {ss_cold 1.08} 700.08 1
     expect_equal "unmet" [lsearch -all -inline [unmet_bounds $results] reach_high*] {}
 }
 

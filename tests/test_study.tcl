@@ -104,30 +104,85 @@ test edges_phase_overlap_is_negative {
 # Hand calculation
 # ------------------------------------------------------------------------------
 
-# A starved stage switches once its input has swung most of the supply, so
-# the hand figure takes each stage delay as the time to slew the node by the
-# full supply at the starve current, f = I / (2 N C VDD). C is the gate
+# A starved stage slews its output node at the stage current, and the next
+# stage switches once that node has crossed half the supply, so each stage
+# delay is C VDD / (2 I) and f = I / (N C VDD) for N stages. C holds the gate
 # capacitance of the next inverter pair and of the keeper on the node, from
-# the characterised strong-inversion figures. The hand figure leaves out the
-# overlap between stages and the drain capacitance, so the study may run up
-# to 1.6 times faster. A factor of 2 either way falls outside.
+# the characterised fully-on figures, the drain capacitance of the inverter
+# pair and of the keeper drain, and the study's wiring capacitor. The clock
+# input on the third stage is left out. The fully-on gate figure is the
+# largest the gate shows, so the study may run up to 1.6 times faster. A
+# factor of 2 either way falls outside.
+proc study_hand_frequency {current} {
+    set devices [study_devices]
+    set stage [expr {[sizing::value ring_starve_nf] / [sizing::value ring_diode_nf] * $current * 1e-6}]
+    set n_width [expr {[sizing::value ring_wn] + [sizing::value ring_keeper_w] * [sizing::value ring_keeper_nf]}]
+    set p_width [sizing::value ring_wp]
+    set n_each [expr {[dict get $devices nfet_01v8_lvt,cgg_on,tt] + [dict get $devices nfet_01v8_lvt,cjd,tt]
+        + [dict get $devices nfet_01v8_lvt,cdo,tt]}]
+    set p_each [expr {[dict get $devices pfet_01v8_lvt,cgg_on,tt] + [dict get $devices pfet_01v8_lvt,cjd,tt]
+        + [dict get $devices pfet_01v8_lvt,cdo,tt]}]
+    set node [expr {($n_width * $n_each + $p_width * $p_each + $study::wiring) * 1e-15}]
+    return [expr {$stage / (3 * $node * 1.2) * 1e-6}]
+}
+
 test study_frequency_against_hand_calculation {
     global root
     sizing::evaluate
-    set devices [study_devices]
-    set current 20.0
+    set current 30.0
     set curves [curve::read [file join $root doc ring_study.csv]]
     set measured [curve::freq_at [dict get $curves "tt 1.2"] $current]
-    set ratio [expr {[sizing::value ring_starve_nf] / [sizing::value ring_diode_nf]}]
-    set stage [expr {$ratio * $current * 1e-6}]
-    set n_gate [dict get $devices nfet_01v8_lvt,cgg_on,tt]
-    set p_gate [dict get $devices pfet_01v8_lvt,cgg_on,tt]
-    set node [expr {(([sizing::value ring_wn] + [sizing::value ring_keeper_w] * [sizing::value ring_keeper_nf]) * $n_gate
-        + [sizing::value ring_wp] * $p_gate) * 1e-15}]
-    set hand [expr {$stage / (2.0 * 3 * $node * 1.2) * 1e-6}]
+    set hand [study_hand_frequency $current]
     set quotient [expr {$measured / $hand}]
+    puts [format "      %.1f MHz in the study at %g uA, %.1f MHz by hand" $measured $current $hand]
     if {$quotient < 0.8 || $quotient > 1.6} {
         error "study gives [format %.1f $measured] MHz at $current uA, hand [format %.1f $hand] MHz"
+    }
+}
+
+# The ring's share of the supply in the study's run at 550 MHz, tt, 1.2 V.
+# Each bias branch carries IS. By the slew model above each output conducts
+# during C VDD / I of a period of N C VDD / I, so a stage draws its starve
+# current 2/N of the time, for both outputs. The share is then
+# (2 + 3 x 2 x 2/3) IS = 6 IS, against the count of 8 IS. A tolerance of 20%
+# catches the count itself.
+proc study_supply_row {condition} {
+    global root
+    set channel [open [file join $root doc ring_study.rst]]
+    set text [read $channel]
+    close $channel
+    set section [lindex [regexp -inline {Ring current at 550 MHz.*?\n\n[0-9]} $text] 0]
+    if {$section eq ""} {
+        error "doc/ring_study.rst has no section on the ring current at 550 MHz"
+    }
+    foreach line [split $section \n] {
+        if {[lrange $line 0 1] eq $condition} {
+            if {[llength $line] != 7} {
+                error "the ring current row of $condition has [llength $line] fields, not 7: '$line'"
+            }
+            foreach field [lrange $line 2 end] {
+                if {![string is double -strict $field]} {
+                    error "the ring current row of $condition holds '$field', not a number"
+                }
+            }
+            return [lrange $line 2 end]
+        }
+    }
+    error "doc/ring_study.rst has no ring current row for $condition"
+}
+
+test study_ring_current_against_hand_calculation {
+    sizing::evaluate
+    lassign [study_supply_row {tt 1.2}] current count frequency ring whole
+    set stages [expr {[sizing::value ring_starve_nf] / [sizing::value ring_diode_nf]}]
+    set hand [expr {(2 + 3 * $stages * 2.0 / 3) * $current}]
+    puts [format "      %.0f uA of ring current in the study at %.1f uA, %.0f uA by hand, %.0f uA by count" \
+        $ring $current $hand $count]
+    if {abs($ring / $hand - 1.0) > 0.2} {
+        error "the study gives $ring uA of ring current at $current uA, the hand figure is $hand uA"
+    }
+    if {abs($frequency - 550.0) > 0.03 * 550.0} {
+        error "the supply run at $current uA ran at $frequency MHz, not near 550 MHz"
     }
 }
 
@@ -155,6 +210,36 @@ test study_document_matches_the_sizing {
         incr checked
     }
     expect_equal "recorded sizes" $checked [llength $study::shown]
+}
+
+# The loop may drive IS up to IMIN + IT, where the SC converter must still
+# be clocked, so no condition of the study may lose its phases below it.
+test study_phases_hold_to_the_top_of_the_range {
+    global root
+    sizing::evaluate
+    set top [expr {[sizing::value imin] + [sizing::value it]}]
+    set channel [open [file join $root doc ring_study.rst]]
+    set text [read $channel]
+    close $channel
+    set section [lindex [regexp -inline {Start current and band edges.*?\n\n[0-9]} $text] 0]
+    set checked 0
+    foreach line [split $section \n] {
+        if {![regexp {^([a-z_]+)\s+(1\.2|1\.08)\s} $line -> corner vdd]} {
+            continue
+        }
+        incr checked
+        set failure [lindex $line end]
+        if {$failure eq "none"} {
+            continue
+        }
+        if {![string is double -strict $failure]} {
+            error "the phase failure of $corner $vdd reads '$failure'"
+        }
+        if {$failure <= $top} {
+            error "the clock phases fail at $failure uA at $corner $vdd, within IMIN + IT = $top uA"
+        }
+    }
+    expect_equal "conditions read" $checked 14
 }
 
 test study_holds_all_fourteen_conditions {

@@ -125,11 +125,11 @@ The bound check `sizing/bounds.tcl` reads `doc/ring_study.csv` and judges the co
 | Bound      | Conditions                          | Met when                                             |
 |------------|-------------------------------------|------------------------------------------------------|
 | start      | every corner at 1.2 V and 1.08 V     | IMIN is at least 1.3 times the start current          |
-| reach_high | every corner at 1.08 V               | f(IMIN + IT) is at least 633 MHz                      |
+| reach_high | every corner at 1.08 V               | f(IMIN + IT) is at least 700 MHz                      |
 | reach_low  | every corner at 1.2 V and 1.08 V     | f(IMIN) is at most 340 MHz                            |
 | settle     | ss, -40 C, 1.08 V and ff, -40 C, 1.2 V | f(IMIN + IT) is no higher than the settle frequency |
 
-It also prints df/dIS at 400 and 550 MHz at every condition and the spread between the largest and the smallest. An unmet bound is printed as unmet with its measured figure and does not stop the build. It must be named in the sizing row of `signoff/pending`, which a test confirms. A missing or garbled study, a missing condition or a curve that never starts where a figure is asked is an error or an unmet bound, never a pass.
+The reach limit of 700 MHz is 10% above the 633 MHz of the specification, so that the wiring that the layout adds beyond the study's estimate still leaves the reach row met. It also prints df/dIS at 400 and 550 MHz at every condition and the spread between the largest and the smallest. An unmet bound is printed as unmet with its measured figure and does not stop the build. It must be named in the sizing row of `signoff/pending`, which a test confirms. A missing or garbled study, a missing condition or a curve that never starts where a figure is asked is an error or an unmet bound, never a pass.
 
 ## 8 Ring
 
@@ -145,6 +145,6 @@ The ring cell `alf_ring` in `netlists/alf_ring.spice` is drawn on schematic from
 
 Each of the three stages has two lvt inverters on a starved source pair, one NMOS and one PMOS starve device, and an NMOS cross-coupled keeper pair, the tile alf_xpair_n, with its sources on the starved NMOS node. A PMOS copy of the bias diode feeds the NMOS bias diode, so rise and fall run from one current. Every starve device has twice the fingers of its bias diode, so each stage carries twice IS.
 
-The clock phases come from the third stage. An input inverter on each half and a weak latch across the two make both switch at the differential crossing. Two NAND gates in a latch make the phases, so they are never high together, and the latch feedback is taken before the three-inverter driver chains so that the load on the phases does not slow it.
+The clock phases come from the third stage. An input inverter on each half and a weak latch across the two make both switch at the differential crossing. Two NAND gates in a latch make the phases, so they are never high together, and the latch feedback is taken before the three-inverter driver chains so that the load on the phases does not slow it. The driver chains have three times as much PMOS as NMOS width, so that a high pulse keeps its width along the chain at ss, 85 C, 1.08 V.
 
-The ring study, `make ring-study`, runs `study/ring_study.tcl`. It reads the corners from the specification table, runs one transient per point from a VDD ramp with no initial condition, with one ngspice thread per run and one run folder per point under `build/ring_study/`, and counts edges with `study/edges.tcl`. A point with fewer than four rising edges in the last 50 ns is recorded as not started. It writes `doc/ring_study.csv` and the datasheet section `doc/ring_study.rst`, which holds the sizes it ran with, the start currents, the currents and slopes at both band edges, the frequency tables, the bound report and the cost per simulated ns.
+The ring study, `make ring-study`, runs `study/ring_study.tcl`. It reads the corners from the specification table, runs one transient per point from a VDD ramp with no initial condition, with one ngspice thread per run and one run folder per point under `build/ring_study/`, and counts edges with `study/edges.tcl`. A point with fewer than four rising edges in the last 50 ns is recorded as not started. Every transistor line carries its junction areas, and each of the six stage outputs carries a bench capacitor of 12 fF for the wiring of the layout, the wiring that signoff's extraction of the tiles at their drawn sizes gives the five tile nets that one stage output joins. The capacitor stays until the extraction of the ring gives the figure. At the current that gives 550 MHz at tt, 1.2 V, at ss, 85 C, 1.08 V and at ss, -40 C, 1.08 V, a further run averages the currents of the bias branches and the PMOS starve devices and the whole supply current of the cell. The study writes `doc/ring_study.csv` and the datasheet section `doc/ring_study.rst`, which holds the sizes it ran with, the start currents, the currents and slopes at both band edges, the df/dIS spread, the ring current at 550 MHz, the frequency tables, the bound report and the cost per simulated ns.
