@@ -120,9 +120,10 @@ sizing::rows {
 # The switches are the SC converter's, four on each phase. The clock gap is
 # the largest that the ring study measured at ss, -40 C, 1.08 V up to the
 # top of the control range. The driver chains have three times as much
-# PMOS as NMOS width. With twice as much, each stage of the chain
-# rose more slowly than it fell at ss, 85 C, 1.08 V, so the high pulses
-# shrank along the chain and the phases failed near 720 MHz.
+# PMOS as NMOS width. In exploratory runs, which the project does not
+# keep, chains with twice as much rose more slowly than they fell at
+# ss, 85 C, 1.08 V, so the high pulses shrank along the chain and the
+# phases failed near 720 MHz.
 sizing::rows {
     clock_input_wn      1.0                                         um
     clock_input_wp      2.0                                         um

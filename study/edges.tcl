@@ -133,7 +133,7 @@ proc edges::phase_gap {rows first second vdd} {
         }
     }
     if {[llength $gaps] == 0} {
-        error "the clock phases show no edge pair"
+        return -code error -errorcode {EDGES NO_PAIR} "the clock phases show no edge pair"
     }
     return [tcl::mathfunc::min {*}$gaps]
 }

@@ -141,9 +141,9 @@ proc study::measure {wave vdd} {
     if {$frequency eq "no start"} {
         return [dict create started 0 freq 0 gap {} text "no start"]
     }
-    if {[catch {edges::phase_gap $rows 2 3 $vdd} gap]} {
-        if {$gap ne "the clock phases show no edge pair"} {
-            error $gap
+    if {[catch {edges::phase_gap $rows 2 3 $vdd} gap options]} {
+        if {[dict get $options -errorcode] ne {EDGES NO_PAIR}} {
+            return -options $options $gap
         }
         return [dict create started 1 freq $frequency gap fail \
             text [format "%7.1f MHz, phases fail" $frequency]]

@@ -8,6 +8,22 @@ proc wave_case {name} {
     return [file join $::tests_dir cases $name]
 }
 
+proc study_document {} {
+    set channel [open [file join $::root doc ring_study.rst]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# the text of the numbered section whose title is given, up to the next one
+proc study_section {title} {
+    set section [lindex [regexp -inline "$title.*?\n\n\[0-9\]" [study_document]] 0]
+    if {$section eq ""} {
+        error "doc/ring_study.rst has no section $title"
+    }
+    return $section
+}
+
 proc study_devices {} {
     return [characterise::read_table [file join $::root sizing devices.tcl]]
 }
@@ -100,6 +116,30 @@ test edges_phase_overlap_is_negative {
     }
 }
 
+# The running record with both phase columns held at 0 V: the ring still
+# gives its frequency, and the point is recorded with failed phases.
+test study_measure_records_failed_phases {
+    set channel [open [wave_case study_wave_running.txt]]
+    set lines {}
+    foreach line [split [string trim [read $channel]] \n] {
+        lassign [regexp -all -inline {\S+} $line] t0 v0 t1 v1 t2 v2
+        lappend lines "$t0 $v0 $t1 0.0 $t2 0.0"
+    }
+    close $channel
+    set path [file join [scratch_dir study_phases] wave.txt]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    set result [study::measure $path 1.2]
+    expect_equal "started" [dict get $result started] 1
+    expect_equal "gap" [dict get $result gap] fail
+    expect_error {edges::phase_gap [edges::load $path 3] 2 3 1.2} "the clock phases show no edge pair"
+}
+
+test study_measure_garbled_wave_still_fails {
+    expect_error {study::measure [wave_case study_wave_garbled.txt] 1.2} "*line 11*"
+}
+
 # ------------------------------------------------------------------------------
 # Hand calculation
 # ------------------------------------------------------------------------------
@@ -147,15 +187,7 @@ test study_frequency_against_hand_calculation {
 # (2 + 3 x 2 x 2/3) IS = 6 IS, against the count of 8 IS. A tolerance of 20%
 # catches the count itself.
 proc study_supply_row {condition} {
-    global root
-    set channel [open [file join $root doc ring_study.rst]]
-    set text [read $channel]
-    close $channel
-    set section [lindex [regexp -inline {Ring current at 550 MHz.*?\n\n[0-9]} $text] 0]
-    if {$section eq ""} {
-        error "doc/ring_study.rst has no section on the ring current at 550 MHz"
-    }
-    foreach line [split $section \n] {
+    foreach line [split [study_section "Ring current at 550 MHz"] \n] {
         if {[lrange $line 0 1] eq $condition} {
             if {[llength $line] != 7} {
                 error "the ring current row of $condition has [llength $line] fields, not 7: '$line'"
@@ -195,9 +227,7 @@ test study_ring_current_against_hand_calculation {
 test study_document_matches_the_sizing {
     global root
     sizing::evaluate
-    set channel [open [file join $root doc ring_study.rst]]
-    set text [read $channel]
-    close $channel
+    set text [study_document]
     set checked 0
     foreach name $study::shown {
         if {![regexp -line "^$name\\s+(\\S+)\\s" $text -> recorded]} {
@@ -218,12 +248,8 @@ test study_phases_hold_to_the_top_of_the_range {
     global root
     sizing::evaluate
     set top [expr {[sizing::value imin] + [sizing::value it]}]
-    set channel [open [file join $root doc ring_study.rst]]
-    set text [read $channel]
-    close $channel
-    set section [lindex [regexp -inline {Start current and band edges.*?\n\n[0-9]} $text] 0]
     set checked 0
-    foreach line [split $section \n] {
+    foreach line [split [study_section "Start current and band edges"] \n] {
         if {![regexp {^([a-z_]+)\s+(1\.2|1\.08)\s} $line -> corner vdd]} {
             continue
         }
