@@ -10,7 +10,7 @@ namespace eval sizing {
 }
 
 source [file join $sizing::root sizing characterise.tcl]
-source [file join $sizing::root sizing bounds.tcl]
+source [file join $sizing::root sizing loop.tcl]
 
 # ------------------------------------------------------------------------------
 # Table
@@ -37,6 +37,19 @@ proc sizing::value {name} {
         error "sizing value $name is not evaluated yet"
     }
     return [dict get $table $name value]
+}
+
+# a characterised device figure, read once from the device table
+proc sizing::figure {key} {
+    variable root
+    variable figures
+    if {![info exists figures]} {
+        set figures [characterise::read_table [file join $root sizing devices.tcl]]
+    }
+    if {![dict exists $figures $key]} {
+        error "the device table has no figure $key"
+    }
+    return [dict get $figures $key]
 }
 
 proc sizing::rows {text} {
@@ -75,19 +88,40 @@ sizing::rows {
     vdd_min             1.08                                        V
 }
 
-# The span sets x = 0.1/(Rin IF) and the centre sets VRP - VRN. The trim
-# mirror has a base of 23 half units and legs of 2, 4 and 8, so that its
-# range passes 1.6 and its first step stays under 9%.
+# The span sets x = 0.1/(Rin IF). RR is drawn as the Rin tile, so that both
+# follow one resistor corner, and IR at the tt code sets VRP - VRN. Cf then
+# puts the centre at 475 MHz. The trim mirror's diode has a base leg of 8
+# units and legs of 1, 2 and 4, and its output leg has 8 units, so that
+# IR = IBIAS x 8/(8 + code).
 sizing::rows {
     freq_centre         {($freq_low + $freq_high) / 2.0}            MHz
-    span_x              0.26                                        1
+    span_x              0.30                                        1
     rin                 32.0                                        kohm
     current_feedback    {0.1 / ($rin * $span_x) * 1e3}              uA
-    cap_feedback        50                                          fF
-    vref                {$current_feedback / (2.0 * $cap_feedback * $freq_centre) * 1e6}  mV
-    trim_base           23                                          units
-    trim_leg            2                                           units
+    trim_base           8                                           units
     trim_code_tt        3                                           1
+    current_reference   {double($ibias) * $trim_base / ($trim_base + $trim_code_tt)}  uA
+    resistor_reference  {$rin}                                      kohm
+    vref                {$current_reference * $resistor_reference}  mV
+    cap_feedback        {$current_feedback / (2.0 * $freq_centre * $vref) * 1e6}  fF
+}
+
+# Cf is a square MIM plate whose area and perimeter give its value at tt.
+sizing::rows {
+    mim_area            {[sizing::figure cap_mim_m3_1,ff_per_um2,tt]}  fF/um2
+    mim_perimeter       {[sizing::figure cap_mim_m3_1,ff_per_um,tt]}   fF/um
+    cap_feedback_side   {round(100.0 * (-4.0 * $mim_perimeter + sqrt(16.0 * $mim_perimeter ** 2 + 4.0 * $mim_area * $cap_feedback)) / (2.0 * $mim_area)) / 100.0}  um
+}
+
+# Rin and RR are the tile alf_res_hpo. Each segment is the kit's model at
+# l = L + 0.16 um, the span between its contact slots, and its two heads add
+# the characterised head resistance.
+sizing::rows {
+    rin_width           0.69                                        um
+    rin_segments        4                                           1
+    res_sheet           {[sizing::figure res_high_po_0p69,ohm_per_square,tt]}  ohm
+    res_head            {[sizing::figure res_high_po_0p69,ohm_per_head,tt]}    ohm
+    rin_length          {round(100.0 * (($rin * 1e3 / $rin_segments - $res_head) * $rin_width / $res_sheet - 0.16)) / 100.0}  um
 }
 
 # ------------------------------------------------------------------------------
@@ -150,13 +184,42 @@ sizing::rows {
 # Control range
 # ------------------------------------------------------------------------------
 
-# The floor keeps f(IMIN) about 30 MHz under the reach bound at ff, 85 C,
-# 1.2 V. The top brings ss, -40 C, 1.08 V, the slowest corner there, just
-# over the reach limit of the sizing. It costs IT of the control stage in
-# every state of the loop.
+# The floor keeps f(IMIN) 5% under the bottom of the band at ff, 85 C,
+# 1.2 V, where the ring runs fastest at a given current, and stays above 1.3
+# times the start current at ss, -40 C, 1.08 V. The top brings ss, -40 C,
+# 1.08 V, the slowest corner there, just over the reach limit of the
+# sizing. It costs IT of the control stage in every state of the loop.
 sizing::rows {
-    imin                10                                          uA
+    imin                8                                           uA
     it                  210                                         uA
+}
+
+# ------------------------------------------------------------------------------
+# Control stage
+# ------------------------------------------------------------------------------
+
+# The pair runs in strong inversion, where its gain rises as the square root
+# of the current it sinks from node S. The tail and the floor are copies of
+# the bias current, the floor device narrower by IMIN over that current.
+sizing::rows {
+    control_cm          0.9                                         V
+    control_w           8.0                                         um
+    control_l           0.5                                         um
+    control_nf          8                                           fingers
+    control_bias        10                                          uA
+    control_tail_w      4.0                                         um
+    control_tail_l      1.0                                         um
+    control_tail_nf     {round($it / $control_bias)}                fingers
+    control_floor_w     {$control_tail_w * $imin / $control_bias}   um
+}
+
+# ------------------------------------------------------------------------------
+# Loop
+# ------------------------------------------------------------------------------
+
+# CI holds the largest crossover at a twelfth of the lowest band frequency.
+sizing::rows {
+    cap_integrator      1500                                        fF
 }
 
 # ------------------------------------------------------------------------------
@@ -172,13 +235,13 @@ proc sizing::tiles {} {
         alf_finger_p     {W 2.0 L 0.35 NF 4} \
         alf_pair_abba_n  {W 1.0 L 0.5 U 2} \
         alf_pair_abba_p  {W 2.0 L 0.5 U 2} \
-        alf_mirror_n     {W 1.0 L 0.5 LEGS {11 1 2 4 11}} \
+        alf_mirror_n     [list W 1.0 L 0.5 LEGS [list [value trim_base] 1 2 4 [value trim_base]]] \
         alf_mirror_p     {W 2.0 L 0.5 LEGS {2 1 1 2}} \
         alf_xpair_n      [list W [value ring_keeper_w] L [value ring_l] \
                               U [expr {int([value ring_keeper_nf]) / 2}]] \
         alf_xpair_p      {W 1.0 L 0.35 U 2} \
         alf_follower_nvt {W 1.0 L 0.5 U 2} \
-        alf_res_hpo      {W 0.69 L 5.0 N 4}]
+        alf_res_hpo      [list W [value rin_width] L [value rin_length] N [value rin_segments]]]
 }
 
 # ------------------------------------------------------------------------------
@@ -210,11 +273,11 @@ proc sizing::resistor_ratio {devices corner} {
     return [expr {$sheet / [device $devices res_high_po_0p69,ohm_per_square,tt]}]
 }
 
-# Cf is a square plate whose side gives the table's value at tt.
-proc sizing::cap_value {devices corner} {
+# A MIM capacitor is a square plate whose side gives the table's value at tt.
+proc sizing::cap_value {devices corner {name cap_feedback}} {
     set area      [device $devices cap_mim_m3_1,ff_per_um2,tt]
     set perimeter [device $devices cap_mim_m3_1,ff_per_um,tt]
-    set target    [value cap_feedback]
+    set target    [value $name]
     set side [expr {(-4.0 * $perimeter + sqrt(16.0 * $perimeter ** 2 + 4.0 * $area * $target))
         / (2.0 * $area)}]
     set which [cap_corner $corner]
@@ -228,8 +291,7 @@ proc sizing::span {devices corner} {
 
 proc sizing::trim_factor {code} {
     set base [value trim_base]
-    set leg  [value trim_leg]
-    return [expr {double($base + $leg * $code) / ($base + $leg * [value trim_code_tt])}]
+    return [expr {double($base + $code) / ($base + [value trim_code_tt])}]
 }
 
 # The centre moves as 1/(RR Cf) with the corner and as the trim factor with
@@ -249,6 +311,20 @@ proc sizing::best_code {devices corner} {
         }
     }
     return [lindex $best 0]
+}
+
+# VRP - VRN at a corner and code, in mV
+proc sizing::reference_voltage {devices corner code} {
+    return [expr {[value ibias] * double([value trim_base]) / ([value trim_base] + $code)
+        * [value resistor_reference] * [resistor_ratio $devices $corner]}]
+}
+
+# The converter's share of the loop gain, 2 Cf (VRP - VRN)/CI in V at the
+# best code, with Cf and CI at the capacitor corner.
+proc sizing::converter_term {devices corner} {
+    set code [best_code $devices $corner]
+    return [expr {2.0 * [cap_value $devices $corner] / [cap_value $devices $corner cap_integrator]
+        * [reference_voltage $devices $corner $code] * 1e-3}]
 }
 
 # Each transfer passes through two switches in series. The capacitor has
@@ -321,28 +397,92 @@ proc sizing::write_file {path text} {
 # Report
 # ------------------------------------------------------------------------------
 
-proc sizing::report {devices study} {
+namespace eval sizing {
+    variable margin_limit 25.0
+    variable band_top     0.97
+    variable band_bottom  0.95
+}
+
+proc sizing::band {devices corner} {
+    set x    [span $devices $corner]
+    set code [best_code $devices $corner]
+    set fc   [centre $devices $corner $code]
+    return [dict create x $x code $code fc $fc high [expr {$fc * (1 + $x)}] \
+        low [expr {$fc * (1 - $x)}]]
+}
+
+# The bottom of the band at the best code, lowest over the corners
+proc sizing::lowest_frequency {devices} {
     variable corners
+    return [tcl::mathfunc::min {*}[lmap corner $corners {dict get [band $devices $corner] low}]]
+}
+
+proc sizing::ratio {numerator denominator} {
+    if {![string is double -strict $denominator]} {
+        return $denominator
+    }
+    return [format %.3f [expr {$numerator / $denominator}]]
+}
+
+proc sizing::report {devices study control} {
+    variable corners
+    variable margin_limit
+    variable band_top
+    variable band_bottom
+    set curves [bounds::load $study]
+    set imin [value imin]
+    set top  [expr {$imin + [value it]}]
+    set unmet 0
+
+    # span and trim
     puts "Span and trim"
     puts ""
-    puts [format "%-9s %-7s %-6s %-11s %-11s %-11s %s" corner x code "fc MHz" \
-        "f high MHz" "f low MHz" "margin MHz"]
+    set layout "%-9s %-7s %-6s %-11s %-11s %-11s %-12s %s"
+    puts [format $layout corner x code "fc MHz" "f high MHz" "f low MHz" "margin MHz" \
+        "reach ratio"]
     foreach corner $corners {
-        set x    [span $devices $corner]
-        set code [best_code $devices $corner]
-        set fc   [centre $devices $corner $code]
-        set high [expr {$fc * (1 + $x)}]
-        set low  [expr {$fc * (1 - $x)}]
+        set figures [band $devices $corner]
+        dict with figures {}
         set margin [expr {min($high - [value freq_high], [value freq_low] - $low)}]
-        puts [format "%-9s %-7.3f %-6d %-11.1f %-11.1f %-11.1f %.1f" $corner $x $code $fc \
-            $high $low $margin]
+        set reach [bounds::frequency [dict get $curves "$corner 1.08"] $top]
+        set text [format %.1f $margin]
+        if {$margin < $margin_limit} {
+            incr unmet
+            append text " unmet"
+        }
+        puts [format $layout $corner [format %.3f $x] $code [format %.1f $fc] \
+            [format %.1f $high] [format %.1f $low] $text [ratio $high $reach]]
     }
     puts ""
-    puts [format "trim range %.3f, largest step %.1f%%" \
+    puts [format "trim range %.3f, largest step %.1f%%, least margin %g MHz" \
         [expr {[trim_factor 7] / [trim_factor 0]}] \
-        [expr {100.0 * ([trim_factor 1] / [trim_factor 0] - 1)}]]
+        [expr {100.0 * ([trim_factor 1] / [trim_factor 0] - 1)}] $margin_limit]
     puts ""
 
+    # band bound
+    puts "Band bound at the best code"
+    puts ""
+    set layout "%-13s %-6s %-16s %-16s %s"
+    puts [format $layout condition code "top ratio" "bottom ratio" result]
+    foreach condition [bounds::conditions] {
+        set figures [band $devices [lindex $condition 0]]
+        dict with figures {}
+        set points [dict get $curves $condition]
+        set upper [ratio $high [bounds::frequency $points $top]]
+        set lower [ratio [bounds::frequency $points $imin] $low]
+        set met [expr {[string is double -strict $upper] && $upper <= $band_top
+            && [string is double -strict $lower] && $lower <= $band_bottom}]
+        if {!$met} {
+            incr unmet
+        }
+        puts [format $layout $condition $code $upper $lower [expr {$met ? "met" : "unmet"}]]
+    }
+    puts ""
+    puts "top ratio fc x (1 + x) / f(IMIN + IT), max $band_top;\
+        bottom ratio f(IMIN) / (fc x (1 - x)), max $band_bottom"
+    puts ""
+
+    # settle
     set settle [dict create]
     foreach condition {{ss_cold 1.08} {ff_cold 1.2}} {
         set frequency [settle_frequency $devices $condition]
@@ -350,15 +490,42 @@ proc sizing::report {devices study} {
         puts [format "settle frequency at %-13s %.0f MHz" $condition $frequency]
     }
     puts ""
-    return [bounds::report $study [value imin] [value it] $settle]
+    incr unmet [bounds::report $study $imin [value it] $settle]
+    puts ""
+
+    # loop gain
+    set converter [dict create]
+    foreach corner $corners {
+        dict set converter $corner [converter_term $devices $corner]
+    }
+    set entries [loop::crossovers [loop::read $control] [bounds::slopes $study] $converter]
+    puts "Loop gain at the best code, CI [format %.4g [value cap_integrator]] fF"
+    puts ""
+    set layout "%-13s %-6s %-15s %-15s %-16s %s"
+    puts [format $layout condition edge "dIS/dV uA/V" "df/dIS MHz/uA" "2 Cf dV/CI mV" \
+        "crossover MHz"]
+    foreach entry $entries {
+        dict with entry {}
+        puts [format $layout $condition $edge [format %.1f $gain] \
+            [expr {[string is double -strict $slope] ? [format %.3f $slope] : $slope}] \
+            [format %.2f [expr {$term * 1e3}]] \
+            [expr {[string is double -strict $crossover] ? [format %.2f $crossover] : $crossover}]]
+    }
+    puts ""
+    lassign [loop::judge $entries [lowest_frequency $devices]] lines count
+    puts [join $lines \n]
+    incr unmet $count
+    puts ""
+    puts "$unmet figures unmet"
+    return $unmet
 }
 
-proc sizing::main {devices_path study out} {
+proc sizing::main {devices_path study control out} {
     set devices [characterise::read_table $devices_path]
     evaluate
     write_spice [file join $out params.spice]
     write_tcl   [file join $out params.tcl]
-    set unmet [report $devices $study]
+    set unmet [report $devices $study $control]
     puts ""
     puts "wrote [file join $out params.spice] and params.tcl"
     return $unmet
@@ -366,11 +533,12 @@ proc sizing::main {devices_path study out} {
 
 if {[info exists argv0] && [file normalize $argv0] eq $sizing::script} {
     set out   [file join $sizing::root build sizing]
-    set study [file join $sizing::root doc ring_study.csv]
+    set study   [file join $sizing::root doc ring_study.csv]
+    set control [file join $sizing::root doc control_study.csv]
     if {[llength $argv] > 0} {
         set out [file normalize [lindex $argv 0]]
     }
-    if {[catch {sizing::main [file join $sizing::root sizing devices.tcl] $study $out} message]} {
+    if {[catch {sizing::main [file join $sizing::root sizing devices.tcl] $study $control $out} message]} {
         puts stderr "sizing.tcl: $message"
         exit 1
     }

@@ -82,17 +82,17 @@ test sizing_refuses_a_non_numeric_result {
 # ------------------------------------------------------------------------------
 
 # x = 0.1 / (Rin IF) with IF fixed, and Rin follows the sheet resistance.
-# At tt that is the target 0.26. At ss_hot the sheet is 382.4 ohm against
-# 325.0 ohm, so x falls to 0.26 x 325.0 / 382.4.
+# At tt that is the target 0.30. At ss_hot the sheet is 382.4 ohm against
+# 325.0 ohm, so x falls to 0.30 x 325.0 / 382.4.
 test sizing_span_at_tt_and_ss_hot {
     set devices [sizing_devices]
     sizing::evaluate
     set tt [sizing::span $devices tt]
     set hot [sizing::span $devices ss_hot]
-    if {abs($tt - 0.26) > 0.001} {
+    if {abs($tt - 0.30) > 0.001} {
         error "x at tt is $tt"
     }
-    set hand [expr {0.26 * 324.972 / 382.377}]
+    set hand [expr {0.30 * 324.972 / 382.377}]
     if {abs($hot - $hand) > 0.002} {
         error "x at ss_hot is $hot, hand [format %.4f $hand]"
     }
@@ -108,11 +108,17 @@ test sizing_trim_codes_at_both_ends {
     expect_equal "code at ff_cold" [sizing::best_code $devices ff_cold] 0
 }
 
-# VRP - VRN = IF / (2 Cf fc) = 12.019 uA / (2 x 50 fF x 475 MHz) = 253.0 mV.
+# VRP - VRN = IR x RR = 10 uA x 8/11 x 32 kohm = 232.73 mV at the tt code,
+# and Cf = IF / (2 fc (VRP - VRN)) = 10.417 uA / (2 x 475 MHz x 232.73 mV)
+# = 47.11 fF, with IF = 0.1 V / (32 kohm x 0.30).
 test sizing_reference_voltage_against_hand {
     sizing::evaluate
     set vref [sizing::value vref]
-    if {abs($vref - 253.04) > 0.1} {
+    if {abs($vref - 232.73) > 0.01} {
         error "VRP - VRN is $vref mV"
+    }
+    set cap [sizing::value cap_feedback]
+    if {abs($cap - 47.11) > 0.01} {
+        error "Cf is $cap fF"
     }
 }

@@ -1,0 +1,156 @@
+# ==============================================================================
+# test_loop.tcl : control stage gain and loop gain spread
+# ==============================================================================
+
+source [file join $root sizing sizing.tcl]
+source [file join $root study control_study.tcl]
+
+proc loop_entry {condition edge crossover} {
+    return [dict create condition $condition edge $edge gain 1.0 slope 1.0 term 1.0 \
+        crossover $crossover]
+}
+
+# ------------------------------------------------------------------------------
+# Reading the control stage study
+# ------------------------------------------------------------------------------
+
+test loop_reads_the_control_study {
+    global root
+    set gains [loop::read [file join $root doc control_study.csv]]
+    expect_equal "conditions" [dict size $gains] 14
+    foreach condition [dict keys $gains] {
+        expect_equal "edges of $condition" [dict size [dict get $gains $condition]] 2
+    }
+}
+
+test loop_refuses_a_garbled_gain {
+    global tests_dir
+    expect_error {loop::read [file join $tests_dir cases control_garbled.csv]} \
+        "*line 7: gain_ua_per_v '1o23.3' is not a number"
+}
+
+test loop_refuses_a_missing_condition {
+    global tests_dir
+    expect_error {loop::read [file join $tests_dir cases control_missing.csv]} \
+        "*no gain for ff_hot 1.08 at 400 MHz"
+}
+
+test loop_refuses_a_repeated_row {
+    global tests_dir
+    expect_error {loop::read [file join $tests_dir cases control_twice.csv]} \
+        "*line 30: tt 1.2 at 550 MHz is given twice"
+}
+
+test loop_refuses_a_missing_file {
+    global tests_dir
+    expect_error {loop::read [file join $tests_dir cases no_such_control.csv]} "*no such file"
+}
+
+# ------------------------------------------------------------------------------
+# Spread and crossover limits
+# ------------------------------------------------------------------------------
+
+test loop_spread_just_inside_and_just_past {
+    set inside [list [loop_entry "tt 1.2" 400 10.0] [loop_entry "ss_hot 1.08" 550 19.9]]
+    set past   [list [loop_entry "tt 1.2" 400 10.0] [loop_entry "ss_hot 1.08" 550 20.1]]
+    expect_equal "unmet inside" [lindex [loop::judge $inside 300.0] 1] 0
+    expect_equal "unmet past" [lindex [loop::judge $past 300.0] 1] 1
+}
+
+test loop_crossover_just_inside_and_just_past {
+    set inside [list [loop_entry "tt 1.2" 400 20.0] [loop_entry "ff_cold 1.2" 550 24.9]]
+    set past   [list [loop_entry "tt 1.2" 400 20.0] [loop_entry "ff_cold 1.2" 550 25.1]]
+    expect_equal "unmet inside" [lindex [loop::judge $inside 300.0] 1] 0
+    expect_equal "unmet past" [lindex [loop::judge $past 300.0] 1] 1
+}
+
+test loop_spread_picks_in_both_orders {
+    set entries [list [loop_entry "tt 1.2" 400 12.0] [loop_entry "ss_hot 1.08" 550 6.0] \
+        [loop_entry "ff_cold 1.2" 550 18.0] [loop_entry "ff_hot 1.2" 400 6.0]]
+    foreach order [list $entries [lreverse $entries]] {
+        set picked [loop::spread $order]
+        expect_equal "spread" [dict get $picked spread] 3.0
+        expect_equal "largest" [dict get $picked largest condition] "ff_cold 1.2"
+        expect_equal "smallest" [dict get $picked smallest condition] "ff_hot 1.2"
+    }
+}
+
+test loop_spread_refuses_an_unknown_gain {
+    set entries [list [loop_entry "tt 1.2" 400 12.0] [loop_entry "ss_hot 1.08" 550 "reaches only 520 MHz"]]
+    expect_error {loop::spread $entries} "*ss_hot 1.08 and 550 MHz is not known, reaches only 520 MHz"
+}
+
+# ------------------------------------------------------------------------------
+# Figures against hand values
+# ------------------------------------------------------------------------------
+
+# At ss_hot the code is 7, so IR = 10 uA x 8/15 = 5.333 uA, and RR is
+# 32 kohm x 382.377/324.972 = 37.652 kohm, so VRP - VRN = 200.81 mV. Cf and
+# CI are square MIM plates of 4.704 and 27.24 um, the sides that give 47.11
+# and 1500 fF at tt. At the high capacitor corner of 2.2273 fF/um2 and
+# 0.2832 fF/um they hold
+#   Cf = 2.2273 x 4.704^2 + 4 x 0.2832 x 4.704  =   54.62 fF
+#   CI = 2.2273 x 27.24^2 + 4 x 0.2832 x 27.24  = 1683.5 fF
+# With the study's gain and slope at 1.08 V and 550 MHz the crossover is
+#   g x df/dIS x 2 Cf (VRP - VRN) / CI / (2 pi).
+test loop_crossover_against_hand {
+    global root
+    set devices [characterise::read_table [file join $root sizing devices.tcl]]
+    sizing::evaluate
+    set term [sizing::converter_term $devices ss_hot]
+    set hand [expr {2.0 * 54.62 / 1683.5 * 0.20081}]
+    if {abs($term / $hand - 1.0) > 0.02} {
+        error "2 Cf (VRP - VRN)/CI at ss_hot is $term V, hand $hand V"
+    }
+    set gains  [loop::read [file join $root doc control_study.csv]]
+    set slopes [bounds::slopes [file join $root doc ring_study.csv]]
+    set entries [loop::crossovers $gains $slopes [dict create ss_hot $term tt 1 tt_cold 1 \
+        tt_hot 1 ss_cold 1 ff_cold 1 ff_hot 1]]
+    foreach entry $entries {
+        if {[dict get $entry condition] eq "ss_hot 1.08" && [dict get $entry edge] == 550} {
+            set gain  [dict get $gains "ss_hot 1.08" 550]
+            set slope [dict get $slopes "ss_hot 1.08" 550]
+            set want [expr {$gain * $slope * $hand / (2.0 * acos(-1))}]
+            if {abs([dict get $entry crossover] / $want - 1.0) > 0.02} {
+                error "crossover [dict get $entry crossover] MHz, hand $want MHz"
+            }
+        }
+    }
+}
+
+# The gain of the sweep against the pair's own gm at the same point. With
+# the pair's output conductances left out, IS moves by gmA gmB/(gmA + gmB)
+# per volt of Vod, twice that per volt of one output's swing.
+test control_gain_against_operating_point {
+    global root
+    sizing::evaluate
+    set corners [study::corners [file join $root signoff pfm.limits.toml]]
+    set tt [lindex $corners 0]
+    set dir [scratch_dir control_gain]
+    set channel [open [file join $root doc control_study.csv]]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set row {}
+    foreach line [lrange $lines 1 end] {
+        if {[lrange [split $line ,] 0 2] eq {tt 1.2 400}} {
+            set row [split $line ,]
+        }
+    }
+    if {$row eq ""} {
+        error "the control stage study has no row for tt 1.2 at 400 MHz"
+    }
+    lassign $row corner vdd edge current vod gain
+    set deck [control::deck $tt 1.2 [file join $dir wave.txt]]
+    set op "op\nlet gma = @m.xdut.xa.msky130_fd_pr__nfet_01v8_lvt\[gm\]\
+        \nlet gmb = @m.xdut.xb.msky130_fd_pr__nfet_01v8_lvt\[gm\]\
+        \nlet pair = 2 * gma * gmb / (gma + gmb) * 1e6\necho \"pair = \$&pair\"\n"
+    set deck [string map [list "VD       vd     0      0" "VD       vd     0      $vod"] $deck]
+    set first [string first "dc VD" $deck]
+    set last  [string first "\n" $deck [string first "wrdata" $deck]]
+    set deck [string replace $deck $first $last $op]
+    set pair [spice::figures [spice::run $deck $dir] pair]
+    if {abs($pair / $gain - 1.0) > 0.1} {
+        error "the sweep gives $gain uA/V at tt 1.2 and 400 MHz, the operating point $pair uA/V"
+    }
+    puts [format "      %.1f uA/V by the sweep, %.1f uA/V from gm" $gain $pair]
+}
