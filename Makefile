@@ -16,11 +16,14 @@ NETLISTS := $(patsubst netlists/%.spice,$(BUILD)/netlists/%.spice,$(wildcard net
 LAYOUTS  := $(patsubst %,$(BUILD)/mag/%.mag,$(TILES))
 SIZING   := $(BUILD)/sizing/params.tcl
 SIZERS   := sizing/sizing.tcl sizing/devices.tcl sizing/characterise.tcl \
-            sizing/bounds.tcl study/curve.tcl doc/ring_study.csv
+            sizing/bounds.tcl sizing/loop.tcl study/curve.tcl doc/ring_study.csv \
+            doc/control_study.csv doc/converter.csv
 
 export PDK_ROOT
 
-.PHONY: all characterise sizing ring-study netlists tiles check-layout test signoff clean
+.PHONY: all characterise sizing ring-study control-study converter-study reference-study \
+        netlists tiles \
+        check-layout test signoff clean
 
 all: netlists tiles signoff
 
@@ -39,6 +42,15 @@ $(SIZING): $(SIZERS)
 
 ring-study: netlists
 	tclsh study/ring_study.tcl
+
+control-study: netlists
+	tclsh study/control_study.tcl
+
+converter-study: netlists
+	tclsh study/converter_study.tcl
+
+reference-study: netlists
+	tclsh study/reference_study.tcl
 
 # ------------------------------------------------------------------------------
 # Netlists and tiles

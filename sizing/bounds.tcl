@@ -15,6 +15,7 @@ namespace eval bounds {
     variable start_margin 1.3
     variable reach_high   700
     variable reach_low    340
+    variable settle_limit 0.001
 }
 
 source [file join [file dirname [file dirname $bounds::script]] study curve.tcl]
@@ -57,13 +58,15 @@ proc bounds::amount {name text} {
     return $value
 }
 
-# Keys are rewritten as corner and vdd in %g, so "ff_cold 1.20" is accepted.
-proc bounds::settle_limits {settle} {
+# The settle errors come from the converter study, 1 - top/slow for the
+# charge per transfer at IMIN + IT against a slow clock. Keys are rewritten
+# as corner and vdd in %g, so "ff_cold 1.20" is accepted.
+proc bounds::settle_errors {settle} {
     variable settled
     if {[catch {dict size $settle}]} {
-        error "settle frequencies '$settle' are not a list of condition and MHz"
+        error "settle errors '$settle' are not a list of condition and error"
     }
-    set limits {}
+    set errors {}
     dict for {condition text} $settle {
         lassign $condition corner vdd
         if {[llength $condition] != 2 || [catch {curve::decimal $vdd} vdd]} {
@@ -71,16 +74,46 @@ proc bounds::settle_limits {settle} {
         }
         set condition "$corner [format %g $vdd]"
         if {$condition ni $settled} {
-            error "settle frequency given for $condition, which has no settle bound"
+            error "settle error given for $condition, which has no settle bound"
         }
-        dict set limits $condition [amount "settle frequency of $condition" $text]
+        if {[catch {curve::decimal $text} value]} {
+            error "settle error of $condition $value"
+        }
+        dict set errors $condition $value
     }
     foreach condition $settled {
-        if {![dict exists $limits $condition]} {
-            error "no settle frequency for $condition"
+        if {![dict exists $errors $condition]} {
+            error "no settle error for $condition"
         }
     }
-    return $limits
+    return $errors
+}
+
+# Returns a dict of condition and settle error from the converter study's
+# CSV, whose columns are corner, vdd, code, top_mhz, slow_mhz, top_ff,
+# slow_ff and error.
+proc bounds::read_settle {path} {
+    set columns {corner vdd code top_mhz slow_mhz top_ff slow_ff error}
+    if {![file readable $path]} {
+        error "$path: no such file"
+    }
+    set channel [open $path]
+    set lines [split [string trim [::read $channel]] \n]
+    close $channel
+    if {[lmap field [split [lindex $lines 0] ,] {string trim $field}] ne $columns} {
+        error "$path line 1: the columns are not {$columns}"
+    }
+    set settle {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [lmap field [split $line ,] {string trim $field}]
+        if {[llength $fields] != [llength $columns]} {
+            error "$path line $number holds [llength $fields] fields, not [llength $columns]"
+        }
+        dict set settle [lrange $fields 0 1] [lindex $fields end]
+    }
+    return [settle_errors $settle]
 }
 
 # ------------------------------------------------------------------------------
@@ -111,6 +144,7 @@ proc bounds::check {csv imin it settle} {
     variable reach_high
     variable reach_low
     variable settled
+    variable settle_limit
 
     set imin [amount IMIN $imin]
     set it   [amount IT $it]
@@ -120,7 +154,7 @@ proc bounds::check {csv imin it settle} {
     if {$it <= 0} {
         error "IT [format %g $it] uA is not positive"
     }
-    set limits [settle_limits $settle]
+    set errors [settle_errors $settle]
     set curves [load $csv]
     set top [expr {$imin + $it}]
     set results {}
@@ -158,10 +192,9 @@ proc bounds::check {csv imin it settle} {
 
     # settle
     foreach condition $settled {
-        set limit [dict get $limits $condition]
-        set freq [frequency [dict get $curves $condition] $top]
-        set met [expr {[string is double -strict $freq] && $freq <= $limit}]
-        lappend results [result settle $condition $freq $limit $met]
+        set error [dict get $errors $condition]
+        set met [expr {abs($error) <= $settle_limit}]
+        lappend results [result settle $condition $error $settle_limit $met]
     }
     return $results
 }
@@ -271,14 +304,20 @@ proc bounds::report {csv imin it settle {channel stdout}} {
         switch -- $bound {
             start      {set unit uA;  set relation max}
             reach_high {set unit MHz; set relation min}
+            settle     {set unit %;   set relation "max abs"}
             default    {set unit MHz; set relation max}
         }
         if {!$met} {
             incr unmet
         }
-        lappend lines [format $layout $bound $condition \
-            [quantity $measured $unit] "$relation [quantity $limit $unit]" \
-            [expr {$met ? "met" : "unmet"}]]
+        set measured_text [quantity $measured $unit]
+        set limit_text    [quantity $limit $unit]
+        if {$bound eq "settle"} {
+            set measured_text "[format %+.3f [expr {100.0 * $measured}]] %"
+            set limit_text    "[format %g [expr {100.0 * $limit}]] %"
+        }
+        lappend lines [format $layout $bound $condition $measured_text \
+            "$relation $limit_text" [expr {$met ? "met" : "unmet"}]]
     }
 
     # slopes
@@ -317,14 +356,12 @@ proc bounds::report {csv imin it settle {channel stdout}} {
 # ------------------------------------------------------------------------------
 
 if {[info exists argv0] && [file normalize $argv0] eq $bounds::script} {
-    if {[llength $argv] != 5} {
-        puts stderr "usage: tclsh sizing/bounds.tcl CSV IMIN IT\
-            SETTLE_SS_COLD_1.08 SETTLE_FF_COLD_1.2"
+    if {[llength $argv] != 4} {
+        puts stderr "usage: tclsh sizing/bounds.tcl CSV IMIN IT CONVERTER_CSV"
         exit 1
     }
-    lassign $argv csv imin it settle_ss_cold settle_ff_cold
-    set settle [dict create "ss_cold 1.08" $settle_ss_cold "ff_cold 1.2" $settle_ff_cold]
-    if {[catch {bounds::report $csv $imin $it $settle} message]} {
+    lassign $argv csv imin it converter
+    if {[catch {bounds::report $csv $imin $it [bounds::read_settle $converter]} message]} {
         puts stderr $message
         exit 1
     }

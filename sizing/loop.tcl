@@ -159,12 +159,12 @@ proc loop::judge {entries lowest} {
     incr unmet [expr {!$spread_met}]
     incr unmet [expr {!$crossing_met}]
     set lines {}
-    lappend lines [format "loop gain spread %.3g, largest at %s and %s MHz, smallest at %s and %s MHz,\
+    lappend lines [format "loop gain spread %.2f, largest at %s and %s MHz, smallest at %s and %s MHz,\
         max %.3g, %s" [dict get $picked spread] \
         [dict get $largest condition] [dict get $largest edge] \
         [dict get $smallest condition] [dict get $smallest edge] $spread_limit \
         [expr {$spread_met ? "met" : "unmet"}]]
-    lappend lines [format "crossover from %.3g to %.3g MHz, max %.3g MHz (a twelfth of %.4g MHz), %s" \
+    lappend lines [format "loop crossover from %.1f to %.1f MHz, max %.1f MHz (a twelfth of %.1f MHz), %s" \
         [dict get $smallest crossover] [dict get $largest crossover] $limit $lowest \
         [expr {$crossing_met ? "met" : "unmet"}]]
     return [list $lines $unmet]

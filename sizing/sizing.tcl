@@ -89,8 +89,8 @@ sizing::rows {
 }
 
 # The span sets x = 0.1/(Rin IF). RR is drawn as the Rin tile, so that both
-# follow one resistor corner, and IR at the tt code sets VRP - VRN. Cf then
-# puts the centre at 475 MHz. The trim mirror's diode has a base leg of 8
+# follow one resistor corner, and IR at the tt code sets VRP - VRN. The trim
+# mirror's diode has a base leg of 8
 # units and legs of 1, 2 and 4, and its output leg has 8 units, so that
 # IR = IBIAS x 8/(8 + code).
 sizing::rows {
@@ -103,25 +103,17 @@ sizing::rows {
     current_reference   {double($ibias) * $trim_base / ($trim_base + $trim_code_tt)}  uA
     resistor_reference  {$rin}                                      kohm
     vref                {$current_reference * $resistor_reference}  mV
-    cap_feedback        {$current_feedback / (2.0 * $freq_centre * $vref) * 1e6}  fF
-}
-
-# Cf is a square MIM plate whose area and perimeter give its value at tt.
-sizing::rows {
-    mim_area            {[sizing::figure cap_mim_m3_1,ff_per_um2,tt]}  fF/um2
-    mim_perimeter       {[sizing::figure cap_mim_m3_1,ff_per_um,tt]}   fF/um
-    cap_feedback_side   {round(100.0 * (-4.0 * $mim_perimeter + sqrt(16.0 * $mim_perimeter ** 2 + 4.0 * $mim_area * $cap_feedback)) / (2.0 * $mim_area)) / 100.0}  um
 }
 
 # Rin and RR are the tile alf_res_hpo. Each segment is the kit's model at
 # l = L + 0.16 um, the span between its contact slots, and its two heads add
-# the characterised head resistance.
+# the characterised head resistance. L is rounded to 0.1 um.
 sizing::rows {
     rin_width           0.69                                        um
     rin_segments        4                                           1
     res_sheet           {[sizing::figure res_high_po_0p69,ohm_per_square,tt]}  ohm
     res_head            {[sizing::figure res_high_po_0p69,ohm_per_head,tt]}    ohm
-    rin_length          {round(100.0 * (($rin * 1e3 / $rin_segments - $res_head) * $rin_width / $res_sheet - 0.16)) / 100.0}  um
+    rin_length          {round(10.0 * (($rin * 1e3 / $rin_segments - $res_head) * $rin_width / $res_sheet - 0.16)) / 10.0}  um
 }
 
 # ------------------------------------------------------------------------------
@@ -151,9 +143,8 @@ sizing::rows {
 # Clock phases and switch load
 # ------------------------------------------------------------------------------
 
-# The switches are the SC converter's, four on each phase. The clock gap is
-# the largest that the ring study measured at ss, -40 C, 1.08 V up to the
-# top of the control range. The driver chains have three times as much
+# The switches are the SC converter's, four on each phase, at the level of
+# the summing nodes. The driver chains have three times as much
 # PMOS as NMOS width. In exploratory runs, which the project does not
 # keep, chains with twice as much rose more slowly than they fell at
 # ss, 85 C, 1.08 V, so the high pulses shrank along the chain and the
@@ -177,14 +168,30 @@ sizing::rows {
     switch_l            0.35                                        um
     switch_count        4                                           1
     switch_level        0.3                                         V
-    clock_gap           112                                         ps
+}
+
+# ------------------------------------------------------------------------------
+# SC converter
+# ------------------------------------------------------------------------------
+
+# Each plate of Cf carries the drain junctions of two switches. The plate
+# that leaves VRP for XA and the one that leaves VRN for XB move those
+# junctions by VRP between them, so each transfer carries Cp x VRP/2 more
+# than Cf x VRP into each node. Cf is sized so that Cf + Cp/2 puts the
+# centre at 475 MHz, and is a square MIM plate.
+sizing::rows {
+    cap_plate           {2.0 * $switch_w * [sizing::figure nfet_01v8_lvt,cjd,tt]}  fF
+    cap_feedback        {$current_feedback / (2.0 * $freq_centre * $vref) * 1e6 - $cap_plate / 2.0}  fF
+    mim_area            {[sizing::figure cap_mim_m3_1,ff_per_um2,tt]}  fF/um2
+    mim_perimeter       {[sizing::figure cap_mim_m3_1,ff_per_um,tt]}   fF/um
+    cap_feedback_side   {round(100.0 * (-4.0 * $mim_perimeter + sqrt(16.0 * $mim_perimeter ** 2 + 4.0 * $mim_area * $cap_feedback)) / (2.0 * $mim_area)) / 100.0}  um
 }
 
 # ------------------------------------------------------------------------------
 # Control range
 # ------------------------------------------------------------------------------
 
-# The floor keeps f(IMIN) 5% under the bottom of the band at ff, 85 C,
+# The floor keeps f(IMIN) under 0.95 of the bottom of the band at ff, 85 C,
 # 1.2 V, where the ring runs fastest at a given current, and stays above 1.3
 # times the start current at ss, -40 C, 1.08 V. The top brings ss, -40 C,
 # 1.08 V, the slowest corner there, just over the reach limit of the
@@ -220,6 +227,40 @@ sizing::rows {
 # CI holds the largest crossover at a twelfth of the lowest band frequency.
 sizing::rows {
     cap_integrator      1500                                        fF
+}
+
+# ------------------------------------------------------------------------------
+# Reference
+# ------------------------------------------------------------------------------
+
+# The trim mirror's output leg sinks IR from the diode of the PMOS mirror,
+# which turns it into the replica current and k x IR for the follower. The
+# PMOS devices are kept small, because only IR pulls their gates down at
+# power-up. With fingers of 8/3 um, about 10 pF of gate, VRP stayed near 0 V
+# for 240 ns after power-up at tt in a run that the project does not keep. The
+# replica and output devices share one width per finger, so the output device
+# carries k times the replica's density and cancels its gate-source voltage.
+# At code 7 the follower still carries 1.67 times the 16 uA that the SC
+# converter draws at the top of the control range. The decoupling MIM
+# capacitor of 2 pF takes the charge of one transfer, about 10.5 fC at the tt
+# code, with a step of about 5 mV, and no compensation capacitor is needed.
+sizing::rows {
+    reference_switch_w      2.0                                     um
+    reference_switch_l      0.35                                    um
+    reference_mirror_w      4.0                                     um
+    reference_mirror_l      2.0                                     um
+    reference_mirror_nf     8                                       fingers
+    reference_ratio         5                                       1
+    reference_feed_nf       {$reference_mirror_nf * $reference_ratio}   fingers
+    reference_replica_w     8.0                                     um
+    reference_replica_l     0.5                                     um
+    reference_replica_nf    4                                       fingers
+    reference_output_nf     {$reference_replica_nf * $reference_ratio}  fingers
+    reference_shunt_w       4.0                                     um
+    reference_shunt_l       1.0                                     um
+    reference_decap         2000                                    fF
+    reference_decap_count   4                                       1
+    reference_decap_side    {round(100.0 * (-4.0 * [sizing::figure cap_mim_m3_1,ff_per_um,tt] + sqrt(16.0 * [sizing::figure cap_mim_m3_1,ff_per_um,tt] ** 2 + 4.0 * [sizing::figure cap_mim_m3_1,ff_per_um2,tt] * $reference_decap / $reference_decap_count)) / (2.0 * [sizing::figure cap_mim_m3_1,ff_per_um2,tt])) / 100.0}  um
 }
 
 # ------------------------------------------------------------------------------
@@ -295,9 +336,11 @@ proc sizing::trim_factor {code} {
 }
 
 # The centre moves as 1/(RR Cf) with the corner and as the trim factor with
-# the code. The best code brings the centre closest to the band centre.
+# the code, with the plate junctions of the switches held at their tt value.
+# The best code brings the centre closest to the band centre.
 proc sizing::centre {devices corner code} {
-    set cap_ratio [expr {[cap_value $devices $corner] / [value cap_feedback]}]
+    set plate [expr {[value cap_plate] / 2.0}]
+    set cap_ratio [expr {([cap_value $devices $corner] + $plate) / ([value cap_feedback] + $plate)}]
     return [expr {[value freq_centre] * [trim_factor $code]
         / ([resistor_ratio $devices $corner] * $cap_ratio)}]
 }
@@ -320,25 +363,15 @@ proc sizing::reference_voltage {devices corner code} {
 }
 
 # The converter's share of the loop gain, 2 Cf (VRP - VRN)/CI in V at the
-# best code, with Cf and CI at the capacitor corner.
+# best code, with Cf and CI at the capacitor corner and the plate junctions
+# of the switches in Cf.
 proc sizing::converter_term {devices corner} {
     set code [best_code $devices $corner]
-    return [expr {2.0 * [cap_value $devices $corner] / [cap_value $devices $corner cap_integrator]
+    set cap [expr {[cap_value $devices $corner] + [value cap_plate] / 2.0}]
+    return [expr {2.0 * $cap / [cap_value $devices $corner cap_integrator]
         * [reference_voltage $devices $corner $code] * 1e-3}]
 }
 
-# Each transfer passes through two switches in series. The capacitor has
-# settled to 0.1% after ln(1000) time constants, and the clock gap is lost
-# from every half period.
-proc sizing::settle_frequency {devices condition} {
-    lassign $condition corner vdd
-    set figure [dict get {ss_cold nfet_01v8_lvt,ron,ss_cold@1.08
-                          ff_cold nfet_01v8_lvt,ron,ff_cold@1.2} $corner]
-    set resistance [expr {2.0 * [device $devices $figure] / [value switch_w]}]
-    set tau [expr {$resistance * [cap_value $devices $corner] * 1e-3}]
-    set half [expr {[value clock_gap] + log(1000.0) * $tau}]
-    return [expr {1e6 / (2.0 * $half)}]
-}
 
 # ------------------------------------------------------------------------------
 # Outputs
@@ -424,7 +457,7 @@ proc sizing::ratio {numerator denominator} {
     return [format %.3f [expr {$numerator / $denominator}]]
 }
 
-proc sizing::report {devices study control} {
+proc sizing::report {devices study control converter} {
     variable corners
     variable margin_limit
     variable band_top
@@ -482,15 +515,7 @@ proc sizing::report {devices study control} {
         bottom ratio f(IMIN) / (fc x (1 - x)), max $band_bottom"
     puts ""
 
-    # settle
-    set settle [dict create]
-    foreach condition {{ss_cold 1.08} {ff_cold 1.2}} {
-        set frequency [settle_frequency $devices $condition]
-        dict set settle $condition $frequency
-        puts [format "settle frequency at %-13s %.0f MHz" $condition $frequency]
-    }
-    puts ""
-    incr unmet [bounds::report $study $imin [value it] $settle]
+    incr unmet [bounds::report $study $imin [value it] [bounds::read_settle $converter]]
     puts ""
 
     # loop gain
@@ -520,12 +545,12 @@ proc sizing::report {devices study control} {
     return $unmet
 }
 
-proc sizing::main {devices_path study control out} {
+proc sizing::main {devices_path study control converter out} {
     set devices [characterise::read_table $devices_path]
     evaluate
     write_spice [file join $out params.spice]
     write_tcl   [file join $out params.tcl]
-    set unmet [report $devices $study $control]
+    set unmet [report $devices $study $control $converter]
     puts ""
     puts "wrote [file join $out params.spice] and params.tcl"
     return $unmet
@@ -534,11 +559,13 @@ proc sizing::main {devices_path study control out} {
 if {[info exists argv0] && [file normalize $argv0] eq $sizing::script} {
     set out   [file join $sizing::root build sizing]
     set study   [file join $sizing::root doc ring_study.csv]
-    set control [file join $sizing::root doc control_study.csv]
+    set control   [file join $sizing::root doc control_study.csv]
+    set converter [file join $sizing::root doc converter.csv]
     if {[llength $argv] > 0} {
         set out [file normalize [lindex $argv 0]]
     }
-    if {[catch {sizing::main [file join $sizing::root sizing devices.tcl] $study $control $out} message]} {
+    if {[catch {sizing::main [file join $sizing::root sizing devices.tcl] $study $control \
+            $converter $out} message]} {
         puts stderr "sizing.tcl: $message"
         exit 1
     }

@@ -556,12 +556,8 @@ proc study::write_rst {path csv corners cost} {
 
     set title "$section Control range bounds"
     lappend lines $title [string repeat - [string length $title]] ""
-    lappend lines "The bound check of the sizing script read this study with the control range of the sizing table and printed the following report. The settle limits are the sizing script's estimates from the characterised switch resistance, the capacitor corner and the clock gap." ""
-    set settle [dict create]
-    set devices [characterise::read_table [file join $study::root sizing devices.tcl]]
-    foreach condition {{ss_cold 1.08} {ff_cold 1.2}} {
-        dict set settle $condition [sizing::settle_frequency $devices $condition]
-    }
+    lappend lines "The bound check of the sizing script read this study with the control range of the sizing table and printed the following report. The settle errors are those of the converter study, which measures the charge per transfer at the top of the control range against a slow clock." ""
+    set settle [bounds::read_settle [file join $study::root doc converter.csv]]
     set channel [file tempfile temporary]
     bounds::report $csv [sizing::value imin] [sizing::value it] $settle $channel
     seek $channel 0

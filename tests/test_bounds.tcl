@@ -56,7 +56,7 @@ proc unmet_bounds {results} {
     return $unmet
 }
 
-set study_settle {{ss_cold 1.08} 744 {ff_cold 1.2} 816}
+set study_settle {{ss_cold 1.08} 0.0009 {ff_cold 1.2} -0.0009}
 
 # ------------------------------------------------------------------------------
 # Start current and interpolation
@@ -228,7 +228,7 @@ test bounds_all_met_at_the_design_point {
     expect_bound $results start      {ss_cold 1.08} 20  1
     expect_bound $results reach_high {ss_cold 1.08} 744 1
     expect_bound $results reach_low  {ff_cold 1.2}  336 1
-    expect_bound $results settle     {ff_cold 1.2}  816 1
+    expect_bound $results settle     {ff_cold 1.2}  -0.0009 1
 }
 
 # Only ss_cold 1.08 starts at 20 uA and needs IMIN of 26 uA, the others
@@ -275,24 +275,32 @@ test bounds_reach_low_just_inside {
     expect_equal "unmet reach low" [lsearch -all -inline [unmet_bounds $results] reach_low*] {}
 }
 
-# Settle limits a step under 744 and 816 MHz, one condition at a time.
+# Settle errors just past 0.1% in either sense, one condition at a time.
 test bounds_settle_just_past {
     set csv [study_case study_limits.csv]
-    set results [bounds::check $csv 30 40 {{ss_cold 1.08} 743.5 {ff_cold 1.2} 816}]
+    set results [bounds::check $csv 30 40 {{ss_cold 1.08} 0.0011 {ff_cold 1.2} -0.0009}]
     expect_equal "unmet" [unmet_bounds $results] {{settle ss_cold 1.08}}
-    set results [bounds::check $csv 30 40 {{ss_cold 1.08} 744 {ff_cold 1.20} 815.5}]
+    set results [bounds::check $csv 30 40 {{ss_cold 1.08} 0.0009 {ff_cold 1.20} -0.0011}]
     expect_equal "unmet" [unmet_bounds $results] {{settle ff_cold 1.2}}
 }
 test bounds_settle_just_inside {
     set results [bounds::check [study_case study_limits.csv] 30 40 $study_settle]
-    expect_bound $results settle {ss_cold 1.08} 744 1
-    expect_bound $results settle {ff_cold 1.2}  816 1
+    expect_bound $results settle {ss_cold 1.08} 0.0009 1
+    expect_bound $results settle {ff_cold 1.2}  -0.0009 1
 }
 test bounds_settle_for_an_unknown_condition_fails {
-    expect_error {bounds::check [study_case study_limits.csv] 30 40 {{tt 1.2} 900 {ss_cold 1.08} 744 {ff_cold 1.2} 816}} \
-        "settle frequency given for tt 1.2, which has no settle bound"
-    expect_error {bounds::check [study_case study_limits.csv] 30 40 {{ss_cold 1.08} 744}} \
-        "no settle frequency for ff_cold 1.2"
+    expect_error {bounds::check [study_case study_limits.csv] 30 40 {{tt 1.2} 0 {ss_cold 1.08} 0 {ff_cold 1.2} 0}} \
+        "settle error given for tt 1.2, which has no settle bound"
+    expect_error {bounds::check [study_case study_limits.csv] 30 40 {{ss_cold 1.08} 0}} \
+        "no settle error for ff_cold 1.2"
+    expect_error {bounds::check [study_case study_limits.csv] 30 40 {{ss_cold 1.08} 0 {ff_cold 1.2} O.1}} \
+        "settle error of ff_cold 1.2 'O.1' is not a number"
+}
+test bounds_settle_reads_the_converter_study {
+    global root
+    set settle [bounds::read_settle [file join $root doc converter.csv]]
+    expect_equal "conditions" [lsort [dict keys $settle]] {{ff_cold 1.2} {ss_cold 1.08}}
+    expect_error {bounds::read_settle [study_case no_such_converter.csv]} "*no such file"
 }
 test bounds_above_the_measured_range_is_unmet {
     set results [bounds::check [study_case study_limits.csv] 30 60 $study_settle]
@@ -331,10 +339,10 @@ test bounds_non_numeric_imin_fails {
 
 test bounds_never_started_ring_is_unmet {
     set results [bounds::check [study_case study_no_start.csv] 30 40 $study_settle]
-    foreach bound {start reach_high reach_low settle} {
+    foreach bound {start reach_high reach_low} {
         expect_bound $results $bound {ss_cold 1.08} "no start" 0
     }
-    expect_equal "unmet" [llength [unmet_bounds $results]] 4
+    expect_equal "unmet" [llength [unmet_bounds $results]] 3
 }
 test curve_never_started_ring_has_no_frequency {
     set points [dict get [curve::read [study_case study_no_start.csv]] {ss_cold 1.08}]
@@ -440,25 +448,27 @@ proc study_command {args} {
 test bounds_report_counts_unmet {
     lassign [study_report study_limits.csv 30 40 $study_settle] unmet text
     expect_equal "unmet" $unmet 0
-    if {![string match "*settle * ss_cold 1.08 * 744 MHz * max 744 MHz * met*" $text]
+    if {![string match "*settle * ss_cold 1.08 * +0.090 % * max abs 0.1 % * met*" $text]
             || ![string match "*spread 1,*0 of 37 bounds unmet*" $text]} {
         error "report does not read as expected: $text"
     }
     lassign [study_report study_no_start.csv 30 40 $study_settle] unmet text
-    expect_equal "unmet" $unmet 4
+    expect_equal "unmet" $unmet 3
     if {![string match "*start * ss_cold 1.08 * no start * unmet*" $text]} {
         error "report shows no unmet start: $text"
     }
 }
 test bounds_command_exits_0_with_unmet_bounds {
-    lassign [study_command [study_case study_no_start.csv] 30 40 744 816] code output errors
+    lassign [study_command [study_case study_no_start.csv] 30 40 [file join $::root doc converter.csv]] \
+        code output errors
     expect_equal "exit code" $code 0
-    if {![string match "*reach_low * ss_cold 1.08 * no start * unmet*4 of 37 bounds unmet*" $output]} {
+    if {![string match "*reach_low * ss_cold 1.08 * no start * unmet*of 37 bounds unmet*" $output]} {
         error "command output shows no unmet bound: $output $errors"
     }
 }
 test bounds_command_exits_1_on_a_garbled_study {
-    lassign [study_command [study_case study_bad_frequency.csv] 30 40 744 816] code output errors
+    lassign [study_command [study_case study_bad_frequency.csv] 30 40 [file join $::root doc converter.csv]] \
+        code output errors
     expect_equal "exit code" $code 1
     expect_equal "output" $output ""
     if {![string match "*line 17: freq_mhz '4o8' is not a number*" $errors]} {

@@ -86,11 +86,12 @@ test loop_spread_refuses_an_unknown_gain {
 
 # At ss_hot the code is 7, so IR = 10 uA x 8/15 = 5.333 uA, and RR is
 # 32 kohm x 382.377/324.972 = 37.652 kohm, so VRP - VRN = 200.81 mV. Cf and
-# CI are square MIM plates of 4.704 and 27.24 um, the sides that give 47.11
+# CI are square MIM plates of 4.604 and 27.24 um, the sides that give 45.19
 # and 1500 fF at tt. At the high capacitor corner of 2.2273 fF/um2 and
-# 0.2832 fF/um they hold
-#   Cf = 2.2273 x 4.704^2 + 4 x 0.2832 x 4.704  =   54.62 fF
-#   CI = 2.2273 x 27.24^2 + 4 x 0.2832 x 27.24  = 1683.5 fF
+# 0.2832 fF/um, and with the 1.925 fF of plate junction that the converter
+# adds to Cf, they hold
+#   Cf = 2.2273 x 4.604^2 + 4 x 0.2832 x 4.604 + 1.925  =   54.36 fF
+#   CI = 2.2273 x 27.24^2 + 4 x 0.2832 x 27.24          = 1683.5 fF
 # With the study's gain and slope at 1.08 V and 550 MHz the crossover is
 #   g x df/dIS x 2 Cf (VRP - VRN) / CI / (2 pi).
 test loop_crossover_against_hand {
@@ -98,7 +99,7 @@ test loop_crossover_against_hand {
     set devices [characterise::read_table [file join $root sizing devices.tcl]]
     sizing::evaluate
     set term [sizing::converter_term $devices ss_hot]
-    set hand [expr {2.0 * 54.62 / 1683.5 * 0.20081}]
+    set hand [expr {2.0 * 54.36 / 1683.5 * 0.20081}]
     if {abs($term / $hand - 1.0) > 0.02} {
         error "2 Cf (VRP - VRN)/CI at ss_hot is $term V, hand $hand V"
     }
@@ -153,4 +154,44 @@ test control_gain_against_operating_point {
         error "the sweep gives $gain uA/V at tt 1.2 and 400 MHz, the operating point $pair uA/V"
     }
     puts [format "      %.1f uA/V by the sweep, %.1f uA/V from gm" $gain $pair]
+}
+
+# ------------------------------------------------------------------------------
+# Pending rows
+# ------------------------------------------------------------------------------
+
+# An unmet loop-gain figure must be named in the sizing row of
+# signoff/pending, with its figure.
+test pending_names_an_unmet_loop_gain {
+    global root
+    set devices [characterise::read_table [file join $root sizing devices.tcl]]
+    sizing::evaluate
+    set converter [dict create]
+    foreach corner $sizing::corners {
+        dict set converter $corner [sizing::converter_term $devices $corner]
+    }
+    set entries [loop::crossovers [loop::read [file join $root doc control_study.csv]] \
+        [bounds::slopes [file join $root doc ring_study.csv]] $converter]
+    lassign [loop::judge $entries [sizing::lowest_frequency $devices]] lines unmet
+    set channel [open [file join $root signoff pending]]
+    set row ""
+    foreach line [split [read $channel] \n] {
+        if {[lindex $line 0] eq "alftiles:sizing"} {
+            set row $line
+        }
+    }
+    close $channel
+    set picked [loop::spread $entries]
+    if {[string match "*unmet" [lindex $lines 0]]} {
+        set figure [format "loop gain spread %.2f" [dict get $picked spread]]
+        if {[string first $figure $row] < 0} {
+            error "signoff/pending does not name the unmet '$figure'"
+        }
+    }
+    if {[string match "*unmet" [lindex $lines 1]]} {
+        set figure [format "loop crossover up to %.1f MHz" [dict get $picked largest crossover]]
+        if {[string first $figure $row] < 0} {
+            error "signoff/pending does not name the unmet '$figure'"
+        }
+    }
 }

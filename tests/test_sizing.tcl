@@ -109,8 +109,10 @@ test sizing_trim_codes_at_both_ends {
 }
 
 # VRP - VRN = IR x RR = 10 uA x 8/11 x 32 kohm = 232.73 mV at the tt code,
-# and Cf = IF / (2 fc (VRP - VRN)) = 10.417 uA / (2 x 475 MHz x 232.73 mV)
-# = 47.11 fF, with IF = 0.1 V / (32 kohm x 0.30).
+# and Cf + Cp/2 = IF / (2 fc (VRP - VRN)) = 10.417 uA / (2 x 475 MHz x
+# 232.73 mV) = 47.11 fF, with IF = 0.1 V / (32 kohm x 0.30). Cp/2 is the
+# drain junction of one 14 um switch, 14 x 0.1375 = 1.925 fF, so Cf is
+# 45.19 fF.
 test sizing_reference_voltage_against_hand {
     sizing::evaluate
     set vref [sizing::value vref]
@@ -118,7 +120,7 @@ test sizing_reference_voltage_against_hand {
         error "VRP - VRN is $vref mV"
     }
     set cap [sizing::value cap_feedback]
-    if {abs($cap - 47.11) > 0.01} {
+    if {abs($cap - 45.19) > 0.01} {
         error "Cf is $cap fF"
     }
 }

@@ -281,12 +281,8 @@ test study_holds_all_fourteen_conditions {
 # sizing row of signoff/pending, with its condition.
 test pending_names_every_unmet_bound {
     global root
-    set devices [study_devices]
     sizing::evaluate
-    set settle [dict create]
-    foreach condition {{ss_cold 1.08} {ff_cold 1.2}} {
-        dict set settle $condition [sizing::settle_frequency $devices $condition]
-    }
+    set settle [bounds::read_settle [file join $root doc converter.csv]]
     set results [bounds::check [file join $root doc ring_study.csv] \
         [sizing::value imin] [sizing::value it] $settle]
     set channel [open [file join $root signoff pending]]

@@ -1,0 +1,336 @@
+# ==============================================================================
+# test_reference.tcl : reference trim law, load drop and settling checks
+# ==============================================================================
+
+source [file join $root study reference_study.tcl]
+
+proc trim_case {name} {
+    return [file join $::tests_dir cases $name]
+}
+
+proc trim_rows {name kind} {
+    return [trim::read [trim_case $name] $kind]
+}
+
+proc expect_near {what got want} {
+    if {![string is double -strict $got] || abs($got - $want) > 1e-6} {
+        error "$what is $got, expected $want"
+    }
+}
+
+proc load_conditions {} {
+    set conditions {}
+    foreach vdd {1.2 1.08} {
+        foreach corner {tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot} {
+            lappend conditions [list $corner $vdd]
+        }
+    }
+    return $conditions
+}
+
+# ------------------------------------------------------------------------------
+# Trim law
+# ------------------------------------------------------------------------------
+
+# Code 4 is 1.9% over IBIAS x 8/12 in the inside case and 2.1% in the past
+# case, every other code is at the formula.
+test trim_law_just_inside_tolerance {
+    set law [trim::law [trim_rows trim_inside.csv trim] tt 1.2 10 0.02 sink_ua]
+    expect_equal "met" [dict get $law met] 1
+    expect_equal "worst code" [dict get $law worst_code] 4
+    expect_near "worst error" [dict get $law worst_error] 0.019
+}
+test trim_law_just_past_tolerance {
+    set law [trim::law [trim_rows trim_past.csv trim] tt 1.2 10 0.02 sink_ua]
+    expect_equal "met" [dict get $law met] 0
+    expect_equal "worst code" [dict get $law worst_code] 4
+    expect_near "worst error" [dict get $law worst_error] 0.021
+}
+
+# Code 2 is 1.5% under and code 6 1.2% over. Reversed rows give the same
+# worst code, and exchanging the sizes moves it to code 6.
+test trim_law_worst_in_code_order {
+    set law [trim::law [trim_rows trim_worst_ab.csv trim] tt 1.2 10 0.02 sink_ua]
+    expect_equal "worst code" [dict get $law worst_code] 2
+    expect_near "worst error" [dict get $law worst_error] -0.015
+    expect_equal "met" [dict get $law met] 1
+}
+test trim_law_worst_in_reverse_order {
+    set law [trim::law [trim_rows trim_worst_ba.csv trim] tt 1.2 10 0.02 sink_ua]
+    expect_equal "worst code" [dict get $law worst_code] 2
+    expect_near "worst error" [dict get $law worst_error] -0.015
+}
+test trim_law_worst_follows_the_larger_error {
+    set law [trim::law [trim_rows trim_worst_swap.csv trim] tt 1.2 10 0.02 sink_ua]
+    expect_equal "worst code" [dict get $law worst_code] 6
+    expect_near "worst error" [dict get $law worst_error] 0.015
+}
+
+# Code 0 alone carries the error, so the range is off 15/8 by the same part.
+test trim_range_just_inside_tolerance {
+    set rows [trim_rows trim_inside.csv trim]
+    set low  [trim::range $rows ss_hot 1.2 0.02 sink_ua]
+    set high [trim::range $rows ff_cold 1.2 0.02 sink_ua]
+    expect_near "ss_hot error" [dict get $low error] -0.019
+    expect_near "ff_cold error" [dict get $high error] 0.019
+    expect_equal "ss_hot met" [dict get $low met] 1
+    expect_equal "ff_cold met" [dict get $high met] 1
+}
+test trim_range_just_past_tolerance {
+    set rows [trim_rows trim_past.csv trim]
+    set low  [trim::range $rows ss_hot 1.2 0.02 sink_ua]
+    set high [trim::range $rows ff_cold 1.2 0.02 sink_ua]
+    expect_near "ss_hot error" [dict get $low error] -0.021
+    expect_near "ff_cold error" [dict get $high error] 0.021
+    expect_equal "ss_hot met" [dict get $low met] 0
+    expect_equal "ff_cold met" [dict get $high met] 0
+}
+
+test trim_range_missing_code_fails {
+    set rows [trim_rows trim_missing_code.csv trim]
+    expect_error {trim::range $rows tt 1.2 0.02 sink_ua} "tt 1.2 V has no row for code 5"
+}
+test trim_law_missing_code_fails {
+    set rows [trim_rows trim_missing_code.csv trim]
+    expect_error {trim::law $rows tt 1.2 10 0.02 sink_ua} "tt 1.2 V has no row for code 5"
+}
+test trim_law_missing_condition_fails {
+    set rows [trim_rows trim_inside.csv trim]
+    expect_error {trim::law $rows tt 1.08 10 0.02 sink_ua} "tt 1.08 V has no row for code 0"
+}
+test trim_table_garbled_fails {
+    expect_error {trim_rows trim_garbled.csv trim} "*trim_garbled.csv line 6: column sink_ua is '7.2o3', not a number"
+}
+test trim_table_missing_fails {
+    expect_error {trim_rows trim_none.csv trim} "*trim_none.csv: no such file"
+}
+test trim_table_of_the_wrong_kind_fails {
+    expect_error {trim_rows trim_inside.csv load} "*trim_inside.csv line 2: the header is*"
+}
+
+# ------------------------------------------------------------------------------
+# Load drop
+# ------------------------------------------------------------------------------
+
+# Every row moves by 1% but ss_cold 1.08 code 7, whose VRP of 180 mV moves by
+# 4.9% in the inside case and 5.1% in the past case.
+test load_drop_just_inside_limit {
+    set drop [trim::drop [trim_rows load_inside.csv load] [load_conditions] 0.05]
+    set worst [dict get $drop worst]
+    expect_equal "met" [dict get $drop met] 1
+    expect_equal "worst" [list [dict get $worst corner] [dict get $worst vdd] [dict get $worst code]] \
+        {ss_cold 1.08 7}
+    expect_near "worst drop" [dict get $worst drop] 0.049
+}
+test load_drop_just_past_limit {
+    set drop [trim::drop [trim_rows load_past.csv load] [load_conditions] 0.05]
+    set worst [dict get $drop worst]
+    expect_equal "met" [dict get $drop met] 0
+    expect_near "worst drop" [dict get $worst drop] 0.051
+    expect_near "resistance (kohm)" [dict get $worst resistance] [expr {180 * 0.051 / 16}]
+    expect_near "bound (kohm)" [dict get $worst bound] [expr {180 * 0.05 / 16}]
+}
+
+# ss_cold 1.08 code 7 moves 3% of 180 mV, 0.34 kohm, and ff_hot 1.2 code 0
+# 4% of 320 mV, 0.8 kohm. The swap case exchanges the parts, so the worst
+# drop and the largest resistance fall on different rows.
+test load_drop_worst_in_row_order {
+    set drop [trim::drop [trim_rows load_worst_ab.csv load] [load_conditions] 0.05]
+    set worst [dict get $drop worst]
+    expect_equal "worst" [list [dict get $worst corner] [dict get $worst vdd] [dict get $worst code]] \
+        {ff_hot 1.2 0}
+    expect_near "worst drop" [dict get $worst drop] 0.04
+    expect_near "largest resistance" [dict get $drop largest resistance] 0.8
+}
+test load_drop_worst_in_reverse_order {
+    set drop [trim::drop [trim_rows load_worst_ba.csv load] [load_conditions] 0.05]
+    set worst [dict get $drop worst]
+    expect_equal "worst" [list [dict get $worst corner] [dict get $worst vdd] [dict get $worst code]] \
+        {ff_hot 1.2 0}
+    expect_near "largest resistance" [dict get $drop largest resistance] 0.8
+}
+test load_drop_worst_follows_the_larger_drop {
+    set drop [trim::drop [trim_rows load_worst_swap.csv load] [load_conditions] 0.05]
+    set worst [dict get $drop worst]
+    set largest [dict get $drop largest]
+    expect_equal "worst" [list [dict get $worst corner] [dict get $worst vdd] [dict get $worst code]] \
+        {ss_cold 1.08 7}
+    expect_near "worst drop" [dict get $worst drop] 0.04
+    expect_equal "largest" [list [dict get $largest corner] [dict get $largest vdd] [dict get $largest code]] \
+        {ff_hot 1.2 0}
+    expect_near "largest resistance" [dict get $largest resistance] 0.6
+}
+
+test load_drop_missing_row_fails {
+    set rows [trim_rows load_missing_row.csv load]
+    expect_error {trim::drop $rows [load_conditions] 0.05} "tt 1.2 V has no row for code 3"
+}
+test load_drop_extra_rows_fail {
+    set rows [trim_rows load_inside.csv load]
+    expect_error {trim::drop $rows {{tt 1.2}} 0.05} "the load table holds 104 rows outside the conditions judged"
+}
+test load_table_garbled_fails {
+    expect_error {trim_rows load_garbled.csv load} "*load_garbled.csv line 45: column vrp_loaded_mv is '2o0.5', not a number"
+}
+test load_table_missing_fails {
+    expect_error {trim_rows load_none.csv load} "*load_none.csv: no such file"
+}
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+
+# Windows settle at 100 mV over a tail of four. A dip of 10 mV with an
+# overshoot of 0.9 mV is inside 10%, and one of 1.1 mV is past it.
+test settle_without_overshoot {
+    set settle [trim::settle {104 90 95 98 99.5 100 100 100 100} 4 0.1]
+    expect_near "dip" [dict get $settle dip] 10
+    expect_near "overshoot" [dict get $settle overshoot] 0
+    expect_equal "met" [dict get $settle met] 1
+}
+test settle_overshoot_just_inside_limit {
+    set settle [trim::settle {104 90 96 100.9 100.3 100 100 100 100} 4 0.1]
+    expect_near "ratio" [dict get $settle ratio] 0.09
+    expect_equal "met" [dict get $settle met] 1
+}
+test settle_overshoot_just_past_limit {
+    set settle [trim::settle {104 90 96 101.1 100.3 100 100 100 100} 4 0.1]
+    expect_near "ratio" [dict get $settle ratio] 0.11
+    expect_equal "met" [dict get $settle met] 0
+}
+
+# Two dips of 10 and 6 mV in either order. The deeper one is the dip, and
+# the overshoot is taken after it only.
+test settle_deeper_dip_first {
+    set settle [trim::settle {90 100.5 94 99 100 100 100 100} 4 0.1]
+    expect_near "dip" [dict get $settle dip] 10
+    expect_equal "lowest window" [dict get $settle lowest] 0
+    expect_near "overshoot" [dict get $settle overshoot] 0.5
+}
+test settle_deeper_dip_second {
+    set settle [trim::settle {94 100.5 90 99 100 100 100 100} 4 0.1]
+    expect_near "dip" [dict get $settle dip] 10
+    expect_equal "lowest window" [dict get $settle lowest] 2
+    expect_near "overshoot" [dict get $settle overshoot] 0
+}
+
+# Overshoots of 0.5 and 0.8 mV after the dip, in either order
+test settle_highest_overshoot_in_either_order {
+    foreach windows {{90 100.5 100.8 100 100 100 100} {90 100.8 100.5 100 100 100 100}} {
+        set settle [trim::settle $windows 4 0.1]
+        expect_near "overshoot of {$windows}" [dict get $settle overshoot] 0.8
+    }
+}
+
+test settle_garbled_window_fails {
+    expect_error {trim::settle {104 90 9o 100 100 100 100 100} 4 0.1} "window 2 is '9o', not a number"
+}
+test settle_without_dip_fails {
+    expect_error {trim::settle {100 100 100 100 100 100} 4 0.1} "no window falls under*"
+}
+test settle_too_few_windows_fails {
+    expect_error {trim::settle {90 100 100 100 100} 4 0.1} "5 windows are too few for a tail of 4"
+}
+
+# ------------------------------------------------------------------------------
+# Probe copy and corner models
+# ------------------------------------------------------------------------------
+
+proc written_reference {} {
+    set path [file join $::root build netlists alf_reference.spice]
+    if {![file exists $path]} {
+        error "$path is not built, run make netlists"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test reference_probe_copy_splices_each_branch {
+    set copy [reference::probe_copy [written_reference]]
+    foreach expected {
+        {^\.subckt alf_reference_probe IREF T0 T1 T2 VRP VDD VSS$}
+        {^XTRIM IREF LEG1 LEG2 LEG3 PG_PROBE VSS VSS alf_mirror_n$}
+        {^VSINK\s+PG PG_PROBE\s+0$}
+        {^XRR RP_PROBE VSS VSS alf_res_hpo$}
+        {^VREPLICA\s+RP RP_PROBE\s+0$}
+        {^XPF X_PROBE PG VDD VDD }
+        {^VFEED\s+X_PROBE X\s+0$}
+    } {
+        if {![regexp -line -- $expected $copy]} {
+            error "the probe copy has no line matching $expected"
+        }
+    }
+}
+test reference_probe_copy_refuses_a_moved_net {
+    set text [regsub -line {^XRR(\s+)RP} [written_reference] {XRR\1RQ}]
+    expect_error {reference::probe_copy $text} "XRR has 'RQ' at terminal 1, not RP"
+}
+test reference_probe_copy_refuses_another_cell {
+    set text [regsub {\.subckt alf_reference } [written_reference] {.subckt alf_other }]
+    expect_error {reference::probe_copy $text} "the netlist holds no single .subckt alf_reference line"
+}
+
+test reference_models_swap_the_passive_corner {
+    set lines {
+        {.include /kit/continuous/parameters_fet_ss.spice}
+        {.include /kit/continuous/parameters_res_nom.spice}
+        {.include /kit/continuous/parameters_cap_nom.spice}
+        {.include /kit/rescap/res_typical__cap_typical.spice}
+    }
+    set swapped [list \
+        {.include /kit/continuous/parameters_fet_ss.spice} \
+        {.include /kit/continuous/parameters_res_high.spice} \
+        {.include /kit/continuous/parameters_cap_high.spice} \
+        {.include /kit/rescap/res_high__cap_high.spice}]
+    expect_equal "swapped" [reference::swap $lines high high] $swapped
+}
+test reference_models_refuse_a_section_without_a_nominal_corner {
+    expect_error {reference::swap {{.include /kit/parameters_fet_ss.spice}} low low} \
+        "the section names no nominal resistor corner to replace"
+}
+test reference_section_refuses_a_nested_section {
+    expect_error {reference::section ".lib ss\n.lib other.spice ff\n.endl ss\n" ss /kit} \
+        "section ss calls section other.spice ff, which this reader does not follow"
+}
+test reference_section_refuses_a_missing_section {
+    expect_error {reference::section ".lib tt\n.endl tt\n" ss /kit} "the kit library has no section ss"
+}
+
+proc limits_text {name text} {
+    set path [file join [scratch_dir reference_limits] $name.toml]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+test reference_passives_default_to_typical {
+    set path [limits_text passives "\[\[corner\]\]\nname = \"tt\"\n\n\[\[corner\]\]\nname = \"ss_hot\"\nres = \"high\"\ncap = \"high\"\n"]
+    expect_equal "passives" [reference::passives $path] {tt {res typ cap typ} ss_hot {res high cap high}}
+}
+test reference_passives_refuse_a_corner_without_name {
+    set path [limits_text nameless "\[\[corner\]\]\nprocess = \"tt\"\n"]
+    expect_error {reference::passives $path} "*: a corner has no name"
+}
+
+# ------------------------------------------------------------------------------
+# Cell
+# ------------------------------------------------------------------------------
+
+# One DC run of the written cell at tt, 1.2 V, all eight codes, judged as the
+# study judges it.
+test reference_trim_law_of_the_cell_at_tt {
+    sizing::evaluate
+    set corners [reference::corners [file join $::root signoff pfm.limits.toml]]
+    set base [file join $::root build reference_study test]
+    file delete -force $base
+    lassign [reference::dc $corners {{tt 1.2}} 1 $base] trim_rows
+    set path [file join $base trim.csv]
+    reference::csv $path [dict get $trim::tables trim] $trim_rows
+    set law [trim::law [trim::read $path trim] tt 1.2 [sizing::value ibias] 0.02 sink_ua]
+    if {![dict get $law met]} {
+        error "code [dict get $law worst_code] is off by [dict get $law worst_error]"
+    }
+}

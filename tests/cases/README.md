@@ -51,7 +51,7 @@ The ring study cases are written by `make_study_cases.tcl`, run by tclsh from th
 | Case                          | Defect                                                    | Expected result                                     |
 |-------------------------------|-----------------------------------------------------------|-----------------------------------------------------|
 | study_limits.csv              | none, ss_cold 1.08 starts at 20 uA and the others at 10 uA | passes all 37 bounds at IMIN 30 uA and IT 40 uA, fails one bound just past each limit |
-| study_no_start.csv            | ss_cold 1.08 never starts                                 | fails start, reach_high, reach_low and settle at ss_cold 1.08 with no start |
+| study_no_start.csv            | ss_cold 1.08 never starts                                 | fails start, reach_high and reach_low at ss_cold 1.08 with no start |
 | study_slopes_ab.csv           | steep quadratic at tt 1.2 and shallow one at ss_hot 1.08  | spread 16/7, largest at tt 1.2 and 550 MHz, smallest at ss_hot 1.08 and 400 MHz |
 | study_slopes_ba.csv           | rows of study_slopes_ab.csv in reverse order              | same spread and picks as study_slopes_ab.csv        |
 | study_slopes_swap.csv         | steep and shallow curves exchanged                        | same spread, largest at ss_hot 1.08, smallest at tt 1.2 |
@@ -74,3 +74,64 @@ The waveform cases are recorded from the ring study's own deck at tt, 1.2 V by `
 | study_wave_running.ref        | ngspice's own measure of ten periods of the same run      | the reference frequency                             |
 | study_wave_garbled.txt        | study_wave_running.txt with the exponents of line 11 spoiled | fails, names line 11                             |
 
+
+## 6 SC converter bench cases
+
+The SC converter bench cases are recorded with ngspice from decks of ideal sources by `make_transfer_cases.tcl`, run by tclsh from the project root as its first lines say. Each record carries a three-line header and the columns time and value of v(p1), i(vxa), i(vxb) and v(vrp).
+
+In each deck P1 is a 1.2 V clock that first rises 0.3 periods into the record, which stops after 10.75 periods. On each phase edge current pulses flow into XA and out of XB, where VXA and VXB hold both nodes at 0.3 V, and VRP dips by 4 mV with each pulse. The per-side differential current is 2 f C VRP, and the record ends inside a pulse, so only whole periods give the hand figures. The tests take Cf as 50 fF and the supply as 1.2 V. The cases are listed in the following table.
+
+| Case                              | Record                                                      | Expected result                                     |
+|-----------------------------------|-------------------------------------------------------------|-----------------------------------------------------|
+| transfer_sc_low_inside.txt        | 500 MHz, 12.2625 uA, 0.1 uA common mode, VRP 0.25 V          | passes, ratio 0.981                                 |
+| transfer_sc_low_past.txt          | 500 MHz, 12.2375 uA                                          | fails, ratio 0.979                                  |
+| transfer_sc_high_inside.txt       | 500 MHz, 12.7375 uA                                          | passes, ratio 1.019                                 |
+| transfer_sc_high_past.txt         | 500 MHz, 12.7625 uA                                          | fails, ratio 1.021                                  |
+| transfer_sc_400.txt               | 400 MHz, 9.85 uA                                             | ratio 0.985, the worst of the pair in either order  |
+| transfer_sc_800.txt               | 800 MHz, 20.2 uA, -0.2 uA common mode                        | ratio 1.010                                         |
+| transfer_settle_slow.txt          | 100 MHz, 50 fF per transfer, 2.5 uA                          | the slow-clock reference                            |
+| transfer_settle_low_inside.txt    | 800 MHz, 49.955 fF at VRP 0.248 V                            | passes, settle error 0.09%                          |
+| transfer_settle_low_past.txt      | 800 MHz, 49.945 fF                                           | fails, settle error 0.11%                           |
+| transfer_settle_high_inside.txt   | 800 MHz, 50.045 fF                                           | passes, settle error -0.09%                         |
+| transfer_settle_high_past.txt     | 800 MHz, 50.055 fF                                           | fails, settle error -0.11%                          |
+| transfer_eight_periods.txt        | transfer_sc_low_inside.txt up to 8.8 periods                | passes, 8 periods, the same averages                |
+| transfer_seven_periods.txt        | transfer_sc_low_inside.txt up to 7.8 periods                | fails, 7 whole periods, fewer than 8                |
+| transfer_cut_line.txt             | cut after the fifth field of line 61                        | fails, names line 61                                |
+| transfer_cut_number.txt           | cut inside the last number of line 61, which still parses   | fails, names line 61                                |
+| transfer_garbled.txt              | the i(vxa) exponent of line 40 spoiled                       | fails, names line 40 and its value                  |
+| transfer_p1_stuck.txt             | P1 held at 1.2 V                                             | fails, P1 never switches                            |
+
+The tests also read a record that does not exist, an empty record and a record with a comment between rows, and fail each of them. They pick the worst in both input orders from the two settle errors of 0.09% and -0.11%, and from two equal errors, where the first key in sorted order is kept.
+
+## 7 Reference table cases
+
+The reference table cases are written by `make_trim_cases.tcl`, run by tclsh from the project root as its first lines say. The trim tables hold IR, the replica current and VRP at every code, at the formula IBIAS x 8/(8 + code) except where a case moves one code. The load tables hold VRP with no load, at 320 - 20 x code mV, and under 16 uA, 1% lower except where a case moves one row. The cases are listed in the following table.
+
+| Case                    | Content                                                         | Expected result                           |
+|-------------------------|-----------------------------------------------------------------|-------------------------------------------|
+| trim_inside.csv         | code 4 at tt 1.9% high, ranges at ss_hot and ff_cold 1.9% off    | passes                                    |
+| trim_past.csv           | the same at 2.1%                                                | fails at code 4 and at both ranges        |
+| trim_worst_ab.csv       | code 2 1.5% low and code 6 1.2% high                            | worst code 2                              |
+| trim_worst_ba.csv       | rows of trim_worst_ab.csv in reverse order                      | worst code 2                              |
+| trim_worst_swap.csv     | code 2 1.2% low and code 6 1.5% high                            | worst code 6                              |
+| trim_garbled.csv        | IR of code 3 typed as 7.2o3 on line 6                           | fails, names line 6                       |
+| trim_missing_code.csv   | code 5 left out                                                 | fails, names code 5                       |
+| load_inside.csv         | ss_cold 1.08 code 7 moves by 4.9%                               | passes                                    |
+| load_past.csv           | the same at 5.1%                                                | fails, names ss_cold 1.08 and code 7      |
+| load_worst_ab.csv       | ss_cold 1.08 code 7 at 3% and ff_hot 1.2 code 0 at 4%           | worst ff_hot 1.2 code 0                   |
+| load_worst_ba.csv       | rows of load_worst_ab.csv in reverse order                      | worst ff_hot 1.2 code 0                   |
+| load_worst_swap.csv     | the two moves exchanged                                         | worst ss_cold 1.08 code 7                 |
+| load_garbled.csv        | loaded VRP of ff_cold 1.2 code 2 typed as 2o0.5 on line 45       | fails, names line 45                      |
+| load_missing_row.csv    | the row of tt 1.2 code 3 left out                               | fails, names tt 1.2 and code 3            |
+
+## 8 Control stage and converter study cases
+
+The control stage cases are written by `make_control_cases.tcl` from `doc/control_study.csv`, and the converter cases by `make_converter_cases.tcl` from `doc/converter.csv`, both run by tclsh from the project root as their first lines say. They are listed in the following table.
+
+| Case                    | Defect                                              | Expected result                             |
+|-------------------------|-----------------------------------------------------|---------------------------------------------|
+| control_garbled.csv     | the gain of line 7 typed with a letter o for 0       | fails, names line 7 and the value           |
+| control_missing.csv     | the rows of ff_hot 1.08 left out                     | fails, names ff_hot 1.08 at 400 MHz         |
+| control_twice.csv       | line 3 given again as line 30                        | fails, names line 30 and tt 1.2 at 550 MHz  |
+| converter_garbled.csv   | the settle error of ff_cold typed with letters o     | fails, names ff_cold 1.2 and the value      |
+| converter_missing.csv   | the row of ff_cold left out                          | fails, no settle error for ff_cold 1.2      |
