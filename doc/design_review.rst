@@ -20,9 +20,10 @@ R6 to R9, R12 and R13 carry over to the loop. R2, R4, R5, R10 and R11 were
 made on the open-loop plan and are superseded by S2, L1, R16 and R18 of
 section 4, and their rows say what still applies. The project so far holds
 its skeleton, the twelve tiles, the layout check, the device
-characterisation, the sizing script with its bound check, the ring cell
-alf_ring on schematic and its ring study, with their Tcl tests under
-``make test`` and a signoff run.
+characterisation, the sizing script with its bound check and loop gain, the
+ring cell alf_ring, the control stage alf_control, the SC converter alf_sc
+and the reference alf_reference on schematic with their studies, and their
+Tcl tests under ``make test`` and a signoff run.
 
 .. list-table::
    :header-rows: 1
@@ -62,8 +63,11 @@ alf_ring on schematic and its ring study, with their Tcl tests under
      - Seven steps of 4% gave a range of 28%. Recentring a ring that is 17%
        slow or fast takes about 35% plus one step.
      - Code 0 to code 7 spans at least 1.6 to 1, and no step exceeds 9%.
-     - The cover bench at all seven corners, with the chosen code printed.
-       Not written yet.
+       Superseded by R19, whose trim spans 1.875 with steps of 12.5% to
+       7.1%.
+     - The reference study judges the range of IR from code 0 to code 7 at
+       ss_hot and ff_cold (R20). The cover bench at all seven corners, with
+       the chosen code printed, is not written yet.
    * - R4 The 40% starve rule and 550 MHz at ss cannot both hold
      - high
      - The first feasibility ring peaked near 0.7 to 1.0 GHz at ss, -40 C,
@@ -240,7 +244,7 @@ state in this project.
      - Ring part built. The ring study measures f(I) at ss, 85 C, 1.08 V
        with every other corner, and the reach bound of the control range is
        judged there. In the loop the span depends on x alone, which
-       ``make sizing`` prints, 0.221 at ss_hot against 0.260 at tt. The
+       ``make sizing`` prints, 0.255 at ss_hot against 0.300 at tt. The
        coverage and Monte Carlo rows are not written yet and stand in the
        pending rows ``pfm:spec:coverage*`` and ``pfm:spec:mc_coverage*``.
    * - S3 Stop rule takes drift as settled
@@ -280,9 +284,10 @@ they concern are not built yet.
 ===========================
 
 The loop plan was reviewed once more, and a feasibility run found L1 before
-it. A later run on the project's ring cell found R25. The following table
-lists L1, the findings R14 to R18 and R25, with the test or run of this
-project that covers each.
+it. The project's sizing found R19, a review of the trim and reference
+change found R20 to R24, and a later run on the project's ring cell found
+R25. The following table lists L1 and the findings R14 to R25, with the
+test or run of this project that covers each.
 
 .. list-table::
    :header-rows: 1
@@ -310,16 +315,24 @@ project that covers each.
      - Fed only by IR, the reference drop falls as the SC current rises, and
        the law bends by 1 to 9% of span.
      - IR at least 20 times the largest SC current at every code, or
-       follower-driven references.
-     - The SC transfer against its formula at both ends of the current
-       range. Not built yet.
+       follower-driven references. The reference alf_reference holds VRN at
+       VSS and drives VRP with a flipped voltage follower whose replica
+       carries IR in RR (R20), with 2 pF of MIM on VRP.
+     - The reference study (Reference, section 3) loads VRP with 16 uA at
+       every code and condition. VRP moves by at most 1.36%, and the output
+       resistance is at most 144 ohm against a bound of at least 450 ohm.
+       The converter study (Converter study, sections 2 and 3) measures the
+       SC current at tt against 2 f Cf (VRP - VRN) at 400 and 550 MHz,
+       within 0.4% of the sizing's law, and VRP 0.23%, 0.31% and 0.59%
+       under the ring stopped at 400 MHz, 550 MHz and the top of the
+       control range. The sweep's linearity is not built yet.
    * - R15 The transfer law counted the envelope current twice
      - high
      - Sized to x = 0.2/(Rin IF), the block would reach only a frequency
        ratio of 1.30 at tt against 1.375.
      - x = 0.1/(Rin IF), with IF leaving XA and the SC charge entering it.
-     - The sizing script computes IF from x = 0.1/(Rin IF) with x = 0.26 and
-       Rin = 32 kohm, which gives 12.02 uA, and prints x at every corner.
+     - The sizing script computes IF from x = 0.1/(Rin IF) with x = 0.30 and
+       Rin = 32 kohm, which gives 10.42 uA, and prints x at every corner.
        The formula comparison at both envelope ends is not built yet.
    * - R16 Control pair, CMFB pair and switches had no headroom at ss, -40 C,
        1.08 V
@@ -329,12 +342,12 @@ project that covers each.
      - NMOS control and CMFB pairs at an output common mode near 0.9 V,
        summing nodes near 0.3 V, NMOS switches, and settling checked at
        ss, -40 C, 1.08 V.
-     - The settle bound of the bound check, at ss, -40 C, 1.08 V and ff,
-       -40 C, 1.2 V, against the sizing script's estimate from the
-       characterised switch resistance. The characterisation measured
-       8261 ohm um for nfet_01v8_lvt at 0.3 V at ss, -40 C, 1.08 V, which
-       agrees with the 0.83 kohm of the plan at 10 um. The headroom column
-       and the converter bench are not built yet.
+     - The converter study (Converter study, section 4) runs the SC
+       converter alf_sc on the ring at IMIN + IT at ss, -40 C, 1.08 V and
+       ff, -40 C, 1.2 V. The switch headroom at ss, -40 C, 1.08 V is given
+       in the table that follows this one, and the control pair's tail sits at
+       0.24 V or more there (Control stage study, section 3). The OTA's
+       headroom column is not built yet.
    * - R17 starve_halved could not fail coverage in the loop
      - high
      - The loop absorbed the slower ring, and coverage passed with the fault
@@ -354,9 +367,88 @@ project that covers each.
        condition, and the bound check prints the spread. With junction areas
        and the wiring estimate of R25 the ring study (Ring study, section 2)
        found a spread of 4.91, from 11.16 MHz/uA at ff, 85 C, 1.2 V and
-       400 MHz to 2.28 MHz/uA at ss, -40 C, 1.08 V and 550 MHz. The ring
-       before R25 gave 3.17. The control stage and the loop-gain spread are
-       not built yet.
+       400 MHz to 2.28 MHz/uA at ss, -40 C, 1.08 V and 550 MHz. The control
+       stage alf_control, an NMOS pair in strong inversion, brings the whole
+       loop gain to a spread of 3.00 in ``make sizing``, unmet against 2
+       (R23 and section 5).
+   * - R19 The trim range did not cover the resistor and capacitor corners
+     - high
+     - With a trim of 1.61 to 1 and x = 0.26, the characterised spread of
+       1.92 to 1 in RR x Cf left ss_hot at code 7 with f(ENV min) at
+       543 MHz against 550 MHz.
+     - The trim mirror has a base leg of 8 units and legs of 1, 2 and 4, so
+       IR = IBIAS x 8/(8 + code) and the range is 15/8. The span target is
+       x = 0.30 at tt with the tt code at 3. RR is drawn as the Rin tile, so
+       both follow one resistor corner.
+     - ``make sizing`` (span and trim table) gives a coverage margin of at
+       least 43.0 MHz at the best code at every corner, the least at tt_hot
+       with code 3, and 44.4 MHz at ss_hot with code 7 and x = 0.255. The
+       highest frequency asked of the loop is at most 0.854 of the ring's
+       reach at 1.08 V, at ss_cold. The cover bench and the Monte Carlo row
+       are not built yet.
+   * - R20 A reference fed by IR alone costs half a milliampere
+     - high
+     - In lock the SC current reaches 13 to 14 uA while IR is 5.3 to 10 uA,
+       so a reference fed by IR alone needs IR scaled by 20 and the trim
+       mirror would carry about 0.5 mA at code 0.
+     - VRN is VSS. VRP is driven by a flipped voltage follower whose output
+       device has five times the fingers of the replica, an lvt diode over
+       RR, and is fed with five times IR, so its gate-source voltage cancels
+       the replica's at every code. A shunt device absorbs the SC current.
+     - The reference study (Reference, sections 3 to 5): VRP moves by at
+       most 1.36% under 16 uA, the follower settles without ringing, and
+       the cell draws 39.0 to 70.4 uA from code 7 to code 0 at tt, IREF left
+       out. The trim law of IR, 2.4 to 5.0% high at tt, and the range of
+       VRP, up to 6.9% short of 15/8, are unmet and followed in section 5.
+   * - R21 The bottom of the band lies below the ring's floor at the fast
+       corners
+     - high
+     - At x = 0.30 the bottom of the band falls to about 302 MHz at ff_hot,
+       below the ring's 310 MHz at IMIN = 16 uA, so the loop would rest on
+       its floor there.
+     - A band bound at every corner at 1.2 V and 1.08 V, and IMIN lowered.
+       IMIN is 8 uA, 1.45 times the highest start current, 5.5 uA at ss,
+       -40 C, 1.08 V.
+     - ``make sizing`` (band bound table) judges both ratios at all fourteen
+       conditions. All are met. The bottom ratio is largest at ff_hot,
+       1.2 V, where f(IMIN) of 276.5 MHz is 0.92 of the band bottom of
+       300.4 MHz, against 0.95. The sweep at ff_hot and ff_cold is not built
+       yet.
+   * - R22 A cover bench that starts at code 0 picks the wrong code at the
+       slow corners
+     - high
+     - Ends measured at code 0 are clipped by the floor at the slow
+       corners, so a linear law read from them gives too high a centre and
+       too low a code.
+     - The cover bench starts at the code that the sizing script predicts
+       and steps the code by one when an end is clipped.
+     - Not built yet. ``make sizing`` prints the predicted code at every
+       corner, 7 at ss_hot, 6 at ss_cold, 3 at tt and 0 at ff_cold and
+       ff_hot.
+   * - R23 The loop-gain bound left out the converter's gain
+     - medium
+     - 2 Cf (VRP - VRN)/CI spreads by about 1.40 over the best codes and
+       lines up with the ends of df/dIS, so 2 to 1 on the control stage and
+       the ring alone left 2.8 to 1 on the loop.
+     - The bound of 2 to 1 holds the whole loop gain, at the best code of
+       each corner and both band edges, and the crossover stays at or below
+       a twelfth of the lowest ring frequency.
+     - ``make sizing`` (loop gain table) from the control stage's DC sweeps
+       (Control stage study, section 3), the ring study's df/dIS and the
+       sizing's VRP - VRN, with Cf and CI as MIM plates at the same corner.
+       The spread is 3.0, unmet, from ff, -40 C, 1.2 V at 550 MHz to ss,
+       85 C, 1.08 V at 550 MHz. With CI of 1.5 pF the crossover runs from
+       8.2 to 24.6 MHz, within a twelfth of the lowest band frequency,
+       300.4 MHz at ff_hot. Section 5 gives the analysis.
+   * - R24 The loop was to close before the buffer existed
+     - medium
+     - The ring's reach had 3.8% over the reach row without the buffer's
+       load.
+     - The buffer comes with the closed loop, and the ring study is run
+       again with its load.
+     - Not built yet. The converter study runs the ring with the real SC
+       converter on its clock phases, which is the load that the ring study
+       puts on them as bench devices.
    * - R25 The schematic ring had no junction capacitance
      - high
      - No netlist gave drain or source areas, so the simulator modelled no
@@ -368,14 +460,45 @@ project that covers each.
        every stage output. The ring is re-sized to a reach of at least
        700 MHz at every 1.08 V corner: inverters of 4 and 8 um, starve
        devices and bias diodes of 12 and 24 um a finger, and a control range
-       of 10 to 220 uA.
+       of 10 to 220 uA, since moved to 8 to 218 uA by R21.
      - The writer's areas of device M against Magic's extraction of
        alf_finger_n and alf_finger_p, which agree exactly, and the refusal of
        a transistor whose row is unknown, in the tests of ``make test``. The
-       ring study (Ring study, sections 2 and 6), whose reach is 706.9 MHz at
-       ss, -40 C, 1.08 V, the lowest of the 1.08 V corners, against the
+       ring study (Ring study, sections 2 and 6), whose reach is 705.1 MHz at
+       ss, -40 C, 1.08 V and 218 uA, the lowest of the 1.08 V corners, against the
        bound check's 700 MHz. The reach bench after extraction is not built
        yet.
+
+The SC converter alf_sc has eight switches, nfet_01v8_lvt of 14 um by
+0.35 um, four on each phase, and two MIM plates of 4.6 um, 45.1 fF at tt.
+Their headroom at ss, -40 C, 1.08 V, with the clock phases at VDD, is listed
+in the following table. The levels are those of the converter study at
+ss_cold with code 6 (Converter study, section 4), and the on-resistance is
+the characterised 8261 ohm um at 0.3 V scaled to 14 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 20 40
+
+   * - Node
+     - Level
+     - Gate drive
+     - Note
+   * - XA, XB
+     - 0.30 V
+     - 0.78 V
+     - 590 ohm each, so two switches and Cf of 52.8 fF at the high MIM
+       corner give 62 ps, 0.43 ns for 0.1%, against a half period of
+       0.71 ns at IMIN + IT
+   * - VRP
+     - 0.180 V
+     - 0.90 V
+     - the reference at code 6, 11% under IR x RR there, where the PMOS
+       mirror has the least room
+   * - VRN
+     - 0 V
+     - 1.08 V
+     - VSS
 
 5 Findings of the sizing runs
 =============================
@@ -398,11 +521,11 @@ following table. Each gives the run that showed it.
        1.61 to 1. At ss_hot code 7 leaves the centre at 445 MHz, and with
        x = 0.221 f(ENV min) reaches only 543 MHz against 550 MHz. The plan
        expected a spread of about 1.3 each way.
-     - Open. A 3-bit trim with steps of at most 9% spans at most 1.83 to 1,
-       so the reference or the feedback current must track the resistor
-       corner. The choice changes the plan and comes with the reference,
-       after a design review. It stands in the pending row
-       ``pfm:spec:coverage*``.
+     - Closed in the sizing by R19. The trim has a base of 8 units and a
+       range of 1.875, and x is 0.30 at tt. ``make sizing`` gives a margin
+       of at least 43.0 MHz at the best code at every corner. The reference
+       cell's own errors are followed in the row on the trim mirror's
+       output leg.
    * - Keeper pair at the tile's smallest size
      - The keeper tile holds at least four fingers of 0.42 um a side.
        Exploratory schematic runs, which the project does not keep, showed a
@@ -436,13 +559,13 @@ following table. Each gives the run that showed it.
    * - Reach at ss, -40 C, 1.08 V
      - With junctions and 12 fF of wiring on every stage output, the slowest
        1.08 V corner at the top of the range is ss, -40 C, where the ring
-       reaches 706.9 MHz at 220 uA and 725.6 MHz at 240 uA (Ring study,
+       reaches 705.1 MHz at IMIN + IT = 218 uA and 725.6 MHz at 240 uA (Ring study,
        sections 5 and 6). Its curve has bent over by 550 MHz, which needs
        114.1 uA there against 74.5 uA at ss, 85 C, and its slope there,
        2.28 MHz/uA, sets the df/dIS spread of 4.91. Exploratory runs, not
        kept, moved the reach there by only a few MHz with wider inverters or
        starve devices, as the inverters' own gates grow with them.
-     - Met, with 1% over the reach limit of the sizing. The top of the
+     - Met, with 0.7% over the reach limit of the sizing. The top of the
        control range, IT = 210 uA, is spent by the control stage in every
        state of the loop. The control stage must flatten the larger spread.
    * - Source node area in Magic's extraction
@@ -475,3 +598,92 @@ following table. Each gives the run that showed it.
        below 120 MHz, falling with IS. This is a hand figure, not a run.
      - Open for the control stage, whose loop crossover of 12 to 25 MHz
        must keep its phase margin with this pole at the bottom of the band.
+   * - Loop gain with a square-law control pair
+     - ``make sizing`` gives a loop gain spread of 3.00 with the control
+       stage alf_control and CI of 1.5 pF, from 24.6 MHz of crossover at
+       ff, -40 C, 1.2 V and 550 MHz to 8.2 MHz at ss, 85 C, 1.08 V and
+       550 MHz. The two ends need nearly the same IS, 53 and 75 uA, so no
+       gain that rises with IS alone can close them. At 550 MHz and 1.08 V
+       the ring's df/dIS is 4.66 MHz/uA at ff, -40 C against 2.68 MHz/uA at
+       ss, 85 C, the pair's gain is 1.24 times higher at ff, -40 C, and
+       2 Cf (VRP - VRN)/CI is 1.25 times higher there, because VRP - VRN
+       goes as 1/Cf at the best code while Cf/CI stays fixed. A gain law of
+       (IS - IMIN)^a with no temperature term, fitted by hand to the
+       study's figures, reaches 2.32 at best, at a = 0.75. Exploratory
+       sweeps of pair sizes and of a source-degenerated pair, which the
+       project does not keep, gave 3.0 to 3.7.
+     - Open. It stands in ``pfm:spec:loop_phase_margin*`` and in the sizing
+       row of ``signoff/pending``. A gain that tracks the capacitor corner,
+       such as the pair's current scaled with the trim code, or one that
+       rises with temperature, would be needed, and either changes the
+       plan. CI of 1.5 pF a side, against the plan's 0.25 pF, keeps the
+       largest crossover at a twelfth of the lowest band frequency, and
+       costs about 1500 um2 of MIM.
+   * - Plate junctions of the SC switches
+     - The converter study (Converter study, section 2) measures the SC
+       current at tt at 1.040 and 1.042 times 2 f Cf (VRP - VRN) at 400 and
+       550 MHz, with Cf as drawn. The plates carry the drain junctions of
+       two 14 um switches each, Cp of 3.85 fF by the characterised
+       0.1375 fF/um, and the plate that leaves VRP for XA and the one that
+       leaves VRN for XB move them by VRP between them. That adds
+       Cp x VRP/2 to each transfer, 4.3% by hand.
+     - The sizing takes Cf + Cp/2 as the converter's capacitance, so Cf is
+       45.19 fF, and the study meets that law within 0.3%. The comparison
+       with Cf as drawn is a listed miss of ``make test``.
+   * - Settling at the top of the control range
+     - The converter study (Converter study, sections 4 and 5) compares the
+       charge per transfer at IMIN + IT with a slow clock at IMIN. At
+       ss, -40 C, 1.08 V the top carries 0.20% more, and at ff, -40 C, 1.2 V
+       0.94% more, both past the 0.1% bound. The charge does not fall at
+       the top, so the loop keeps its sign there. Across the control range
+       at ff, -40 C the charge rises by 1.7% from 141 to 385 MHz, as a DC
+       current of some tens of nA in the summing nodes would make it, and
+       falls by 0.8% from 774 to 1108 MHz, where the clock phases are still
+       rising when they fall. A run at ff, -40 C, 1.2 V and 1108 MHz, which
+       the project does not keep, showed the two plates within 0.1 mV of
+       each other at the end of the transfer, and 0.9 mV over VRP at the end
+       of the charge, where the phase was still rising.
+     - Open. Both settle bounds are unmet in ``make sizing`` and stand in
+       the sizing row of ``signoff/pending``. The slow clock at IMIN mixes
+       the DC current into the comparison, and a bench that takes it out
+       from two slow clocks would judge the settling alone.
+   * - Trim mirror's output leg and the PMOS mirror of the reference
+     - The output leg of alf_mirror_n sinks IR from the PMOS diode, whose
+       drain voltage lies above the trim diode's and moves away from it as
+       the code rises. The reference study (Reference, section 2) gives IR
+       2.4% high at code 0 and 5.0% high at code 7 at tt, against a
+       tolerance of 2%, and a range IR(0)/IR(7) 2.4% short of 15/8 at
+       ss_hot and 2.5% at ff_cold. The PMOS mirror's replica feed sees less
+       source-drain voltage than its diode, so the range of VRP falls short
+       by up to 6.9%. A native cascode on the output leg, with its gate on
+       the trim diode, brought IR within 1.4% at tt, but a review of it
+       found it in triode at ss, -40 C, 1.08 V and at tt, and the plan
+       keeps native devices to the CMFB. The same review put lvt cascodes
+       of 1/0.5 um on the diode and output legs, with their gates on a
+       0.42/4 um diode fed 1.25 uA, and kept IR within -0.3 to +1.4% at
+       every corner that it ran.
+     - Open. The trim law test of ``make test`` is a listed miss. The lvt
+       cascodes need a bias current of their own and a start-up that does
+       not rest on IR.
+   * - Start-up of the reference
+     - Only IR pulls the gates of the PMOS mirror down at power-up. With
+       fingers of 8/3 um, about 10 pF of gate, VRP stayed near 0 V for
+       240 ns after VDD at tt, in a run that the project does not keep, and
+       the review found 0.45 us to 98% at tt and 0.61 us at ss, -40 C.
+     - The PMOS mirror is 8 fingers of 4/2 um, and VRP came within 1% by
+       about 160 ns at tt in a run that the project does not keep. The
+       converter study lets the reference settle for 250 ns before each
+       window. The startup bench of the block is not built yet, and a
+       pull-down on the PMOS gates released once the mirror conducts
+       would shorten it further.
+   * - Supply current at 550 MHz
+     - The converter study (Converter study, section 6) gives 891 uA for
+       the ring with its clock drivers, 169 uA for the control stage and
+       62 uA for the reference at tt, 1.2 V, 1122 uA in all, and 1021 uA at
+       ss, 85 C, 1.08 V. The plan's budget for these consumers at tt is
+       560 uA and part of 250 uA. The clock drivers under the switch gates
+       take most of the excess, and IT of 210 uA, set by the reach at
+       ss, -40 C, 1.08 V, takes the rest.
+     - Open against the plan's budget. The buffer, the OTA, the CMFB and
+       the bias are not built yet, and the current bench judges the whole
+       block at every corner against the 1.5 mA row.

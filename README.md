@@ -12,10 +12,13 @@ Two commands do all the work on a fresh machine, from the project root.
 | `make sizing` | runs the sizing script, writes its table and prints the span, trim and control range report |
 | `make characterise` | measures the device figures that the sizing script reads and rewrites `sizing/devices.tcl` |
 | `make ring-study` | simulates the ring at fourteen conditions and rewrites `doc/ring_study.rst` and `doc/ring_study.csv` |
+| `make control-study` | sweeps the control stage at fourteen conditions and rewrites `doc/control_study.rst` and `doc/control_study.csv` |
+| `make reference-study` | runs the reference cell at fourteen conditions and rewrites `doc/reference.rst` |
+| `make converter-study` | runs the SC converter and the reference on the running ring and rewrites `doc/converter.rst`, `doc/converter.csv` and `doc/converter_transfer.csv` |
 | `make check-layout` | writes the layouts and runs the layout check on every tile                |
 | `make test` | writes the netlists and layouts, runs the layout check and the tests of the project's own code |
 
-`make characterise` and `make ring-study` are not part of `make test`. Their outputs are committed, and the tests fail when the ring study no longer matches the sizing table.
+`make characterise` and the studies are not part of `make test`. Their outputs are committed, and the tests fail when the ring study no longer matches the sizing table.
 
 `.ci/run` installs what the machine lacks, runs `make test`, then runs sign-off whole and prints `signoff/pending`.
 
@@ -46,12 +49,12 @@ The folders of the project are listed in the following table.
 | `layout/`     | rule values, painting primitives, tile generators                    |
 | `netlists/`   | tile and cell schematics with `{name}` placeholders                  |
 | `sizing/`     | device characterisation, its table, the sizing script and the bound check |
-| `study/`      | the ring study, its edge counter and the curve reader                |
+| `study/`      | the ring, control stage, converter and reference studies, the edge counter, the curve reader and the SC transfer measurement |
 | `scripts/`    | the netlist writer and the ngspice runner                            |
 | `checks/`     | the layout check and the ring check                                  |
 | `signoff/`    | sign-off configuration, locked specification table, pending list     |
 | `tests/`      | test runner, tests, test cases in `tests/cases/`, fault patches in `tests/faults/` |
-| `doc/`        | the design review table and the ring study                           |
+| `doc/`        | the design review table and the datasheet sections of the studies    |
 
 ## 5 Tiles
 
@@ -118,7 +121,11 @@ The device figures come from `make characterise`, which runs `sizing/characteris
 
 The drain capacitance of an off device is averaged over a swing of the whole supply and split in two figures per um of width. cjd is what the drain area and perimeter of an inner finger add, and cdo is what a device with no drain area already has, its gate-drain overlap and the junction along its gate edge, which the models take from W alone.
 
-`make sizing` prints x and the centre frequency at every corner with the trim code that brings the centre nearest to 475 MHz, the band edges and coverage margin that follow from them, the trim range and largest step, the settle frequency of the SC capacitor at ss, -40 C, 1.08 V and at ff, -40 C, 1.2 V, and the report of the bound check. The settle frequency is the sizing script's estimate. It takes two switches in series at the characterised on-resistance, the capacitor at its corner, ln(1000) time constants and the clock gap of the sizing table in each half period.
+`make sizing` prints, at every corner, x, the trim code that brings the centre nearest to 475 MHz, the centre frequency at that code, both band edges, the coverage margin and the reach ratio, the top of the band against the ring's frequency at IMIN + IT at 1.08 V. A margin under 25 MHz is unmet. It then judges the band bound at every corner at 1.2 V and 1.08 V, prints the report of the bound check, and prints the loop gain at both band edges at every condition with its spread and crossover range.
+
+The centre frequency is IF/(2 (Cf + Cp/2)(VRP - VRN)). It moves as 1/RR with the characterised sheet resistance, as Cf with the characterised MIM capacitance, and as (8 + code)/(8 + 3) with the trim code. Cp is the drain junction of the two switches on each plate of Cf, which the converter study measures as a gain of the transfer. The band bound is met when, at the best code, fc x (1 + x) is at most 0.97 x f(IMIN + IT) and f(IMIN) is at most 0.95 x fc x (1 - x).
+
+The loop gain at a condition and band edge is dIS/dV x df/dIS x 2 (Cf + Cp/2)(VRP - VRN)/CI, with the corner's best code. dIS/dV comes from the control stage study, df/dIS from the ring study, and Cf and CI are MIM plates at the capacitor corner. The gain is printed as the crossover frequency of the loop, that product over 2 pi. The spread, the largest over the least crossover, is unmet above 2, and the largest crossover is unmet above a twelfth of the lowest band frequency at the best codes.
 
 The bound check `sizing/bounds.tcl` reads `doc/ring_study.csv` and judges the control range [IMIN, IMIN + IT] against the bounds listed in the following table.
 
@@ -127,7 +134,7 @@ The bound check `sizing/bounds.tcl` reads `doc/ring_study.csv` and judges the co
 | start      | every corner at 1.2 V and 1.08 V     | IMIN is at least 1.3 times the start current          |
 | reach_high | every corner at 1.08 V               | f(IMIN + IT) is at least 700 MHz                      |
 | reach_low  | every corner at 1.2 V and 1.08 V     | f(IMIN) is at most 340 MHz                            |
-| settle     | ss, -40 C, 1.08 V and ff, -40 C, 1.2 V | f(IMIN + IT) is no higher than the settle frequency |
+| settle     | ss, -40 C, 1.08 V and ff, -40 C, 1.2 V | the converter study's settle error at IMIN + IT is at most 0.1% either way |
 
 The reach limit of 700 MHz is 10% above the 633 MHz of the specification, so that the wiring that the layout adds beyond the study's estimate still leaves the reach row met. It also prints df/dIS at 400 and 550 MHz at every condition and the spread between the largest and the smallest. An unmet bound is printed as unmet with its measured figure and does not stop the build. It must be named in the sizing row of `signoff/pending`, which a test confirms. A missing or garbled study, a missing condition or a curve that never starts where a figure is asked is an error or an unmet bound, never a pass.
 
@@ -148,3 +155,57 @@ Each of the three stages has two lvt inverters on a starved source pair, one NMO
 The clock phases come from the third stage. An input inverter on each half and a weak latch across the two make both switch at the differential crossing. Two NAND gates in a latch make the phases, so they are never high together, and the latch feedback is taken before the three-inverter driver chains so that the load on the phases does not slow it. The driver chains have three times as much PMOS as NMOS width, so that a high pulse keeps its width along the chain at ss, 85 C, 1.08 V.
 
 The ring study, `make ring-study`, runs `study/ring_study.tcl`. It reads the corners from the specification table, runs one transient per point from a VDD ramp with no initial condition, with one ngspice thread per run and one run folder per point under `build/ring_study/`, and counts edges with `study/edges.tcl`. A point with fewer than four rising edges in the last 50 ns is recorded as not started. Every transistor line carries its junction areas, and each of the six stage outputs carries a bench capacitor of 12 fF for the wiring of the layout, the wiring that signoff's extraction of the tiles at their drawn sizes gives the five tile nets that one stage output joins. The capacitor stays until the extraction of the ring gives the figure. At the current that gives 550 MHz at tt, 1.2 V, at ss, 85 C, 1.08 V and at ss, -40 C, 1.08 V, a further run averages the currents of the bias branches and the PMOS starve devices and the whole supply current of the cell. The study writes `doc/ring_study.csv` and the datasheet section `doc/ring_study.rst`, which holds the sizes it ran with, the start currents, the currents and slopes at both band edges, the df/dIS spread, the ring current at 550 MHz, the frequency tables, the bound report and the cost per simulated ns.
+
+## 9 Control stage
+
+The control stage `alf_control` in `netlists/alf_control.spice` turns the OTA outputs into the ring current. Its ports are listed in the following table.
+
+| Port      | Direction | Description                                                        |
+|-----------|-----------|--------------------------------------------------------------------|
+| VOP, VON  | input     | OTA outputs, common mode near 0.9 V; IS rises as VOP rises above VON |
+| S         | output    | sinks IS from the ring's PMOS bias diode                           |
+| IB        | input     | bias current of 10 uA flowing into the cell                        |
+| VDD, VSS  | supply    | supply and ground, also the bodies                                  |
+
+An NMOS pair of 8 fingers of 8/0.5 um a side shares a tail of IT = 210 uA. One drain sinks from S and the other returns its share to VDD. A floor device beside the pair sinks IMIN = 8 uA from S, so IS stays within [IMIN, IMIN + IT] whatever the OTA does. The tail and the floor are copies of the bias current in devices of L = 1 um. The pair runs in strong inversion, so its gain rises with the current it sinks.
+
+The control stage study, `make control-study`, runs `study/control_study.tcl`. At every corner at 1.2 V and 1.08 V it sweeps Vod = VOP - VON from -0.6 to 0.6 V in 2 mV steps about a common mode of 0.9 V, with a copy of the ring's bias diode as the load. At the ring currents that give 400 and 550 MHz in the ring study it takes the gain dIS/dV by a central difference over 10 mV either side, against the swing of one output, which is half of Vod. It writes `doc/control_study.csv` and the datasheet section `doc/control_study.rst`, which the sizing script reads for the loop gain. A test compares the gain at tt, 1.2 V and 400 MHz with 2 gmA gmB/(gmA + gmB) from the operating point of the pair.
+
+## 10 SC converter
+
+The SC converter `alf_sc` in `netlists/alf_sc.spice` draws a current in proportion to the ring frequency from the summing nodes. Its ports are listed in the following table.
+
+| Port      | Direction | Description                                                        |
+|-----------|-----------|--------------------------------------------------------------------|
+| XA, XB    | inout     | summing nodes near 0.3 V; each transfer puts charge into XA and takes it from XB |
+| VRP, VRN  | input     | reference; VRN is VSS in the block                                  |
+| P1, P2    | input     | non-overlapping clock phases of the ring cell                       |
+| VSS       | ground    | body of the switches                                                |
+
+Two MIM capacitors Cf, square plates of cap_mim_m3_1, work in ping-pong. While P1 is high one charges between VRP and VRN and the other, charged in the half period before, moves its charge into XA and out of XB, and P2 swaps them. Each capacitor has four NMOS lvt switches of 14/0.35 um, two on each phase. Every node that a switch touches lies at or below about 0.4 V.
+
+The converter study, `make converter-study`, runs `study/converter_study.tcl`. It clocks the converter from the ring cell, driven by a bench current into S, with the reference cell `alf_reference` giving VRP and XA and XB held at 0.3 V by bench sources. It measures the SC current against 2 f Cf (VRP - VRN) at 400 and 550 MHz at tt, the drop of VRP between the ring stopped and the ring running at the top of the control range, the charge per transfer at IMIN + IT against a slow clock at IMIN at ss, -40 C, 1.08 V and ff, -40 C, 1.2 V, the charge per transfer across the control range at ff, -40 C, 1.2 V, and the supply current of the ring, the control stage and the reference at the 550 MHz current at tt and ss, 85 C, 1.08 V. It writes `doc/converter.csv`, whose settle errors the bound check reads, `doc/converter_transfer.csv` and the datasheet section `doc/converter.rst`.
+
+The measurement `study/transfer.tcl` reads the bench's waveform of v(p1), i(vxa), i(vxb) and v(vrp). It finds the rising edges of P1 through half the supply and averages over the span from the first to the last of them, so only whole periods count, by the trapezoid rule with both ends interpolated. It gives the frequency, the per-side differential current (i_A - i_B)/2, the common-mode current (i_A + i_B)/2 and the average VRP. A record with fewer than 8 whole periods, a P1 that never switches, or a record that is cut, garbled or missing is an error that names the file and the line. The checks that it makes are listed in the following table.
+
+| Check       | Compares                                                                          | Fails when                     |
+|-------------|-----------------------------------------------------------------------------------|--------------------------------|
+| SC current  | the differential current against 2 f Cf (VRP - VRN), as a ratio                  | the ratio is off by more than 2% |
+| settle      | the charge per transfer over VRP - VRN at the top of the control range against a slow-clock run at the same corner | the settle error 1 - top/slow exceeds 0.1% either way |
+
+Over several results the worst is the one with the largest absolute error, and a tie goes to the first key in sorted order, so the pick does not depend on the order of the input.
+
+## 11 Reference
+
+The reference cell `alf_reference` in `netlists/alf_reference.spice` makes VRP = IR x RR for the SC converter, with VRN on VSS. Its ports are listed in the following table.
+
+| Port      | Direction | Description                                                        |
+|-----------|-----------|--------------------------------------------------------------------|
+| IREF      | input     | trim input current of 10 uA, into the diode of the trim mirror      |
+| T0 to T2  | input     | static trim bits of the legs of 1, 2 and 4 units; high switches a leg into the diode |
+| VRP       | output    | reference voltage IR x RR over VSS                                  |
+| VDD, VSS  | supply    | supply and ground; VSS is also VRN                                  |
+
+IREF enters the diode of the trim mirror tile alf_mirror_n, whose legs of 1, 2 and 4 units are switched into the diode by the trim bits, so IR = IBIAS x 8/(8 + code) and a higher code raises the frequency. The output leg sinks IR from the diode of a PMOS mirror, which feeds IR to a replica, an lvt diode over the resistor tile alf_res_hpo, and five times IR to a flipped voltage follower. The follower's output device has five times the replica's fingers, so its gate-source voltage cancels the replica's, and a shunt device absorbs the converter's current. A MIM capacitor of 2 pF, four plates, holds VRP while the converter takes the charge of one transfer. The sizes are the `reference_` rows of the sizing table.
+
+The reference study, `make reference-study`, runs `study/reference_study.tcl`. It runs one DC run at each of the fourteen conditions, which holds every code with and without a 16 uA load on VRP, and six transients under a switched 47 fF load at 700 MHz. Each corner runs with its resistor and capacitor corner swapped into the kit section of its transistors. It writes the datasheet section `doc/reference.rst`. The checks of `study/trim.tcl` judge IR against the formula within 2% at tt, the range IR(0)/IR(7) against 15/8 within 2% at ss_hot and ff_cold, the move of VRP under the load against 5% at every code and condition, and the overshoot of the transients against 10% of their dip. A missing or garbled table is an error, and the worst code or condition is picked the same in either order of the rows.
