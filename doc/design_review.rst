@@ -656,12 +656,14 @@ following table. Each gives the run that showed it.
        ss_hot and 2.5% at ff_cold. The PMOS mirror's replica feed sees less
        source-drain voltage than its diode, so the range of VRP falls short
        by up to 6.9%. A native cascode on the output leg, with its gate on
-       the trim diode, brought IR within 1.4% at tt, but a review of it
-       found it in triode at ss, -40 C, 1.08 V and at tt, and the plan
-       keeps native devices to the CMFB. The same review put lvt cascodes
-       of 1/0.5 um on the diode and output legs, with their gates on a
-       0.42/4 um diode fed 1.25 uA, and kept IR within -0.3 to +1.4% at
-       every corner that it ran.
+       the trim diode, brought IR within 1.4% at tt in the reference study
+       of that earlier netlist, whose output the project does not keep. A
+       fresh review of it, working by hand and by runs of its own that the
+       project does not keep, found it in triode at ss, -40 C, 1.08 V and at
+       tt, and the plan keeps native devices to the CMFB. The same review
+       put lvt cascodes of 1/0.5 um on the diode and output legs, with their
+       gates on a 0.42/4 um diode fed 1.25 uA, and kept IR within -0.3 to
+       +1.4% at every corner that it ran.
      - Open. The trim law test of ``make test`` is a listed miss. The lvt
        cascodes need a bias current of their own and a start-up that does
        not rest on IR.
@@ -669,7 +671,8 @@ following table. Each gives the run that showed it.
      - Only IR pulls the gates of the PMOS mirror down at power-up. With
        fingers of 8/3 um, about 10 pF of gate, VRP stayed near 0 V for
        240 ns after VDD at tt, in a run that the project does not keep, and
-       the review found 0.45 us to 98% at tt and 0.61 us at ss, -40 C.
+       the review of the native cascode, in runs of its own, found 0.45 us
+       to 98% at tt and 0.61 us at ss, -40 C.
      - The PMOS mirror is 8 fingers of 4/2 um, and VRP came within 1% by
        about 160 ns at tt in a run that the project does not keep. The
        converter study lets the reference settle for 250 ns before each

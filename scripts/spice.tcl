@@ -124,3 +124,64 @@ proc spice::figures {output names} {
     }
     return $values
 }
+
+# ------------------------------------------------------------------------------
+# Corner libraries
+# ------------------------------------------------------------------------------
+
+# cards of one kit section with whole include paths
+proc spice::section {text name folder} {
+    if {![regexp -line -- "^\\.lib\\s+$name\\s*$" $text]} {
+        error "the kit library has no section $name"
+    }
+    set inside 0
+    set lines  {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {!$inside} {
+            set inside [expr {[lindex $words 0] eq ".lib" && [lindex $words 1] eq $name && [llength $words] == 2}]
+            continue
+        }
+        switch -- [lindex $words 0] {
+            .endl    { return $lines }
+            .include { lappend lines ".include [file join $folder [string trim [lindex $words 1] {"'}]]" }
+            .lib     { error "section $name calls section [lrange $words 1 end], which this reader does not follow" }
+            default  {
+                if {[string match .* [lindex $words 0]]} {
+                    lappend lines $line
+                }
+            }
+        }
+    }
+    error "section $name of the kit library has no .endl"
+}
+
+# The kit pairs its passive corners with typical transistors only, so the
+# section of the corner's process is written out with the res and cap files
+# of the corner swapped in, as the sign-off tool does.
+proc spice::library {corner} {
+    set path    [spice::models]
+    set process [dict get $corner process]
+    set res     [dict get $corner res]
+    set cap     [dict get $corner cap]
+    if {$res eq "typ" && $cap eq "typ"} {
+        return ".lib $path $process"
+    }
+    if {$res eq "typ" || $cap eq "typ"} {
+        error "corner [dict get $corner name] has res $res and cap $cap, which the kit cannot pair"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return [join [swap [section $text $process [file dirname $path]] $res $cap] \n]
+}
+
+proc spice::swap {lines res cap} {
+    if {[lsearch -glob $lines *res_nom*] < 0} {
+        error "the section names no nominal resistor corner to replace"
+    }
+    return [lmap line $lines {
+        string map [list res_nom res_$res cap_nom cap_$cap \
+            res_typical__cap_typical res_${res}__cap_$cap] $line
+    }]
+}

@@ -39,6 +39,12 @@ proc sizing::value {name} {
     return [dict get $table $name value]
 }
 
+# side of a square MIM plate of the capacitance, from area and perimeter terms
+proc sizing::mim_side {capacitance area perimeter} {
+    return [expr {(-4.0 * $perimeter + sqrt(16.0 * $perimeter ** 2 + 4.0 * $area * $capacitance))
+        / (2.0 * $area)}]
+}
+
 # a characterised device figure, read once from the device table
 proc sizing::figure {key} {
     variable root
@@ -107,7 +113,9 @@ sizing::rows {
 
 # Rin and RR are the tile alf_res_hpo. Each segment is the kit's model at
 # l = L + 0.16 um, the span between its contact slots, and its two heads add
-# the characterised head resistance. L is rounded to 0.1 um.
+# the characterised head resistance. L is rounded to 0.1 um, because at
+# 15.71 um every edge of the tile falls on the 10 nm grid and the layout
+# check refuses the file that Magic then writes.
 sizing::rows {
     rin_width           0.69                                        um
     rin_segments        4                                           1
@@ -184,7 +192,7 @@ sizing::rows {
     cap_feedback        {$current_feedback / (2.0 * $freq_centre * $vref) * 1e6 - $cap_plate / 2.0}  fF
     mim_area            {[sizing::figure cap_mim_m3_1,ff_per_um2,tt]}  fF/um2
     mim_perimeter       {[sizing::figure cap_mim_m3_1,ff_per_um,tt]}   fF/um
-    cap_feedback_side   {round(100.0 * (-4.0 * $mim_perimeter + sqrt(16.0 * $mim_perimeter ** 2 + 4.0 * $mim_area * $cap_feedback)) / (2.0 * $mim_area)) / 100.0}  um
+    cap_feedback_side   {round(100.0 * [sizing::mim_side $cap_feedback $mim_area $mim_perimeter]) / 100.0}  um
 }
 
 # ------------------------------------------------------------------------------
@@ -260,7 +268,7 @@ sizing::rows {
     reference_shunt_l       1.0                                     um
     reference_decap         2000                                    fF
     reference_decap_count   4                                       1
-    reference_decap_side    {round(100.0 * (-4.0 * [sizing::figure cap_mim_m3_1,ff_per_um,tt] + sqrt(16.0 * [sizing::figure cap_mim_m3_1,ff_per_um,tt] ** 2 + 4.0 * [sizing::figure cap_mim_m3_1,ff_per_um2,tt] * $reference_decap / $reference_decap_count)) / (2.0 * [sizing::figure cap_mim_m3_1,ff_per_um2,tt])) / 100.0}  um
+    reference_decap_side    {round(100.0 * [sizing::mim_side [expr {$reference_decap / $reference_decap_count}] $mim_area $mim_perimeter]) / 100.0}  um
 }
 
 # ------------------------------------------------------------------------------
@@ -316,11 +324,8 @@ proc sizing::resistor_ratio {devices corner} {
 
 # A MIM capacitor is a square plate whose side gives the table's value at tt.
 proc sizing::cap_value {devices corner {name cap_feedback}} {
-    set area      [device $devices cap_mim_m3_1,ff_per_um2,tt]
-    set perimeter [device $devices cap_mim_m3_1,ff_per_um,tt]
-    set target    [value $name]
-    set side [expr {(-4.0 * $perimeter + sqrt(16.0 * $perimeter ** 2 + 4.0 * $area * $target))
-        / (2.0 * $area)}]
+    set side [mim_side [value $name] [device $devices cap_mim_m3_1,ff_per_um2,tt] \
+        [device $devices cap_mim_m3_1,ff_per_um,tt]]
     set which [cap_corner $corner]
     return [expr {[device $devices cap_mim_m3_1,ff_per_um2,$which] * $side ** 2
         + 4.0 * [device $devices cap_mim_m3_1,ff_per_um,$which] * $side}]

@@ -19,7 +19,6 @@ namespace eval converter {
 
 source [file join $converter::root study ring_study.tcl]
 source [file join $converter::root study transfer.tcl]
-source [file join $converter::root study reference_study.tcl]
 
 # ------------------------------------------------------------------------------
 # Bench
@@ -55,7 +54,7 @@ XCONTROL vop    von    s    ib   vddc  0  alf_control"
         lappend includes ".include [file join $netlists $cell.spice]"
     }
     return "* converter at [dict get $corner name], $vdd V, code $code, $current uA
-[reference::models $corner]
+[spice::library $corner]
 [join $includes \n]
 .temp [dict get $corner temp]
 
@@ -417,7 +416,7 @@ proc converter::write_rst {path cost} {
 proc converter::main {jobs} {
     variable root
     variable results
-    set corners [reference::corners [file join $root signoff pfm.limits.toml]]
+    set corners [study::corners [file join $root signoff pfm.limits.toml]]
     sizing::evaluate
     set started [clock seconds]
     run_all $corners $jobs

@@ -4,6 +4,7 @@
 
 namespace eval edges {
     variable least_edges 4
+    variable decimal     {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$}
 }
 
 # ------------------------------------------------------------------------------
@@ -11,33 +12,58 @@ namespace eval edges {
 # ------------------------------------------------------------------------------
 
 # ngspice wrdata writes a time column before every vector. Each row must
-# hold the same time in every pair, and time must rise from row to row.
+# hold the same time in every pair, and time must rise from row to row. A
+# leading block of lines that begin with # is a header, which recorded cases
+# carry. A record that does not end in a newline is refused as cut, because
+# a cut inside its last number can leave a row that still parses.
 proc edges::load {path vectors} {
-    if {![file readable $path]} {
+    variable decimal
+    if {![file exists $path]} {
         error "waveform $path is missing"
     }
-    set channel [open $path]
-    set text [read $channel]
+    if {![file isfile $path] || [catch {open $path r} channel]} {
+        error "waveform $path cannot be read"
+    }
+    set text [::read $channel]
     close $channel
-    set rows {}
+    if {[string trim $text] eq ""} {
+        error "waveform $path is empty"
+    }
+    set lines [split $text \n]
+
+    # cut record
+    if {[string index $text end] ne "\n"} {
+        error "$path ends inside line [llength $lines], the record is cut"
+    }
+
+    # rows
+    set rows   {}
     set number 0
-    set last {}
-    foreach line [split $text \n] {
+    set last   {}
+    set header 1
+    foreach line $lines {
         incr number
         if {[string trim $line] eq ""} {
             continue
         }
+        if {$header && [string index [string trimleft $line] 0] eq "#"} {
+            continue
+        }
+        set header 0
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] != 2 * $vectors} {
             error "$path line $number has [llength $fields] fields, not [expr {2 * $vectors}]"
         }
+        # scan, not expr, so that 010 is not read as octal
+        set values {}
         foreach field $fields {
-            if {![string is double -strict $field]} {
+            if {![regexp $decimal $field] || [scan $field %g value] != 1} {
                 error "$path line $number: '$field' is not a number"
             }
+            lappend values $value
         }
-        set time [lindex $fields 0]
-        foreach {other value} $fields {
+        set time [lindex $values 0]
+        foreach {other value} $values {
             if {$other != $time} {
                 error "$path line $number: the time columns differ"
             }
@@ -46,7 +72,7 @@ proc edges::load {path vectors} {
             error "$path line $number: time does not rise"
         }
         set last $time
-        lappend rows [concat $time [lmap {other value} $fields {set value}]]
+        lappend rows [concat $time [lmap {other value} $values {set value}]]
     }
     if {[llength $rows] < 2} {
         error "waveform $path holds fewer than two samples"

@@ -40,96 +40,6 @@ source [file join $reference::root study ring_study.tcl]
 source [file join $reference::root study trim.tcl]
 
 # ------------------------------------------------------------------------------
-# Corners and models
-# ------------------------------------------------------------------------------
-
-# res and cap of each corner of the specification, typ where it names none
-proc reference::passives {limits} {
-    set channel [open $limits]
-    set text [read $channel]
-    close $channel
-    set passives {}
-    foreach block [lrange [split [string map {{[[corner]]} \x01} $text] \x01] 1 end] {
-        set block [lindex [split [string map {{[[} \x02} $block] \x02] 0]
-        if {![regexp -line {^name\s*=\s*"?([^"\s]+)"?\s*$} $block -> name]} {
-            error "$limits: a corner has no name"
-        }
-        set parts {}
-        foreach key {res cap} {
-            set value typ
-            regexp -line "^$key\\s*=\\s*\"?(\[^\"\\s\]+)\"?\\s*$" $block -> value
-            dict set parts $key $value
-        }
-        dict set passives $name $parts
-    }
-    return $passives
-}
-
-proc reference::corners {limits} {
-    set passives [passives $limits]
-    return [lmap corner [study::corners $limits] {
-        dict merge $corner [dict get $passives [dict get $corner name]]
-    }]
-}
-
-# cards of one kit section with whole include paths
-proc reference::section {text name folder} {
-    if {![regexp -line -- "^\\.lib\\s+$name\\s*$" $text]} {
-        error "the kit library has no section $name"
-    }
-    set inside 0
-    set lines  {}
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {!$inside} {
-            set inside [expr {[lindex $words 0] eq ".lib" && [lindex $words 1] eq $name && [llength $words] == 2}]
-            continue
-        }
-        switch -- [lindex $words 0] {
-            .endl    { return $lines }
-            .include { lappend lines ".include [file join $folder [string trim [lindex $words 1] {"'}]]" }
-            .lib     { error "section $name calls section [lrange $words 1 end], which this reader does not follow" }
-            default  {
-                if {[string match .* [lindex $words 0]]} {
-                    lappend lines $line
-                }
-            }
-        }
-    }
-    error "section $name of the kit library has no .endl"
-}
-
-# The kit pairs its passive corners with typical transistors only, so the
-# section of the corner's process is written out with the res and cap files
-# of the corner swapped in, as the sign-off tool does.
-proc reference::models {corner} {
-    set path    [spice::models]
-    set process [dict get $corner process]
-    set res     [dict get $corner res]
-    set cap     [dict get $corner cap]
-    if {$res eq "typ" && $cap eq "typ"} {
-        return ".lib $path $process"
-    }
-    if {$res eq "typ" || $cap eq "typ"} {
-        error "corner [dict get $corner name] has res $res and cap $cap, which the kit cannot pair"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return [join [swap [section $text $process [file dirname $path]] $res $cap] \n]
-}
-
-proc reference::swap {lines res cap} {
-    if {[lsearch -glob $lines *res_nom*] < 0} {
-        error "the section names no nominal resistor corner to replace"
-    }
-    return [lmap line $lines {
-        string map [list res_nom res_$res cap_nom cap_$cap \
-            res_typical__cap_typical res_${res}__cap_$cap] $line
-    }]
-}
-
-# ------------------------------------------------------------------------------
 # Probe copy
 # ------------------------------------------------------------------------------
 
@@ -183,7 +93,7 @@ proc reference::netlists {} {
 proc reference::head {title corner vdd cell} {
     set netlists [netlists]
     return "* $title
-[models $corner]
+[spice::library $corner]
 .include [dict get $netlists alf_mirror_n]
 .include [dict get $netlists alf_res_hpo]
 .include $cell

@@ -29,6 +29,7 @@ source [file join $study::root sizing sizing.tcl]
 # ------------------------------------------------------------------------------
 
 # The corners are read from the specification table, so the study follows it.
+# A corner that names no resistor or capacitor corner takes typ.
 proc study::corners {limits} {
     set channel [open $limits]
     set text [read $channel]
@@ -41,6 +42,11 @@ proc study::corners {limits} {
             if {![regexp -line "^$key\\s*=\\s*\"?(\[^\"\\s\]+)\"?\\s*$" $block -> value]} {
                 error "$limits: a corner has no $key"
             }
+            dict set fields $key $value
+        }
+        foreach key {res cap} {
+            set value typ
+            regexp -line "^$key\\s*=\\s*\"?(\[^\"\\s\]+)\"?\\s*$" $block -> value
             dict set fields $key $value
         }
         lappend corners $fields

@@ -6,7 +6,6 @@ namespace eval transfer {
     variable least_periods  8
     variable sc_tolerance   0.02
     variable settle_limit   0.001
-    variable decimal        {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$}
 }
 
 source [file join [file dirname [file normalize [info script]]] edges.tcl]
@@ -36,78 +35,6 @@ proc transfer::figure {what result name} {
         error "$what holds $name '$value', not a finite number"
     }
     return $value
-}
-
-# ------------------------------------------------------------------------------
-# Record
-# ------------------------------------------------------------------------------
-
-# The rules are those of edges::load, with two additions. A leading block of
-# lines that begin with # is a header, which the recorded cases carry. A
-# record that does not end in a newline is refused as cut, because a cut
-# inside its last number can leave a row that still parses.
-proc transfer::load {path vectors} {
-    variable decimal
-    if {![file exists $path]} {
-        error "waveform $path is missing"
-    }
-    if {![file isfile $path] || [catch {open $path r} channel]} {
-        error "waveform $path cannot be read"
-    }
-    set text [::read $channel]
-    close $channel
-    if {[string trim $text] eq ""} {
-        error "waveform $path is empty"
-    }
-    set lines [split $text \n]
-
-    # cut record
-    if {[string index $text end] ne "\n"} {
-        error "$path ends inside line [llength $lines], the record is cut"
-    }
-
-    # rows
-    set rows   {}
-    set number 0
-    set last   {}
-    set header 1
-    foreach line $lines {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {$header && [string index [string trimleft $line] 0] eq "#"} {
-            continue
-        }
-        set header 0
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2 * $vectors} {
-            error "$path line $number has [llength $fields] fields, not [expr {2 * $vectors}]"
-        }
-        # scan, not expr, so that 010 is not read as octal
-        set values {}
-        foreach field $fields {
-            if {![regexp $decimal $field] || [scan $field %g value] != 1} {
-                error "$path line $number: '$field' is not a number"
-            }
-            lappend values $value
-        }
-        set time [lindex $values 0]
-        foreach {other value} $values {
-            if {$other != $time} {
-                error "$path line $number: the time columns differ"
-            }
-        }
-        if {$last ne "" && $time <= $last} {
-            error "$path line $number: time does not rise"
-        }
-        set last $time
-        lappend rows [concat $time [lmap {other value} $values {set value}]]
-    }
-    if {[llength $rows] < 2} {
-        error "waveform $path holds fewer than two samples"
-    }
-    return $rows
 }
 
 # ------------------------------------------------------------------------------
@@ -161,7 +88,7 @@ proc transfer::integrate {rows from to} {
 proc transfer::average {path vdd} {
     variable least_periods
     positive "vdd" $vdd
-    set rows [load $path 4]
+    set rows [edges::load $path 4]
 
     # whole periods of P1
     set times [edges::rising $rows 1 [expr {$vdd / 2.0}] [expr {$vdd / 10.0}]]

@@ -63,6 +63,7 @@ test layout_check_built_tiles_pass {
 # process checks every case.
 set case_names {
     pair_limit pair_over pair_order_ab pair_order_ba follower_over res_untied_dummy
+    res_ten_nm_grid
     finger_no_right_dummy finger_no_left_dummy finger_untied_dummy finger_ring_gap
     empty garbled no_such_layout
 }
@@ -110,6 +111,13 @@ test layout_check_follower_centroid_over_fails {
 test layout_check_untied_resistor_dummy_fails {
     case_verdict res_untied_dummy dummies "FAIL row 1 ends on the left in active segment between *"
     case_verdict res_untied_dummy ring    "pass *"
+}
+
+# A tile whose edges all lie on the 10 nm grid is written by Magic at
+# magscale 1 1. It is a sound layout and must pass.
+test layout_check_ten_nm_grid_passes {
+    case_verdict res_ten_nm_grid dummies "pass *"
+    case_verdict res_ten_nm_grid ring    "pass *"
 }
 
 test layout_check_missing_right_dummy_fails {

@@ -284,35 +284,33 @@ test reference_models_swap_the_passive_corner {
         {.include /kit/continuous/parameters_res_high.spice} \
         {.include /kit/continuous/parameters_cap_high.spice} \
         {.include /kit/rescap/res_high__cap_high.spice}]
-    expect_equal "swapped" [reference::swap $lines high high] $swapped
+    expect_equal "swapped" [spice::swap $lines high high] $swapped
 }
 test reference_models_refuse_a_section_without_a_nominal_corner {
-    expect_error {reference::swap {{.include /kit/parameters_fet_ss.spice}} low low} \
+    expect_error {spice::swap {{.include /kit/parameters_fet_ss.spice}} low low} \
         "the section names no nominal resistor corner to replace"
 }
 test reference_section_refuses_a_nested_section {
-    expect_error {reference::section ".lib ss\n.lib other.spice ff\n.endl ss\n" ss /kit} \
+    expect_error {spice::section ".lib ss\n.lib other.spice ff\n.endl ss\n" ss /kit} \
         "section ss calls section other.spice ff, which this reader does not follow"
 }
 test reference_section_refuses_a_missing_section {
-    expect_error {reference::section ".lib tt\n.endl tt\n" ss /kit} "the kit library has no section ss"
+    expect_error {spice::section ".lib tt\n.endl tt\n" ss /kit} "the kit library has no section ss"
 }
 
-proc limits_text {name text} {
-    set path [file join [scratch_dir reference_limits] $name.toml]
+test corners_carry_the_passive_corner {
+    set corners [study::corners [file join $::root signoff pfm.limits.toml]]
+    set tt  [lsearch -inline -exact -index 1 $corners tt]
+    set hot [lsearch -inline -exact -index 1 $corners ss_hot]
+    expect_equal "tt passives" [list [dict get $tt res] [dict get $tt cap]] {typ typ}
+    expect_equal "ss_hot passives" [list [dict get $hot res] [dict get $hot cap]] {high high}
+}
+test corners_refuse_a_corner_without_name {
+    set path [file join [scratch_dir reference_limits] nameless.toml]
     set channel [open $path w]
-    puts -nonewline $channel $text
+    puts -nonewline $channel "\[\[corner\]\]\nprocess = \"tt\"\ntemp = 27\n"
     close $channel
-    return $path
-}
-
-test reference_passives_default_to_typical {
-    set path [limits_text passives "\[\[corner\]\]\nname = \"tt\"\n\n\[\[corner\]\]\nname = \"ss_hot\"\nres = \"high\"\ncap = \"high\"\n"]
-    expect_equal "passives" [reference::passives $path] {tt {res typ cap typ} ss_hot {res high cap high}}
-}
-test reference_passives_refuse_a_corner_without_name {
-    set path [limits_text nameless "\[\[corner\]\]\nprocess = \"tt\"\n"]
-    expect_error {reference::passives $path} "*: a corner has no name"
+    expect_error {study::corners $path} "*: a corner has no name"
 }
 
 # ------------------------------------------------------------------------------
@@ -323,7 +321,7 @@ test reference_passives_refuse_a_corner_without_name {
 # study judges it.
 test reference_trim_law_of_the_cell_at_tt {
     sizing::evaluate
-    set corners [reference::corners [file join $::root signoff pfm.limits.toml]]
+    set corners [study::corners [file join $::root signoff pfm.limits.toml]]
     set base [file join $::root build reference_study test]
     file delete -force $base
     lassign [reference::dc $corners {{tt 1.2}} 1 $base] trim_rows

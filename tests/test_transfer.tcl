@@ -73,7 +73,7 @@ test transfer_averages_match_hand_figures {
 # The record ends inside a current pulse, so an average that took in the
 # parts of periods at its ends would be 2.3% low and fail the SC check.
 test transfer_whole_record_average_is_off {
-    set rows [transfer::load [transfer_case sc_low_inside] 4]
+    set rows [edges::load [transfer_case sc_low_inside] 4]
     set from [lindex $rows 0 0]
     set to   [lindex $rows end 0]
     lassign [transfer::integrate $rows $from $to] p1 charge_a charge_b
@@ -159,11 +159,11 @@ test transfer_values_read_as_decimals {
     set channel [open $path w]
     puts $channel "0.0 010\n1.0 010"
     close $channel
-    expect_equal "value" [lindex [transfer::load $path 1] 0 1] 10.0
+    expect_equal "value" [lindex [edges::load $path 1] 0 1] 10.0
     set channel [open $path w]
     puts $channel "0.0 0x10\n1.0 010"
     close $channel
-    expect_error {transfer::load $path 1} "*line 1: '0x10' is not a number"
+    expect_error {edges::load $path 1} "*line 1: '0x10' is not a number"
 }
 
 test transfer_supply_must_be_positive {

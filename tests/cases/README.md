@@ -126,7 +126,7 @@ The reference table cases are written by `make_trim_cases.tcl`, run by tclsh fro
 
 ## 8 Control stage and converter study cases
 
-The control stage cases are written by `make_control_cases.tcl` from `doc/control_study.csv`, and the converter cases by `make_converter_cases.tcl` from `doc/converter.csv`, both run by tclsh from the project root as their first lines say. They are listed in the following table.
+The control stage and converter cases are written by `make_table_cases.tcl` from `doc/control_study.csv` and `doc/converter.csv`, run by tclsh from the project root as its first lines say. They are listed in the following table.
 
 | Case                    | Defect                                              | Expected result                             |
 |-------------------------|-----------------------------------------------------|---------------------------------------------|
@@ -135,3 +135,7 @@ The control stage cases are written by `make_control_cases.tcl` from `doc/contro
 | control_twice.csv       | line 3 given again as line 30                        | fails, names line 30 and tt 1.2 at 550 MHz  |
 | converter_garbled.csv   | the settle error of ff_cold typed with letters o     | fails, names ff_cold 1.2 and the value      |
 | converter_missing.csv   | the row of ff_cold left out                          | fails, no settle error for ff_cold 1.2      |
+
+## 9 Grid case
+
+`res_ten_nm_grid.mag` is alf_res_hpo at W 0.69 um, L 15.71 um and N 4, drawn by the tile generator in a Magic session of its own by `make_grid_case.tcl`, run by tclsh from the project root as its first lines say. Every edge lies on the 10 nm grid, so Magic writes it with no magscale line, at magscale 1 1. The layout check should pass it and refuses it today, so its test is a listed miss.
