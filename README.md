@@ -83,7 +83,7 @@ The follower tile holds three gate nets, which two poly buses cannot carry. Each
 
 The resistor tile draws its segments side by side, each a body of W by L between two contact heads of 2.16 um. Series straps on li join neighbouring heads, alternately at the top and at the bottom, and PLUS and MINUS are met1 pads beyond the first and last heads of the chain. Magic extracts each segment as the kit's fixed-width model, such as sky130_fd_pr__res_high_po_0p69, with l of L + 0.16 um, the span between its contact slots. The netlist has one line for each segment at that l, written by the generator because their count follows N.
 
-The pair has 2U fingers in each device. A mirror leg of weight w has w units on each side of the centre, which is 4w fingers, so that two legs of odd weight can both be centred. The trim mirror needs a reference leg of B units and legs of 1, 2 and 4 units, and LEGS of alf_mirror_n is {11 1 2 4 11} until the trim mirror is sized.
+The pair has 2U fingers in each device. A mirror leg of weight w has w units on each side of the centre, which is 4w fingers, so that two legs of odd weight can both be centred. The trim mirror has a reference leg of B = 8 units, legs of 1, 2 and 4 units and an output leg of 8 units, so LEGS of alf_mirror_n is {8 1 2 4 8}. The resistor tile alf_res_hpo is sized from Rin, four segments of 15.7 um at W 0.69 um.
 
 The generators refuse a finger length under 0.35 um, a follower length outside 0.5 to 0.9 um, a resistor length under 0.5 um or a resistor width that is not one of the kit's widths, a segment count under 1, a finger width under 0.42 um, an odd finger count, an odd unit count in a pair or in the followers, a mirror with fewer than two legs or a weight that is not a whole number of 1 or more, a missing or non-numeric parameter, and a kit that is not installed. The dummies hold their gates on the body pin B and share the end source regions. The netlist writer refuses a netlist whose ports differ from the pins of its tile.
 
