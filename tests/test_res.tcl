@@ -180,11 +180,11 @@ test res_extracted_three_narrow {
 # Resistance against a hand figure
 # ------------------------------------------------------------------------------
 
-# Per segment of the default tile of W 0.69 um and L 5.0 um, from the kit's
+# Per segment of the sized tile of W 0.69 um and L 15.7 um, from the kit's
 # figures at the extracted l:
-#   body  319.8 ohm/sq x 5.16 um / 0.69 um  = 2391.53 ohm
+#   body  319.8 ohm/sq x 15.86 um / 0.69 um = 7350.86 ohm
 #   heads 2 x 194.82 ohm                    =  389.64 ohm
-#   total 2781.17 ohm, and 4 segments make 11124.7 ohm.
+#   total 7740.50 ohm, and 4 segments make 30962.0 ohm.
 # The sheet resistance is Magic's resist xhrpoly 319800 mohm/sq and 194.82 ohm
 # is the term of each head in the kit's res_high_po device defaults.
 proc res_hand {count width length} {
@@ -193,10 +193,11 @@ proc res_hand {count width length} {
     return [expr {$count * ($sheet * $length / $width + 2 * $head)}]
 }
 
-# The model sky130_fd_pr__res_high_po reads 6.3% above the hand figure at the
-# default tile. Its body has 325 ohm/sq at tt, a length of l + 0.247 um and a
-# width of w - 0.001 um, 6.6% more in all, less 0.15% for the run at 27 C
-# against the model's 30 C. Its heads take 345.83 ohm x um / (w + 0.1548 um),
+# The model sky130_fd_pr__res_high_po reads 3.3% above the hand figure at the
+# sized tile, 31981.5 against 30961.6 ohm in make test. Its body has 325
+# ohm/sq at tt, a length of l + 0.247 um and a width of w - 0.001 um, 3.3%
+# more in all at l = 15.86 um, less 0.15% for the run at 27 C against the
+# model's 30 C. Its heads take 345.83 ohm x um / (w + 0.1548 um),
 # which is 409.4 ohm at 0.69 um, 5.1% more than 2 x 194.82 ohm. A tolerance of
 # 10% holds that gap and stays below 1/N, so one segment too few or too many
 # fails.
