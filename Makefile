@@ -21,7 +21,7 @@ SIZERS   := sizing/sizing.tcl sizing/devices.tcl sizing/characterise.tcl \
 
 export PDK_ROOT
 
-.PHONY: all characterise sizing ring-study control-study converter-study reference-study \
+.PHONY: all characterise sizing ring-study control-study converter-study reference-study ota-study \
         netlists tiles \
         check-layout test signoff clean
 
@@ -51,6 +51,9 @@ converter-study: netlists
 
 reference-study: netlists
 	tclsh study/reference_study.tcl
+
+ota-study: netlists
+	tclsh study/ota_study.tcl
 
 # ------------------------------------------------------------------------------
 # Netlists and tiles

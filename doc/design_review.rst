@@ -10,7 +10,8 @@ arithmetic on the plan alone. The table of section 2 follows each of their
 findings to the test or run that covers it in this project. A row whose test is
 not written yet says so plainly. The block became a frequency-locked loop after
 the second review, and section 4 follows the findings made on the loop plan.
-Section 5 lists findings of the project's own sizing runs.
+Section 5 lists findings of the project's own sizing runs, and section 6
+the review of the OTA and CMFB arrangement.
 
 2 Findings of the plan review
 =============================
@@ -21,9 +22,10 @@ made on the open-loop plan and are superseded by S2, L1, R16 and R18 of
 section 4, and their rows say what still applies. The project so far holds
 its skeleton, the twelve tiles, the layout check, the device
 characterisation, the sizing script with its bound check and loop gain, the
-ring cell alf_ring, the control stage alf_control, the SC converter alf_sc
-and the reference alf_reference on schematic with their studies, and their
-Tcl tests under ``make test`` and a signoff run.
+ring cell alf_ring, the control stage alf_control, the SC converter alf_sc,
+the reference alf_reference, the input network alf_input, the OTA alf_ota and
+its CMFB alf_cmfb on schematic with their studies, and their Tcl tests under
+``make test`` and a signoff run.
 
 .. list-table::
    :header-rows: 1
@@ -161,10 +163,16 @@ Tcl tests under ``make test`` and a signoff run.
        OTA gain is also lowest.
      - The headroom budget has an ff, 85 C column. The follower bias and the
        CMFB pair are sized for 0.15 V of tail room at both corners.
-     - The cm_error and cmfb_loop_gain rows at ff_hot. Not written yet. The
-       follower tile alf_follower_nvt is drawn, and tests/test_follower.tcl
-       compares its drop at tt on the extracted tile with the schematic. The
-       drop at ss, -40 C and at ff, 85 C is not measured by any test yet.
+     - The cm_error and cmfb_loop_gain rows at ff_hot, whose benches come
+       with the block. On the cell the OTA study (OTA, CMFB and input
+       network study, sections 4 and 7) puts the error pair's tail node at
+       0.197 V at ss, -40 C, 1.08 V and 0.428 V at ff, 85 C, 1.2 V, and the
+       tail keeps 95 and 282 mV over its Vdsat there. The tail room of the
+       plan is read as the tail node's voltage, as in its headroom table,
+       and the study gives both. The followers drop 0.03 V at ss, -40 C and
+       sit 0.22 V above their gates at ff, 85 C. The common-mode error is at
+       most 9.9 mV and the CMFB loop gain at least 34.3 dB at every
+       condition.
    * - R12 The Monte Carlo row narrowed its corners without a reason
      - low
      - The sign-off tool asks for a reason when a row names fewer corners
@@ -273,12 +281,16 @@ state in this project.
      - Add a start device that pulls VOP and VON down while XA and XB are
        low, or a CMFB that can cut the load fully. Add a startup case that
        applies the envelope after VDD.
-     - Not built yet. In the loop the summing nodes are lifted by the ICM
-       sinks, which do not depend on the OTA. The late-envelope startup case
-       stands in the pending row ``pfm:spec:startup*``.
+     - The input network alf_input holds the ICM sinks and IF, mirrored from
+       its own bias current, and no device of it depends on the OTA. In the
+       review of section 6, in runs that the project does not keep, the
+       cells with a stand-in for the ring and converter ran with the
+       envelope at 0 V, where XA and XB sat at 0.03 to 0.04 V and the ring
+       kept running, and locked once the envelope arrived. The
+       late-envelope startup case of the block stands in the pending row
+       ``pfm:spec:startup*``.
 
-S3 and S4 could not be simulated, because the benches and the input stage
-they concern are not built yet.
+S3 could not be simulated, because the bench it concerns is not built yet.
 
 4 Findings on the loop plan
 ===========================
@@ -345,9 +357,11 @@ test or run of this project that covers each.
      - The converter study (Converter study, section 4) runs the SC
        converter alf_sc on the ring at IMIN + IT at ss, -40 C, 1.08 V and
        ff, -40 C, 1.2 V. The switch headroom at ss, -40 C, 1.08 V is given
-       in the table that follows this one, and the control pair's tail sits at
-       0.24 V or more there (Control stage study, section 3). The OTA's
-       headroom column is not built yet.
+       in the table that follows this one. The OTA's headroom column at the
+       same corner is given in the second table after this one (OTA, CMFB
+       and input network study, section 7), and no device of the input
+       network, the OTA, the CMFB or the control stage has less than 60 mV
+       of room at any of the fourteen conditions.
    * - R17 starve_halved could not fail coverage in the loop
      - high
      - The loop absorbed the slower ring, and coverage passed with the fault
@@ -499,6 +513,46 @@ the characterised 8261 ohm um at 0.3 V scaled to 14 um.
      - 0 V
      - 1.08 V
      - VSS
+
+The OTA's headroom at ss, -40 C, 1.08 V is listed in the following table,
+from the OTA study's gain bench at tt's envelope common mode and Vod close to
+0 V (OTA, CMFB and input network study, section 7). The plan's budget of
+section 7.1 stands beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 36 38
+
+   * - Node or path
+     - Measured
+     - Plan's budget
+   * - XA, XB
+     - 0.289 V with 2.3 uA drawn by the converter stand-in
+     - 0.30 V
+   * - ICM sinks and IF sink
+     - Vds 0.289 V, 0.186 V over Vdsat
+     - 0.30 V, saturation at 0.15 V
+   * - PMOS input pair, 80/0.5 um a side, n-well on its source
+     - Vsg 0.610 V at 12.7 uA a side, common source 0.899 V
+     - Vsg 0.59 V at 5 uA, common source 0.89 V
+   * - Input pair's tail
+     - Vsd 0.181 V, 0.088 V over Vdsat
+     - 0.19 V
+   * - Folding node and sinks
+     - 0.213 V, 0.113 V over Vdsat
+     - 0.24 V in the fifth feasibility run
+   * - VOP, VON common mode
+     - 0.830 V, loads keep 0.146 V over Vdsat
+     - about 0.9 V, loads keep 0.18 V
+   * - NMOS control pair's tail
+     - 0.183 V, 0.107 V over Vdsat
+     - 0.25 V
+   * - Follower outputs
+     - VCMSENSE 0.800 V, VCMREF 0.796 V
+     - 0.77 V
+   * - NMOS CMFB error pair's tail
+     - 0.197 V, 0.095 V over Vdsat
+     - 0.17 V
 
 5 Findings of the sizing runs
 =============================
@@ -687,6 +741,125 @@ following table. Each gives the run that showed it.
        560 uA and part of 250 uA. The clock drivers under the switch gates
        take most of the excess, and IT of 210 uA, set by the reach at
        ss, -40 C, 1.08 V, takes the rest.
-     - Open against the plan's budget. The buffer, the OTA, the CMFB and
-       the bias are not built yet, and the current bench judges the whole
-       block at every corner against the 1.5 mA row.
+     - Open against the plan's budget. The converter study now adds the OTA
+       and CMFB, 138 uA, and the input network, 31 uA, from the OTA study,
+       1287 uA in all at tt, 1.2 V and 1184 uA at ss, 85 C, 1.08 V. The
+       buffer and the bias mirrors must fit in the remaining 213 uA at tt,
+       and the current bench judges the whole block at every corner against
+       the 1.5 mA row.
+   * - Range of the CMFB
+     - A diode-loaded error pair in weak inversion moves its output current
+       by at most about dV/(n Ut) of its value. The PMOS output loads carry
+       5 uA, the difference of the folding sink and the input device's share
+       of the tail, and that difference moves by up to about 45% between
+       corners, because the tail and the loads see 0.18 to 0.67 V where
+       their diode sees 0.75 V. In exploratory runs that the project does
+       not keep, a CMFB on the loads left 20 to 50 mV of common-mode error,
+       and a CMFB on the whole 20 uA of each sink met the error but crossed
+       near 100 MHz with under 10 degrees of margin.
+     - The loads are fixed on the tail's bias, and the CMFB drives half of
+       each folding sink, 10 of 20 uA. The OTA study gives a common-mode
+       error of at most 9.9 mV and a CMFB phase margin of at least 59.3
+       degrees at every condition (OTA, CMFB and input network study,
+       sections 4 and 5).
+   * - Right-half-plane zero of the Miller integrator
+     - With CI from each summing node to its output, the current that CI
+       feeds forward into the output puts a zero at gm/(2 pi CI) in the
+       right half plane. The input pair's gm of 0.20 to 0.33 mS puts it at
+       20 to 31 MHz, inside the crossover window of 12 to 25 MHz. The OTA
+       study's bare bench gives a lag beyond 1/(s CI) of 25 to 37 degrees at
+       12 MHz and 48 to 63 degrees at 25 MHz.
+     - A segment of the Rin tile, 8 kohm at tt and about twice 1/gm, runs in
+       series with each CI and moves the zero into the left half plane at
+       every corner. The integrator then leads 1/(s CI) by 2.5 to 36 degrees
+       at 25 MHz (OTA, CMFB and input network study, section 3). The CMFB
+       bench holds the same series resistor, and 200 fF across each
+       averaging resistor of the CMFB keeps its margin. The loop margin is
+       judged by the probe bench of the block, not built yet.
+
+6 Review of the OTA and CMFB arrangement
+=========================================
+
+The arrangement of the OTA and CMFB departs from the plan in two points. The
+CMFB drives half of each folding sink instead of the output loads, and the
+reference VCMIN is a copy of the control pair's gate-source voltage stacked
+on a drop across a Rin tile. A fresh reviewer was given the plan, the issue
+and these cells, and worked cases at ss, -40 C, 1.08 V, ss, 85 C, 1.08 V,
+ff, 85 C, 1.2 V and ff, -40 C, 1.2 V in ngspice runs of its own, which the
+project does not keep. Its main-loop cases used a behavioural stand-in for
+the ring and converter, built from the ring study's f(I) table, with the
+half-period delay added by hand. Its findings and their state are listed in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 34 40
+
+   * - Finding
+     - Severity
+     - Failing case
+     - State
+   * - Miller integrator zero takes the loop's margin
+     - high
+     - Against an ideal 1/(s CI), the integrator lagged by 20 to 29
+       degrees at 8 MHz and 53 to 67 degrees at 25 MHz, worst at
+       ss, 85 C, 1.08 V. At ff, -40 C, 1.2 V the stand-in loop crossed at
+       26.8 MHz with 31.7 degrees of margin after the half-period delay and
+       a gain margin of 3.3 dB, and a 0.05 V envelope step overshot by 86%.
+     - Fixed by a segment of the Rin tile in series with each CI, as the
+       reviewer proposed, with 200 fF across each CMFB averaging resistor.
+       In the reviewer's runs the loop then had 104 to 108 degrees of margin
+       and the step settled without overshoot. The OTA study gives the
+       integrator's lead and the CMFB margin with the resistor in place.
+   * - Control stage tail under 50 mV of room
+     - medium
+     - VCMIN holds the outputs at 0.70 to 0.83 V, not near 0.9 V. At
+       ff, 85 C, 1.2 V the control stage's tail had 29 mV over its Vdsat at
+       Vod = 0, and at ss, 85 C, 1.08 V the OTA loads had 72 mV and the
+       control tail 62 mV, so the window is a few tens of mV either way.
+       The OTA study's operating points left out the control stage, and the
+       control study ran at 0.9 V.
+     - The control stage's tail fingers are 8 um wide instead of 4 um, the
+       control study runs at the OTA's output common mode of each condition
+       from ``doc/ota.csv``, and the operating points hold the control
+       stage. The least room over the fourteen conditions is 60 mV, on the
+       control tail at ff, 85 C, 1.08 V, and the loads keep 142 mV at
+       ss, 85 C, 1.08 V. The reviewer's other fixes, a replica at the control
+       pair's 13.1 uA a finger and a drop that tracks the tail's Vdsat, were
+       not taken, because they raise the outputs at ss, 85 C, 1.08 V where
+       the loads have the least room.
+   * - Cascode bias source short of room
+     - low
+     - At ss, 85 C, 1.08 V the PMOS source of the cascode bias had 23 mV
+       over its Vdsat, with VCASN at 0.925 V.
+     - The cascode bias diode is 0.8 um wide and the cascodes have four
+       fingers of 4/0.5 um, which lowers VCASN and keeps the folding node.
+       The source keeps 137 mV there and the folding sinks at least 113 mV
+       at every condition (OTA, CMFB and input network study, section 7).
+   * - Plan wording
+     - low
+     - The plan's tail room of R11 is not defined. The native followers sit
+       0.22 V above their gates at ff, 85 C rather than near 0 V below them.
+       With the CMFB crossed, an operating point puts both outputs at VDD
+       and a VDD ramp puts them near VSS, so the ring would rest on IMIN or
+       near the middle of its range, not on IMIN + IT as the plan's section
+       8.4 predicts for cmfb_crossed_duty.
+     - R11's tail room is read as the node voltage, and the study gives the
+       room over Vdsat beside it. The crossed fault's two outcomes go to the
+       analysis of the cmfb_crossed_duty entry, which comes with the closed
+       loop. The test of ``make test`` with the CMFB crossed on the cell
+       gives about -650 mV of error at tt.
+
+The reviewer also ran these cases, which passed: the common-mode error at
+envelope differences of -0.2, 0 and 0.2 V at all four corners and tt, at
+most 7.8 mV, and under 20 mV out to a Vod of 0.39 to 0.46 V; the CMFB margin
+at a Vod of -0.25, 0 and 0.1 V, 53 to 64 degrees; power-up from a 1 us VDD
+ramp at both envelope ends at three of the corners, which locked within 0.7
+to 1.5 us; the envelope absent at 0 V, with the ring running and the loop
+locking once the envelope arrived; outputs started at either rail or split,
+which recovered within 0.5 us with no dead or latched state; and the input
+pair's n-well on its source, which gives 31 mV more room to the tail at
+ss, -40 C, 1.08 V. Four of its start-up transients at ff, -40 C, 1.2 V and
+ss, 85 C, 1.08 V stalled in its behavioural ring and were stopped, so those
+cases are not covered. The passing cases were run before the series
+resistor, the bypass capacitors and the wider control tail went in.

@@ -215,14 +215,15 @@ sizing::rows {
 
 # The pair runs in strong inversion, where its gain rises as the square root
 # of the current it sinks from node S. The tail and the floor are copies of
-# the bias current, the floor device narrower by IMIN over that current.
+# the bias current, the floor device narrower by IMIN over that current. The
+# tail fingers are 8 um wide so that the tail keeps 50 mV over its Vdsat at
+# ff, 85 C, where the CMFB holds the OTA outputs near 0.70 V.
 sizing::rows {
-    control_cm          0.9                                         V
     control_w           8.0                                         um
     control_l           0.5                                         um
     control_nf          8                                           fingers
     control_bias        10                                          uA
-    control_tail_w      4.0                                         um
+    control_tail_w      8.0                                         um
     control_tail_l      1.0                                         um
     control_tail_nf     {round($it / $control_bias)}                fingers
     control_floor_w     {$control_tail_w * $imin / $control_bias}   um
@@ -233,8 +234,101 @@ sizing::rows {
 # ------------------------------------------------------------------------------
 
 # CI holds the largest crossover at a twelfth of the lowest band frequency.
+# CI runs from each summing node to its output in series with one segment of
+# the Rin tile, about twice 1/gm of the OTA's input pair, which moves the
+# right-half-plane zero gm/(2 pi CI) of the Miller integrator out of the
+# crossover window and into the left half plane.
 sizing::rows {
     cap_integrator      1500                                        fF
+    cap_integrator_side {round(100.0 * [sizing::mim_side $cap_integrator $mim_area $mim_perimeter]) / 100.0}  um
+    integrator_resistor {$rin / $rin_segments}                      kohm
+}
+
+# ------------------------------------------------------------------------------
+# Input network
+# ------------------------------------------------------------------------------
+
+# The SC converter draws a common-mode current from both summing nodes, 1.9
+# and 2.6 uA at 400 and 550 MHz at tt in the converter study, so the sinks
+# ICM carry the rest of what holds XA and XB at their level. The sinks are
+# fingers of the bias diode's width scaled by their current, and IF leaves
+# XA through an NMOS copy and enters XB through a PMOS mirror.
+sizing::rows {
+    envelope_cm         0.45                                        V
+    converter_common    2.3                                         uA
+    input_level         0.3                                         V
+    input_common        {($envelope_cm - $input_level) / $rin * 1e3 - $converter_common}  uA
+    input_w             2.0                                         um
+    input_l             2.0                                         um
+    input_bias_nf       4                                           fingers
+    input_common_w      {$input_w * $input_common * $input_bias_nf / $ibias}  um
+    input_feedback_w    {$input_w * $current_feedback / $ibias}     um
+    input_source_w      4.0                                         um
+    input_source_l      2.0                                         um
+    input_source_nf     4                                           fingers
+}
+
+# ------------------------------------------------------------------------------
+# OTA
+# ------------------------------------------------------------------------------
+
+# The input pair runs near 0.2 uA/um, so that its common source stays near
+# 0.9 V at ss, -40 C, 1.08 V. The tail, the loads and the cascode bias are
+# fingers of one PMOS unit at 2.5 uA. Half of each folding sink belongs to
+# the CMFB, because a diode-loaded error pair moves its current by only
+# about dV/(n Ut), too little for the 5 uA loads across the corners and too
+# much gain over the whole 20 uA sink.
+sizing::rows {
+    ota_input_current   15                                          uA
+    ota_output_current  5                                           uA
+    ota_input_w         5.0                                         um
+    ota_input_l         0.5                                         um
+    ota_input_units     8                                           1
+    ota_source_w        16.0                                        um
+    ota_source_l        2.0                                         um
+    ota_source_current  2.5                                         uA
+    ota_bias_nf         {round($ibias / $ota_source_current)}       fingers
+    ota_tail_nf         {round(2.0 * $ota_input_current / $ota_source_current)}  fingers
+    ota_load_nf         {round($ota_output_current / $ota_source_current)}  fingers
+    ota_cascode_bias_nf {round($ota_output_current / $ota_source_current)}  fingers
+    ota_sink_w          4.0                                         um
+    ota_sink_l          1.0                                         um
+    ota_control_current 10                                          uA
+    ota_sink_nf         {round(($ota_input_current + $ota_output_current - $ota_control_current) / $ibias)}  fingers
+    ota_control_nf      {round($ota_control_current / $ibias)}      fingers
+    ota_cascode_w       4.0                                         um
+    ota_cascode_l       0.5                                         um
+    ota_cascode_nf      4                                           fingers
+    ota_cascode_bias_w  0.8                                         um
+    ota_cascode_bias_l  2.0                                         um
+}
+
+# ------------------------------------------------------------------------------
+# CMFB
+# ------------------------------------------------------------------------------
+
+# VCMIN is the gate-source voltage of one finger of the control pair device
+# stacked on a Rin tile, both at 7.5 uA, so the outputs follow the control
+# pair's threshold. The bypass capacitors across the averaging resistors
+# keep the CMFB's phase margin with the integrator's series resistor.
+sizing::rows {
+    cmfb_level_current  7.5                                         uA
+    cmfb_level_w        {$ota_source_w * $cmfb_level_current / $ota_source_current}  um
+    follower_current    5                                           uA
+    follower_bias_w     {$ota_sink_w * $follower_current / $ibias}  um
+    cmfb_tail_current   {2.0 * $ibias}                              uA
+    cmfb_tail_w         {$ota_sink_w * $cmfb_tail_current / $ibias}  um
+    cmfb_pair_w         4.0                                         um
+    cmfb_pair_l         0.5                                         um
+    cmfb_pair_units     4                                           1
+    cmfb_diode_w        4.0                                         um
+    cmfb_diode_l        0.5                                         um
+    cmfb_diode_nf       4                                           fingers
+    follower_w          1.0                                         um
+    follower_l          0.5                                         um
+    follower_units      4                                           1
+    cmfb_bypass         200                                         fF
+    cmfb_bypass_side    {round(100.0 * [sizing::mim_side $cmfb_bypass $mim_area $mim_perimeter]) / 100.0}  um
 }
 
 # ------------------------------------------------------------------------------
@@ -282,14 +376,14 @@ proc sizing::tiles {} {
         alf_ring_ntap    {W 2.0 H 2.0} \
         alf_finger_n     {W 1.0 L 0.35 NF 4} \
         alf_finger_p     {W 2.0 L 0.35 NF 4} \
-        alf_pair_abba_n  {W 1.0 L 0.5 U 2} \
-        alf_pair_abba_p  {W 2.0 L 0.5 U 2} \
+        alf_pair_abba_n  [list W [value cmfb_pair_w] L [value cmfb_pair_l] U [value cmfb_pair_units]] \
+        alf_pair_abba_p  [list W [value ota_input_w] L [value ota_input_l] U [value ota_input_units]] \
         alf_mirror_n     [list W 1.0 L 0.5 LEGS [list [value trim_base] 1 2 4 [value trim_base]]] \
         alf_mirror_p     {W 2.0 L 0.5 LEGS {2 1 1 2}} \
         alf_xpair_n      [list W [value ring_keeper_w] L [value ring_l] \
                               U [expr {int([value ring_keeper_nf]) / 2}]] \
         alf_xpair_p      {W 1.0 L 0.35 U 2} \
-        alf_follower_nvt {W 1.0 L 0.5 U 2} \
+        alf_follower_nvt [list W [value follower_w] L [value follower_l] U [value follower_units]] \
         alf_res_hpo      [list W [value rin_width] L [value rin_length] N [value rin_segments]]]
 }
 

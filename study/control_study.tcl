@@ -20,7 +20,8 @@ source [file join $control::root study ring_study.tcl]
 # ------------------------------------------------------------------------------
 
 # The load is a copy of the ring's PMOS bias diode. VOP and VON move
-# about the common mode by half the differential sweep each.
+# by half the differential sweep each about the OTA's output common mode
+# at the same condition.
 proc control::deck {corner vdd wave} {
     variable root
     variable sweep
@@ -42,7 +43,7 @@ XDIODE   d      d      vdd  vdd  $diode
 VSENSE   d      s      0
 
 * differential drive
-VCM      cm     0      [sizing::value control_cm]
+VCM      cm     0      [study::common_mode [dict get $corner name] $vdd]
 VD       vd     0      0
 EOP      vop    cm     vd   0    0.5
 EON      von    cm     vd   0    -0.5
@@ -173,14 +174,14 @@ proc control::write_rst {path lines ranges} {
     lappend out "Control stage study" "===================" ""
     lappend out "This section gives the DC gain of the control stage alf_control at the ring currents that give 400 and 550 MHz, on schematic, at the seven corners of the specification at 1.2 V and at 1.08 V."
     lappend out "The stage sinks its current from a copy of the ring's PMOS bias diode, and a bench source gives it its bias current of [sizing::value control_bias] uA."
-    lappend out "VOP and VON move about a common mode of [sizing::value control_cm] V by half of Vod each, and Vod is swept from -$sweep to $sweep V in steps of [expr {round($step * 1000)}] mV."
+    lappend out "VOP and VON move by half of Vod each about the OTA's output common mode at the same condition, which the OTA study gives, and Vod is swept from -$sweep to $sweep V in steps of [expr {round($step * 1000)}] mV."
     lappend out "The currents at the band edges are read from the ring study at the same condition."
     lappend out "The gain dIS/dV is a central difference over [expr {round($delta * 1000)}] mV of Vod either side of the point where the sweep first reaches that current, and it is taken against the swing of one output, half of Vod." ""
 
     lappend out "1 Stage under test" "------------------" ""
     lappend out "The sizes of the stage are listed in the following table, as the sizing script wrote them for this study." ""
     set rows {}
-    foreach name {control_cm control_w control_l control_nf control_bias control_tail_w
+    foreach name {control_w control_l control_nf control_bias control_tail_w
                   control_tail_l control_tail_nf control_floor_w imin it} {
         lappend rows [list $name [sizing::value $name] [dict get $sizing::table $name unit]]
     }

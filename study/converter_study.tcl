@@ -43,7 +43,7 @@ proc converter::bench {corner vdd code current {vod ""}} {
     } else {
         set drive "VDDC     vddc   0      pwl 0 0 ${ramp}n $vdd
 IB       vddc   ib     dc [sizing::value control_bias]u
-VCM      cm     0      [sizing::value control_cm]
+VCM      cm     0      [study::common_mode [dict get $corner name] $vdd]
 EOP      vop    cm     vd   0    0.5
 EON      von    cm     vd   0    -0.5
 VD       vd     0      $vod
@@ -388,7 +388,7 @@ proc converter::write_rst {path cost} {
     lappend out [study::table {Corner "IS (uA)" "f (MHz)" "Q/(VRP - VRN) (fF)" "Cf (fF)" Ratio "Common mode (uA)"} $rows] ""
 
     lappend out "6 Supply current at 550 MHz" "---------------------------" ""
-    lappend out "The supply current of each cell with the control stage set to the Vod at which the control stage study gives the 550 MHz current is listed in the following table, against the budget of the modulator's plan at tt. The control stage's share holds its bias current of [sizing::value control_bias] uA and the reference's share holds IREF, because both come from the block's bias mirrors. The ring's share holds its clock drivers under the switch load." ""
+    lappend out "The supply current of each cell with the control stage set to the Vod at which the control stage study gives the 550 MHz current is listed in the following table, against the budget of the modulator's plan at tt. The control stage's share holds its bias current of [sizing::value control_bias] uA and the reference's share holds IREF, because both come from the block's bias mirrors. The ring's share holds its clock drivers under the switch load. The shares of the OTA, its CMFB and the input network come from the OTA study at the same condition, and hold their bias currents too." ""
     set tt  [result supply_tt]
     set hot [result supply_ss_hot]
     set rows {}
@@ -397,9 +397,20 @@ proc converter::write_rst {path cost} {
                                    "Reference" reference_ua 100} {
         lappend rows [list $label [format %.0f [dict get $tt $figure]] [format %.0f [dict get $hot $figure]] $budget]
     }
-    set sum_tt  [expr {[dict get $tt ring_ua] + [dict get $tt control_ua] + [dict get $tt reference_ua]}]
-    set sum_hot [expr {[dict get $hot ring_ua] + [dict get $hot control_ua] + [dict get $hot reference_ua]}]
-    lappend rows [list Sum [format %.0f $sum_tt] [format %.0f $sum_hot] "560 + part of 250"]
+    set columns {idd_ua idd_input_ua idd_ota_ua idd_cmfb_ua}
+    set ota_tt  [study::ota_row tt 1.2 $columns]
+    set ota_hot [study::ota_row ss_hot 1.08 $columns]
+    lappend rows [list "OTA and CMFB" \
+        [format %.0f [expr {[dict get $ota_tt idd_ota_ua] + [dict get $ota_tt idd_cmfb_ua]}]] \
+        [format %.0f [expr {[dict get $ota_hot idd_ota_ua] + [dict get $ota_hot idd_cmfb_ua]}]] \
+        "100 + part of 60"]
+    lappend rows [list "Input network" [format %.0f [dict get $ota_tt idd_input_ua]] \
+        [format %.0f [dict get $ota_hot idd_input_ua]] "part of 60"]
+    set sum_tt  [expr {[dict get $tt ring_ua] + [dict get $tt control_ua] + [dict get $tt reference_ua]
+        + [dict get $ota_tt idd_ua]}]
+    set sum_hot [expr {[dict get $hot ring_ua] + [dict get $hot control_ua] + [dict get $hot reference_ua]
+        + [dict get $ota_hot idd_ua]}]
+    lappend rows [list Sum [format %.0f $sum_tt] [format %.0f $sum_hot] "720 + part of 250"]
     lappend out [study::table {Consumer "tt, 1.2 V (uA)" "ss_hot, 1.08 V (uA)" "Budget at tt (uA)"} $rows] ""
     lappend out [format "The runs ran at %.1f MHz at tt, 1.2 V and at %.1f MHz at ss_hot, 1.08 V." \
         [dict get $tt average freq_mhz] [dict get $hot average freq_mhz]] ""

@@ -401,6 +401,45 @@ namespace eval study {
     }
 }
 
+# One condition of the OTA study as a dict, with the named columns checked
+# as numbers.
+proc study::ota_row {corner vdd columns} {
+    variable root
+    set path [file join $root doc ota.csv]
+    if {![file readable $path]} {
+        error "the OTA study $path is missing, run make ota-study"
+    }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set header [split [lindex $lines 0] ,]
+    set found {}
+    foreach line [lrange $lines 1 end] {
+        set row {}
+        foreach name $header value [split $line ,] {
+            dict set row $name $value
+        }
+        if {[dict get $row corner] eq $corner && [dict get $row vdd] == $vdd} {
+            lappend found $row
+        }
+    }
+    if {[llength $found] != 1} {
+        error "$path holds [llength $found] rows for $corner at $vdd V, not one"
+    }
+    set row [lindex $found 0]
+    foreach name $columns {
+        if {![dict exists $row $name] || ![string is double -strict [dict get $row $name]]} {
+            error "$path gives no number $name for $corner at $vdd V"
+        }
+    }
+    return $row
+}
+
+# the OTA's output common mode at a condition, which the control stage sees
+proc study::common_mode {corner vdd} {
+    return [dict get [ota_row $corner $vdd vocm_v] vocm_v]
+}
+
 proc study::table {header rows} {
     set widths [lmap cell $header {string length $cell}]
     foreach row $rows {

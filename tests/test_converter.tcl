@@ -106,7 +106,7 @@ test converter_reference_drop_at_tt {
 test converter_settle_rows_refuse_a_garbled_error {
     global tests_dir
     expect_error {bounds::read_settle [file join $tests_dir cases converter_garbled.csv]} \
-        "settle error of ff_cold 1.2 '-o.oo*' is not a number"
+        "settle error of ff_cold 1.2 '-o0.009448' is not a number"
 }
 
 test converter_settle_rows_refuse_a_missing_condition {

@@ -26,7 +26,7 @@ test loop_reads_the_control_study {
 test loop_refuses_a_garbled_gain {
     global tests_dir
     expect_error {loop::read [file join $tests_dir cases control_garbled.csv]} \
-        "*line 7: gain_ua_per_v '1o23.3' is not a number"
+        "*line 7: gain_ua_per_v '9o97.9' is not a number"
 }
 
 test loop_refuses_a_missing_condition {

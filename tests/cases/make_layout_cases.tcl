@@ -14,6 +14,13 @@ file mkdir $scratch
 # Drawing and reading back
 # ------------------------------------------------------------------------------
 
+# The pair and follower cases keep the sizes they were first drawn with, so
+# that each defect moves a centroid by the step the cases' README gives.
+array set tile {
+    alf_pair_abba_n  {W 1.0 L 0.5 U 2}
+    alf_follower_nvt {W 1.0 L 0.5 U 2}
+}
+
 proc draw_case {name cell} {
     global tile
     load $name -silent

@@ -22,10 +22,11 @@ proc write_case {name lines} {
     close $channel
 }
 
-# one field of one line with a letter o for every 0
+# one field of one line with a letter o after its first character
 proc spoil {lines index field} {
     set fields [split [lindex $lines $index] ,]
-    lset fields $field [string map {0 o} [lindex $fields $field]]
+    set value [lindex $fields $field]
+    lset fields $field "[string index $value 0]o[string range $value 1 end]"
     return [lreplace $lines $index $index [join $fields ,]]
 }
 

@@ -15,6 +15,7 @@ Two commands do all the work on a fresh machine, from the project root.
 | `make control-study` | sweeps the control stage at fourteen conditions and rewrites `doc/control_study.rst` and `doc/control_study.csv` |
 | `make reference-study` | runs the reference cell at fourteen conditions and rewrites `doc/reference.rst` |
 | `make converter-study` | runs the SC converter and the reference on the running ring and rewrites `doc/converter.rst`, `doc/converter.csv` and `doc/converter_transfer.csv` |
+| `make ota-study` | runs the input network, the OTA and the CMFB at fourteen conditions and rewrites `doc/ota.rst` and `doc/ota.csv` |
 | `make check-layout` | writes the layouts and runs the layout check on every tile                |
 | `make test` | writes the netlists and layouts, runs the layout check and the tests of the project's own code |
 
@@ -49,7 +50,7 @@ The folders of the project are listed in the following table.
 | `layout/`     | rule values, painting primitives, tile generators                    |
 | `netlists/`   | tile and cell schematics with `{name}` placeholders                  |
 | `sizing/`     | device characterisation, its table, the sizing script and the bound check |
-| `study/`      | the ring, control stage, converter and reference studies, the edge counter, the curve reader and the SC transfer measurement |
+| `study/`      | the ring, control stage, converter, reference and OTA studies, the edge counter, the curve reader, the SC transfer measurement, the AC figure reader and the operating-point reader |
 | `scripts/`    | the netlist writer and the ngspice runner                            |
 | `checks/`     | the layout check and the ring check                                  |
 | `signoff/`    | sign-off configuration, locked specification table, pending list     |
@@ -169,7 +170,7 @@ The control stage `alf_control` in `netlists/alf_control.spice` turns the OTA ou
 
 An NMOS pair of 8 fingers of 8/0.5 um a side shares a tail of IT = 210 uA. One drain sinks from S and the other returns its share to VDD. A floor device beside the pair sinks IMIN = 8 uA from S, so IS stays within [IMIN, IMIN + IT] whatever the OTA does. The tail and the floor are copies of the bias current in devices of L = 1 um. The pair runs in strong inversion, so its gain rises with the current it sinks.
 
-The control stage study, `make control-study`, runs `study/control_study.tcl`. At every corner at 1.2 V and 1.08 V it sweeps Vod = VOP - VON from -0.6 to 0.6 V in 2 mV steps about a common mode of 0.9 V, with a copy of the ring's bias diode as the load. At the ring currents that give 400 and 550 MHz in the ring study it takes the gain dIS/dV by a central difference over 10 mV either side, against the swing of one output, which is half of Vod. It writes `doc/control_study.csv` and the datasheet section `doc/control_study.rst`, which the sizing script reads for the loop gain. A test compares the gain at tt, 1.2 V and 400 MHz with 2 gmA gmB/(gmA + gmB) from the operating point of the pair.
+The control stage study, `make control-study`, runs `study/control_study.tcl`. At every corner at 1.2 V and 1.08 V it sweeps Vod = VOP - VON from -0.6 to 0.6 V in 2 mV steps about the OTA's output common mode at the same condition, read from `doc/ota.csv`, with a copy of the ring's bias diode as the load. At the ring currents that give 400 and 550 MHz in the ring study it takes the gain dIS/dV by a central difference over 10 mV either side, against the swing of one output, which is half of Vod. It writes `doc/control_study.csv` and the datasheet section `doc/control_study.rst`, which the sizing script reads for the loop gain. A test compares the gain at tt, 1.2 V and 400 MHz with 2 gmA gmB/(gmA + gmB) from the operating point of the pair.
 
 ## 10 SC converter
 
@@ -209,3 +210,30 @@ The reference cell `alf_reference` in `netlists/alf_reference.spice` makes VRP =
 IREF enters the diode of the trim mirror tile alf_mirror_n, whose legs of 1, 2 and 4 units are switched into the diode by the trim bits, so IR = IBIAS x 8/(8 + code) and a higher code raises the frequency. The output leg sinks IR from the diode of a PMOS mirror, which feeds IR to a replica, an lvt diode over the resistor tile alf_res_hpo, and five times IR to a flipped voltage follower. The follower's output device has five times the replica's fingers, so its gate-source voltage cancels the replica's, and a shunt device absorbs the converter's current. A MIM capacitor of 2 pF, four plates, holds VRP while the converter takes the charge of one transfer. The sizes are the `reference_` rows of the sizing table.
 
 The reference study, `make reference-study`, runs `study/reference_study.tcl`. It runs one DC run at each of the fourteen conditions, which holds every code with and without a 16 uA load on VRP, and six transients under a switched 47 fF load at 700 MHz. Each corner runs with its resistor and capacitor corner swapped into the kit section of its transistors. It writes the datasheet section `doc/reference.rst`. The checks of `study/trim.tcl` judge IR against the formula within 2% at tt, the range IR(0)/IR(7) against 15/8 within 2% at ss_hot and ff_cold, the move of VRP under the load against 5% at every code and condition, and the overshoot of the transients against 10% of their dip. A missing or garbled table is an error, and the worst code or condition is picked the same in either order of the rows.
+
+## 12 OTA, CMFB and input network
+
+The input network `alf_input`, the OTA `alf_ota` and its common-mode feedback `alf_cmfb` hold the summing nodes and integrate the difference of the envelope and SC currents. Their ports are listed in the following table.
+
+| Cell      | Port          | Direction | Description                                                        |
+|-----------|---------------|-----------|--------------------------------------------------------------------|
+| alf_input | ENVP, ENVN    | input     | envelope, common mode 0.45 V                                        |
+| alf_input | XA, XB        | output    | summing nodes near 0.3 V                                            |
+| alf_ota   | XA, XB        | input     | gates of the PMOS input pair                                        |
+| alf_ota   | VOP, VON      | output    | OTA outputs; VOP falls as XA rises                                  |
+| alf_ota   | VCMFB         | input     | gate line of the CMFB's half of the folding sinks                  |
+| alf_cmfb  | VOP, VON      | input     | sensed outputs                                                      |
+| alf_cmfb  | VCMFB         | output    | error amplifier output to the OTA                                   |
+| alf_cmfb  | VCMSENSE, VCMREF | output | sensed common mode and shifted reference, labelled for the benches |
+| all three | IB            | input     | bias current of 10 uA into the cell                                 |
+| all three | VDD, VSS      | supply    | supply and ground                                                   |
+
+In `alf_input` each envelope input drives one Rin tile alf_res_hpo into its summing node. Matched NMOS sinks ICM pull both nodes down to about 0.3 V together with the SC converter's common-mode current, and IF leaves XA through an NMOS copy and enters XB through a PMOS mirror. Nothing in the network depends on the OTA.
+
+`alf_ota` is a folded cascode. The PMOS input pair, the tile alf_pair_abba_p with its n-well on its common source, runs at low density from a PMOS tail. Its drains fold into NMOS sinks and NMOS cascodes, and long PMOS loads on the tail's bias set the output current. Half of each folding sink is a fixed copy of IB and half is driven by the CMFB through VCMFB, because a diode-loaded error pair cannot move the small load current far enough between corners (Design review, section 5). In the block CI runs from each summing node to its output in series with one segment of the Rin tile, which moves the right-half-plane zero gm/(2 pi CI) of the Miller integrator into the left half plane.
+
+In `alf_cmfb` two native followers of the tile alf_follower_nvt sense VOP and VON, and two Rin tiles, each bridged by 200 fF, average their sources into VCMSENSE. The third follower shifts VCMIN into VCMREF. VCMIN is the gate-source voltage of one finger of the control pair device stacked on a drop across a Rin tile, so the outputs follow the control pair's threshold over the corners. The error pair alf_pair_abba_n compares VCMSENSE with VCMREF, and a PMOS mirror of its VCMSENSE side feeds the NMOS diode VCMFB. The sizes are the `input_`, `ota_`, `cmfb_` and `follower_` rows of the sizing table.
+
+The OTA study, `make ota-study`, runs `study/ota_study.tcl`. It runs the three cells together at the fourteen conditions, with the control stage as the OTA's load and a stand-in for the SC converter that closes the differential loop at DC only. The gain bench takes the DC gain and unity-gain frequency of (VOP - VON)/(XA - XB) with CI alone from each output to ground. The CMFB bench places CI and its series resistor as in the block, measures the integrator's phase against 1/(s CI) at 12 and 25 MHz, measures the CMFB loop gain by Middlebrook's method at VCMFB and sweeps the envelope difference for the common-mode error. A bare bench measures the integrator with CI alone. The study writes `doc/ota.csv` and the datasheet section `doc/ota.rst`, which also holds the least room of any transistor of the three cells and the control stage at every condition, and every transistor's operating point at ss, -40 C, 1.08 V and ff, 85 C, 1.2 V. The control stage and converter studies take the OTA's output common mode of each condition, and the converter study the cells' supply current, from `doc/ota.csv`.
+
+The readers `study/ac.tcl` and `study/op.tcl` take the figures from ngspice's output. A curve that never falls through 0 dB, a loop that starts as positive feedback, a missing, cut or garbled record, and a device parameter that is missing, repeated or not a number are errors. The tests compare the DC gain at tt with gm over the output conductance from the operating point of the same run, the unity-gain frequency with gm/(2 pi CI), the bare integrator's lag with its zero gm/(2 pi CI), and the probe with a loop known by hand, and they swap VCMSENSE and VCMREF in a copy of the CMFB, which must leave a common-mode error over 100 mV.

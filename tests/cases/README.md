@@ -128,14 +128,39 @@ The reference table cases are written by `make_trim_cases.tcl`, run by tclsh fro
 
 The control stage and converter cases are written by `make_table_cases.tcl` from `doc/control_study.csv` and `doc/converter.csv`, run by tclsh from the project root as its first lines say. They are listed in the following table.
 
-| Case                    | Defect                                              | Expected result                             |
-|-------------------------|-----------------------------------------------------|---------------------------------------------|
-| control_garbled.csv     | the gain of line 7 typed with a letter o for 0       | fails, names line 7 and the value           |
-| control_missing.csv     | the rows of ff_hot 1.08 left out                     | fails, names ff_hot 1.08 at 400 MHz         |
-| control_twice.csv       | line 3 given again as line 30                        | fails, names line 30 and tt 1.2 at 550 MHz  |
-| converter_garbled.csv   | the settle error of ff_cold typed with letters o     | fails, names ff_cold 1.2 and the value      |
-| converter_missing.csv   | the row of ff_cold left out                          | fails, no settle error for ff_cold 1.2      |
+| Case                  | Defect                                                     | Expected result                            |
+|-----------------------|------------------------------------------------------------|--------------------------------------------|
+| control_garbled.csv   | the gain of line 7 with a letter o after its first digit   | fails, names line 7 and the value          |
+| control_missing.csv   | the rows of ff_hot 1.08 left out                           | fails, names ff_hot 1.08 at 400 MHz        |
+| control_twice.csv     | line 3 given again as line 30                              | fails, names line 30 and tt 1.2 at 550 MHz |
+| converter_garbled.csv | the settle error of ff_cold with a letter o after its sign | fails, names ff_cold 1.2 and the value     |
+| converter_missing.csv | the row of ff_cold left out                                | fails, no settle error for ff_cold 1.2     |
 
 ## 9 Grid case
 
 `res_ten_nm_grid.mag` is alf_res_hpo at W 0.69 um, L 15.71 um and N 4, drawn by the tile generator in a Magic session of its own by `make_grid_case.tcl`, run by tclsh from the project root as its first lines say. Every edge lies on the 10 nm grid, so Magic writes it with no magscale line, at magscale 1 1. The layout check should pass it and refuses it today, so its test is a listed miss.
+
+## 10 OTA study cases
+
+The AC and operating-point cases of the OTA study's readers are written by `make_ota_cases.tcl`, run by tclsh from the project root as its first lines say. An AC case is a wrdata record of magnitude in dB and phase in degrees against frequency. Each curve falls through 0 dB halfway between its last two points in log frequency, so the phase at unity gain is the mean of their phases. The cases are listed in the following table.
+
+| Case                     | Content                                                        | Expected result                          |
+|--------------------------|----------------------------------------------------------------|------------------------------------------|
+| ac_gain_below.txt        | DC gain of 31.9 dB                                             | unmet against 32 dB                      |
+| ac_gain_above.txt        | DC gain of 32.1 dB, unity gain at 31.62 MHz                    | met, phase lag of 60 degrees             |
+| ac_margin_past.txt       | phase of -135.1 degrees at unity gain                          | margin 44.9 degrees, unmet               |
+| ac_margin_inside.txt     | phase of -134.9 degrees at unity gain                          | margin 45.1 degrees, met                 |
+| ac_margin_turned.txt     | ac_margin_past.txt turned by a whole revolution                | margin 44.9 degrees                      |
+| ac_never_unity.txt       | last point at 0.5 dB                                           | fails, never falls through unity gain    |
+| ac_below_unity.txt       | first point at -3 dB                                           | fails, at or below unity gain            |
+| ac_positive_feedback.txt | phase of 178 degrees at the first point                        | fails, positive feedback                 |
+| ac_garbled.txt           | a letter in the magnitude of line 2                            | fails, not a number                      |
+| ac_cut.txt               | the record ends inside its last line                           | fails, the record is cut                 |
+| op_short_wide.txt        | a sink with 49 mV of room, then a load with 51 mV              | the sink alone is short                  |
+| op_wide_short.txt        | the same two devices in the other order                        | the sink alone is short                  |
+| op_missing.txt           | the sink's gds left out                                        | fails, names the vector                  |
+| op_garbled.txt           | an ngspice note run into the sink's Vds                        | fails, not a number                      |
+| op_twice.txt             | the load printed twice                                         | fails, printed more than once            |
+
+`cmfb_crossed.patch` is written by hand. It swaps VCMSENSE and VCMREF at the error pair of `netlists/alf_cmfb.spice`, and its first lines say that it is a deliberate test bug. The test applies it to a copy of the source.
+
