@@ -6,17 +6,17 @@ namespace eval ota {
     variable script [file normalize [info script]]
     variable root   [file dirname [file dirname $script]]
 
-    variable inputs     {-0.2 0 0.2}
-    variable sense      20
-    variable gain_limit 32
+    variable inputs       {-0.2 0 0.2}
+    variable sense        20
+    variable gain_limit   32
     variable margin_limit 45
     variable error_limit  20
     variable room_limit   0.05
-    variable op_corners {{ss_cold 1.08} {ff_hot 1.2}}
-    variable columns {corner vdd gain_db ugbw_mhz ota_pm_deg lag_12_deg lag_25_deg bare_12_deg bare_25_deg
-                      cmfb_gain_db cmfb_ugf_mhz cmfb_pm_deg
-                      error_low_mv error_mid_mv error_high_mv error_mv vocm_v xa_v idd_ua
-                      idd_input_ua idd_ota_ua idd_cmfb_ua}
+    variable op_corners   {{ss_cold 1.08} {ff_hot 1.2}}
+    variable columns      {corner vdd gain_db ugbw_mhz ota_pm_deg lag_12_deg lag_25_deg
+                           bare_12_deg bare_25_deg cmfb_gain_db cmfb_ugf_mhz cmfb_pm_deg
+                           error_low_mv error_mid_mv error_high_mv error_mv vocm_v xa_v
+                           idd_ua idd_input_ua idd_ota_ua idd_cmfb_ua}
 }
 
 source [file join $ota::root study ring_study.tcl]
@@ -48,6 +48,7 @@ proc ota::bench {corner vdd mode {netlists ""}} {
     }
     set side [sizing::value cap_integrator_side]
     set mim "sky130_fd_pr__cap_mim_m3_1  w=$side  l=$side"
+    # one segment of the Rin tile, modelled over the span between its contacts
     set resistor "sky130_fd_pr__res_high_po_0p69  l=[expr {[sizing::value rin_length] + 0.16}]"
     if {$mode eq "gain"} {
         set integrators "XCIA     vop    0      $mim\nXCIB     von    0      $mim"
@@ -256,6 +257,14 @@ proc ota::cm_errors {path} {
     return $errors
 }
 
+# the magnitude of the largest error of the sweep
+proc ota::largest_error {errors} {
+    if {[llength $errors] == 0} {
+        error "no common-mode error to judge"
+    }
+    return [tcl::mathfunc::max {*}[lmap value $errors {expr {abs($value)}}]]
+}
+
 # supply current of the three cells in uA, each printed once as i(source)
 proc ota::supply {output} {
     variable supplies
@@ -286,7 +295,7 @@ proc ota::condition {corner vdd gain_dir cmfb_dir bare_dir output} {
         cmfb_pm_deg [dict get $loop pm_deg] \
         error_low_mv [lindex $error 0] error_mid_mv [lindex $error 1] \
         error_high_mv [lindex $error 2] \
-        error_mv [tcl::mathfunc::max {*}[lmap value $error {expr {abs($value)}}]] \
+        error_mv [largest_error $error] \
         vocm_v [expr {($vop + $von) / 2.0}] xa_v $xa \
         idd_ua [dict get [supply $output] total] idd_input_ua [dict get [supply $output] in] \
         idd_ota_ua [dict get [supply $output] ota] idd_cmfb_ua [dict get [supply $output] cmfb]]

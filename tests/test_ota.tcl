@@ -81,6 +81,35 @@ test ota_worst_of_no_entry_fails {
 }
 
 # ------------------------------------------------------------------------------
+# Common-mode error
+# ------------------------------------------------------------------------------
+
+# The largest error is 20.1 mV at either end of the sweep, just past the limit.
+test ota_largest_common_mode_error_at_either_end {
+    foreach name {cm_low_worst.txt cm_high_worst.txt} {
+        set largest [ota::largest_error [ota::cm_errors [case $name]]]
+        near "$name largest error" $largest 20.1 1e-6
+        expect_equal "$name result" [ac::met $largest $ota::error_limit max] 0
+    }
+}
+
+test ota_common_mode_sweep_with_a_point_short_fails {
+    expect_error {ota::cm_errors [case cm_two_points.txt]} "*holds 2 points, not 3"
+}
+
+test ota_common_mode_sweep_at_other_points_fails {
+    expect_error {ota::cm_errors [case cm_shifted.txt]} "*has a point at 0.1 V where 0 V was swept"
+}
+
+test ota_garbled_common_mode_sweep_fails {
+    expect_error {ota::cm_errors [case cm_garbled.txt]} "*is not a number*"
+}
+
+test ota_missing_common_mode_sweep_fails {
+    expect_error {ota::cm_errors [case cm_none.txt]} "*is missing"
+}
+
+# ------------------------------------------------------------------------------
 # Phase margin
 # ------------------------------------------------------------------------------
 

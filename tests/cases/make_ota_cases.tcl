@@ -68,3 +68,21 @@ write_case op_wide_short.txt "$wide$short"
 write_case op_missing.txt [string map [list "\[gds\] = 1.0e-06\n" ""] $short]$wide
 write_case op_garbled.txt [string map {1.79e-01 1.79e-01Note:} $short]$wide
 write_case op_twice.txt "$short$wide$wide"
+
+# ------------------------------------------------------------------------------
+# Common-mode sweeps
+# ------------------------------------------------------------------------------
+
+# wrdata rows of the swept envelope difference and the error in V
+proc sweep {points} {
+    set text ""
+    foreach {input error} $points {
+        append text [format " %.8e %.8e \n" $input $error]
+    }
+    return $text
+}
+write_case cm_low_worst.txt  [sweep {-0.2 -0.0201 0 0.003 0.2 0.0199}]
+write_case cm_high_worst.txt [sweep {-0.2 0.0199 0 0.003 0.2 -0.0201}]
+write_case cm_two_points.txt [sweep {-0.2 0.001 0 0.002}]
+write_case cm_shifted.txt    [sweep {-0.2 0.001 0.1 0.002 0.2 0.003}]
+write_case cm_garbled.txt    [string map {3.00000000e-03 3.0000o000e-03} [sweep {-0.2 0.001 0 0.003 0.2 0.002}]]

@@ -142,7 +142,7 @@ The control stage and converter cases are written by `make_table_cases.tcl` from
 
 ## 10 OTA study cases
 
-The AC and operating-point cases of the OTA study's readers are written by `make_ota_cases.tcl`, run by tclsh from the project root as its first lines say. An AC case is a wrdata record of magnitude in dB and phase in degrees against frequency. Each curve falls through 0 dB halfway between its last two points in log frequency, so the phase at unity gain is the mean of their phases. The cases are listed in the following table.
+The AC and operating-point cases of the OTA study's readers are written by `make_ota_cases.tcl`, run by tclsh from the project root as its first lines say. An AC case is a wrdata record of magnitude in dB and phase in degrees against frequency. Each curve falls through 0 dB halfway between its last two points in log frequency, so the phase at unity gain is the mean of their phases. A sweep case holds the envelope difference and the common-mode error in V. The cases are listed in the following table.
 
 | Case                     | Content                                                        | Expected result                          |
 |--------------------------|----------------------------------------------------------------|------------------------------------------|
@@ -161,6 +161,11 @@ The AC and operating-point cases of the OTA study's readers are written by `make
 | op_missing.txt           | the sink's gds left out                                        | fails, names the vector                  |
 | op_garbled.txt           | an ngspice note run into the sink's Vds                        | fails, not a number                      |
 | op_twice.txt             | the load printed twice                                         | fails, printed more than once            |
+| cm_low_worst.txt         | errors of -20.1, 3 and 19.9 mV over the sweep                  | largest 20.1 mV, unmet                   |
+| cm_high_worst.txt        | errors of 19.9, 3 and -20.1 mV                                 | largest 20.1 mV, unmet                   |
+| cm_two_points.txt        | a sweep of two points                                          | fails, not 3 points                      |
+| cm_shifted.txt           | the middle point at 0.1 V                                      | fails, names the point                   |
+| cm_garbled.txt           | a letter in the error of line 2                                | fails, not a number                      |
 
 `cmfb_crossed.patch` is written by hand. It swaps VCMSENSE and VCMREF at the error pair of `netlists/alf_cmfb.spice`, and its first lines say that it is a deliberate test bug. The test applies it to a copy of the source.
 
