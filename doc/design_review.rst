@@ -765,10 +765,10 @@ following table. Each gives the run that showed it.
    * - Right-half-plane zero of the Miller integrator
      - With CI from each summing node to its output, the current that CI
        feeds forward into the output puts a zero at gm/(2 pi CI) in the
-       right half plane. The input pair's gm of 0.20 to 0.33 mS puts it at
-       20 to 31 MHz, inside the crossover window of 12 to 25 MHz. The OTA
-       study's bare bench gives a lag beyond 1/(s CI) of 25 to 37 degrees at
-       12 MHz and 48 to 63 degrees at 25 MHz.
+       right half plane. At tt the input pair's gm of 0.23 mS puts it near
+       25 MHz, inside the crossover window of 12 to 25 MHz. The OTA study's
+       bare bench gives a lag beyond 1/(s CI) of 25 to 37 degrees at 12 MHz
+       and 48 to 63 degrees at 25 MHz over the fourteen conditions.
      - A segment of the Rin tile, 8 kohm at tt and about twice 1/gm, runs in
        series with each CI and moves the zero into the left half plane at
        every corner. The integrator then leads 1/(s CI) by 2.5 to 36 degrees
