@@ -383,7 +383,7 @@ test or run of this project that covers each.
        found a spread of 4.91, from 11.16 MHz/uA at ff, 85 C, 1.2 V and
        400 MHz to 2.28 MHz/uA at ss, -40 C, 1.08 V and 550 MHz. The control
        stage alf_control, an NMOS pair in strong inversion, brings the whole
-       loop gain to a spread of 3.00 in ``make sizing``, unmet against 2
+       loop gain to a spread of 2.98 in ``make sizing``, unmet against 2
        (R23 and section 5).
    * - R19 The trim range did not cover the resistor and capacitor corners
      - high
@@ -450,9 +450,9 @@ test or run of this project that covers each.
      - ``make sizing`` (loop gain table) from the control stage's DC sweeps
        (Control stage study, section 3), the ring study's df/dIS and the
        sizing's VRP - VRN, with Cf and CI as MIM plates at the same corner.
-       The spread is 3.0, unmet, from ff, -40 C, 1.2 V at 550 MHz to ss,
+       The spread is 2.98, unmet, from ff, -40 C, 1.2 V at 550 MHz to ss,
        85 C, 1.08 V at 550 MHz. With CI of 1.5 pF the crossover runs from
-       8.2 to 24.6 MHz, within a twelfth of the lowest band frequency,
+       8.1 to 24.1 MHz, within a twelfth of the lowest band frequency,
        300.4 MHz at ff_hot. Section 5 gives the analysis.
    * - R24 The loop was to close before the buffer existed
      - medium
@@ -653,17 +653,18 @@ following table. Each gives the run that showed it.
      - Open for the control stage, whose loop crossover of 12 to 25 MHz
        must keep its phase margin with this pole at the bottom of the band.
    * - Loop gain with a square-law control pair
-     - ``make sizing`` gives a loop gain spread of 3.00 with the control
-       stage alf_control and CI of 1.5 pF, from 24.6 MHz of crossover at
-       ff, -40 C, 1.2 V and 550 MHz to 8.2 MHz at ss, 85 C, 1.08 V and
-       550 MHz. The two ends need nearly the same IS, 53 and 75 uA, so no
+     - ``make sizing`` gives a loop gain spread of 2.98 with the control
+       stage alf_control at the OTA's output common mode and CI of 1.5 pF,
+       from 24.1 MHz of crossover at ff, -40 C, 1.2 V and 550 MHz to
+       8.1 MHz at ss, 85 C, 1.08 V and 550 MHz. The two ends need nearly the same IS, 53 and 75 uA, so no
        gain that rises with IS alone can close them. At 550 MHz and 1.08 V
        the ring's df/dIS is 4.66 MHz/uA at ff, -40 C against 2.68 MHz/uA at
-       ss, 85 C, the pair's gain is 1.24 times higher at ff, -40 C, and
+       ss, 85 C, the pair's gain is 1.23 times higher at ff, -40 C, and
        2 Cf (VRP - VRN)/CI is 1.25 times higher there, because VRP - VRN
        goes as 1/Cf at the best code while Cf/CI stays fixed. A gain law of
        (IS - IMIN)^a with no temperature term, fitted by hand to the
-       study's figures, reaches 2.32 at best, at a = 0.75. Exploratory
+       control study's figures at a common mode of 0.9 V, before the OTA
+       set it, reached 2.32 at best, at a = 0.75. Exploratory
        sweeps of pair sizes and of a source-degenerated pair, which the
        project does not keep, gave 3.0 to 3.7.
      - Open. It stands in ``pfm:spec:loop_phase_margin*`` and in the sizing
@@ -735,9 +736,9 @@ following table. Each gives the run that showed it.
        would shorten it further.
    * - Supply current at 550 MHz
      - The converter study (Converter study, section 6) gives 891 uA for
-       the ring with its clock drivers, 169 uA for the control stage and
-       62 uA for the reference at tt, 1.2 V, 1122 uA in all, and 1021 uA at
-       ss, 85 C, 1.08 V. The plan's budget for these consumers at tt is
+       the ring with its clock drivers, 164 uA for the control stage at the
+       OTA's output common mode and 62 uA for the reference at tt, 1.2 V,
+       1117 uA in all, and 1019 uA at ss, 85 C, 1.08 V. The plan's budget for these consumers at tt is
        560 uA and part of 250 uA. The clock drivers under the switch gates
        take most of the excess, and IT of 210 uA, set by the reach at
        ss, -40 C, 1.08 V, takes the rest.

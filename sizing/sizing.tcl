@@ -217,7 +217,8 @@ sizing::rows {
 # of the current it sinks from node S. The tail and the floor are copies of
 # the bias current, the floor device narrower by IMIN over that current. The
 # tail fingers are 8 um wide so that the tail keeps 50 mV over its Vdsat at
-# ff, 85 C, where the CMFB holds the OTA outputs near 0.70 V.
+# ff, 85 C, where the CMFB holds the OTA outputs near 0.70 V in the OTA
+# study.
 sizing::rows {
     control_w           8.0                                         um
     control_l           0.5                                         um

@@ -2,6 +2,8 @@
 # op.tcl : transistor operating points from ngspice
 # ==============================================================================
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] scripts spice.tcl]
+
 namespace eval op {
     variable parameters {id vds vdsat gm gds gmbs}
     variable tiles      {alf_pair_abba_n alf_pair_abba_p alf_follower_nvt alf_mirror_n
@@ -83,21 +85,11 @@ proc op::read {output devices} {
     variable parameters
     set table {}
     foreach device $devices {
+        set names [lmap parameter $parameters {
+            string map {. \\. [ \\[ ] \\]} [vector $device $parameter]
+        }]
         set values {}
-        foreach parameter $parameters {
-            set vector [vector $device $parameter]
-            set pattern "^\\s*[string map {. \\. [ \\[ ] \\] @ @} $vector]\\s*=\\s*(\\S+)\\s*$"
-            set found [regexp -all -inline -line -nocase $pattern $output]
-            if {[llength $found] == 0} {
-                error "ngspice printed no $vector"
-            }
-            if {[llength $found] > 2} {
-                error "ngspice printed $vector more than once"
-            }
-            set value [lindex $found 1]
-            if {![string is double -strict $value]} {
-                error "$vector = '$value' is not a number"
-            }
+        foreach parameter $parameters value [spice::figures $output $names] {
             dict set values $parameter $value
         }
         dict set table [lindex $device 0] $values

@@ -401,11 +401,13 @@ namespace eval study {
     }
 }
 
-# One condition of the OTA study as a dict, with the named columns checked
-# as numbers.
-proc study::ota_row {corner vdd columns} {
+# The rows of the OTA study's CSV as dicts by its header. A line with more or
+# fewer fields than the header is an error.
+proc study::ota_rows {{path ""}} {
     variable root
-    set path [file join $root doc ota.csv]
+    if {$path eq ""} {
+        set path [file join $root doc ota.csv]
+    }
     if {![file readable $path]} {
         error "the OTA study $path is missing, run make ota-study"
     }
@@ -413,23 +415,37 @@ proc study::ota_row {corner vdd columns} {
     set lines [split [string trim [read $channel]] \n]
     close $channel
     set header [split [lindex $lines 0] ,]
-    set found {}
+    set rows {}
+    set number 1
     foreach line [lrange $lines 1 end] {
+        incr number
+        set values [split $line ,]
+        if {[llength $values] != [llength $header]} {
+            error "$path line $number has [llength $values] fields, not [llength $header]"
+        }
         set row {}
-        foreach name $header value [split $line ,] {
+        foreach name $header value $values {
             dict set row $name $value
         }
-        if {[dict get $row corner] eq $corner && [dict get $row vdd] == $vdd} {
-            lappend found $row
-        }
+        lappend rows $row
     }
+    return $rows
+}
+
+# One condition of the OTA study as a dict, with the named columns checked
+# as numbers.
+proc study::ota_row {corner vdd columns {path ""}} {
+    set found [lmap row [ota_rows $path] {
+        if {[dict get $row corner] ne $corner || [dict get $row vdd] != $vdd} continue
+        set row
+    }]
     if {[llength $found] != 1} {
-        error "$path holds [llength $found] rows for $corner at $vdd V, not one"
+        error "the OTA study holds [llength $found] rows for $corner at $vdd V, not one"
     }
     set row [lindex $found 0]
     foreach name $columns {
         if {![dict exists $row $name] || ![string is double -strict [dict get $row $name]]} {
-            error "$path gives no number $name for $corner at $vdd V"
+            error "the OTA study gives no number $name for $corner at $vdd V"
         }
     }
     return $row

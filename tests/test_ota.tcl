@@ -164,7 +164,7 @@ test ota_room_just_short_and_just_wide {
 }
 
 test ota_operating_point_with_a_parameter_missing_fails {
-    expect_error {op_case op_missing.txt} "*printed no @m.xota.xsinka*gds*"
+    expect_error {op_case op_missing.txt} "*printed no figure @m*xota*xsinka*gds*"
 }
 
 test ota_operating_point_with_a_garbled_value_fails {
@@ -337,20 +337,25 @@ test ota_unity_gain_frequency_against_gm_over_ci_at_tt {
 # Committed study
 # ------------------------------------------------------------------------------
 
+test ota_row_of_a_condition_and_its_columns {
+    set row [study::ota_row ss_hot 1.08 {vocm_v idd_ua} [case ota_rows.csv]]
+    near "VOCM at ss_hot 1.08" [dict get $row vocm_v] 0.8008 1e-9
+}
+
+test ota_row_with_a_field_short_fails {
+    expect_error {study::ota_row tt 1.2 vocm_v [case ota_rows_short.csv]} "*line 3 has 3 fields, not 4"
+}
+
+test ota_row_of_a_missing_condition_fails {
+    expect_error {study::ota_row ff_cold 1.2 vocm_v [case ota_rows.csv]} "*holds 0 rows for ff_cold at 1.2 V*"
+}
+
+test ota_row_with_a_garbled_column_fails {
+    expect_error {study::ota_row tt 1.2 vocm_v [case ota_rows_garbled.csv]} "*no number vocm_v for tt at 1.2 V"
+}
+
 proc ota_rows {} {
-    global root
-    set channel [open [file join $root doc ota.csv]]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    set header [split [lindex $lines 0] ,]
-    set rows {}
-    foreach line [lrange $lines 1 end] {
-        set row {}
-        foreach name $header value [split $line ,] {
-            dict set row $name $value
-        }
-        lappend rows $row
-    }
+    set rows [study::ota_rows]
     if {[llength $rows] != 14} {
         error "ota.csv holds [llength $rows] conditions, not 14"
     }

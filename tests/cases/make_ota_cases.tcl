@@ -86,3 +86,12 @@ write_case cm_high_worst.txt [sweep {-0.2 0.0199 0 0.003 0.2 -0.0201}]
 write_case cm_two_points.txt [sweep {-0.2 0.001 0 0.002}]
 write_case cm_shifted.txt    [sweep {-0.2 0.001 0.1 0.002 0.2 0.003}]
 write_case cm_garbled.txt    [string map {3.00000000e-03 3.0000o000e-03} [sweep {-0.2 0.001 0 0.003 0.2 0.002}]]
+
+# ------------------------------------------------------------------------------
+# Study rows
+# ------------------------------------------------------------------------------
+
+set header "corner,vdd,vocm_v,idd_ua\n"
+write_case ota_rows.csv         "${header}tt,1.2,0.7788,168.55\nss_hot,1.08,0.8008,165.46\n"
+write_case ota_rows_short.csv   "${header}tt,1.2,0.7788,168.55\nss_hot,1.08,0.8008\n"
+write_case ota_rows_garbled.csv "${header}tt,1.2,0.77o8,168.55\nss_hot,1.08,0.8008,165.46\n"

@@ -163,7 +163,7 @@ The control stage `alf_control` in `netlists/alf_control.spice` turns the OTA ou
 
 | Port      | Direction | Description                                                        |
 |-----------|-----------|--------------------------------------------------------------------|
-| VOP, VON  | input     | OTA outputs, common mode near 0.9 V; IS rises as VOP rises above VON |
+| VOP, VON  | input     | OTA outputs, common mode 0.70 to 0.85 V over the corners in the OTA study; IS rises as VOP rises above VON |
 | S         | output    | sinks IS from the ring's PMOS bias diode                           |
 | IB        | input     | bias current of 10 uA flowing into the cell                        |
 | VDD, VSS  | supply    | supply and ground, also the bodies                                  |

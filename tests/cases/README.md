@@ -142,7 +142,7 @@ The control stage and converter cases are written by `make_table_cases.tcl` from
 
 ## 10 OTA study cases
 
-The AC and operating-point cases of the OTA study's readers are written by `make_ota_cases.tcl`, run by tclsh from the project root as its first lines say. An AC case is a wrdata record of magnitude in dB and phase in degrees against frequency. Each curve falls through 0 dB halfway between its last two points in log frequency, so the phase at unity gain is the mean of their phases. A sweep case holds the envelope difference and the common-mode error in V. The cases are listed in the following table.
+The AC and operating-point cases of the OTA study's readers are written by `make_ota_cases.tcl`, run by tclsh from the project root as its first lines say. An AC case is a wrdata record of magnitude in dB and phase in degrees against frequency. Each curve falls through 0 dB halfway between its last two points in log frequency, so the phase at unity gain is the mean of their phases. A sweep case holds the envelope difference and the common-mode error in V, and a rows case is a short CSV in the form of `doc/ota.csv`. The cases are listed in the following table.
 
 | Case                     | Content                                                        | Expected result                          |
 |--------------------------|----------------------------------------------------------------|------------------------------------------|
@@ -166,6 +166,9 @@ The AC and operating-point cases of the OTA study's readers are written by `make
 | cm_two_points.txt        | a sweep of two points                                          | fails, not 3 points                      |
 | cm_shifted.txt           | the middle point at 0.1 V                                      | fails, names the point                   |
 | cm_garbled.txt           | a letter in the error of line 2                                | fails, not a number                      |
+| ota_rows.csv             | two conditions of the study's CSV, tt 1.2 and ss_hot 1.08      | reads VOCM of ss_hot 1.08                |
+| ota_rows_short.csv       | line 3 a field short                                           | fails, names line 3                      |
+| ota_rows_garbled.csv     | a letter in VOCM of tt 1.2                                     | fails, names the column and condition    |
 
 `cmfb_crossed.patch` is written by hand. It swaps VCMSENSE and VCMREF at the error pair of `netlists/alf_cmfb.spice`, and its first lines say that it is a deliberate test bug. The test applies it to a copy of the source.
 
