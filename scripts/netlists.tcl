@@ -82,10 +82,11 @@ proc junction::word {device words key default} {
     return $value
 }
 
-# Adds ad, as, pd and ps to every transistor line of a filled netlist. In a
-# tile's own netlist a line with its drain on its source and its gate on its
-# body is a dummy. A device of a composite cell takes the inner finger of
-# the row tile of its model, and a comment under its .subckt line says so.
+# Adds ad, as, pd and ps to every transistor line of a filled netlist, and
+# mult equal to m to every line that gives m. In a tile's own netlist a line
+# with its drain on its source and its gate on its body is a dummy. A device
+# of a composite cell takes the inner finger of the row tile of its model,
+# and a comment under its .subckt line says so.
 proc junction::add {cell text tiled} {
     variable row_tile
     set lines     [split $text \n]
@@ -123,8 +124,11 @@ proc junction::add {cell text tiled} {
                 error "$cell: $device already gives $key, which the writer computes"
             }
         }
+        if {[lsearch -nocase -glob $words "mult=*"] >= 0} {
+            error "$cell: $device already gives mult, which the writer sets from m"
+        }
         set width [word "$cell: $device" $words w ""]
-        word "$cell: $device" $words m 1
+        set multiple [word "$cell: $device" $words m 1]
         set role finger
         if {$tiled} {
             lassign [lrange $words 1 4] drain gate source body
@@ -134,7 +138,12 @@ proc junction::add {cell text tiled} {
         } else {
             lappend untiled [list $device [dict get $row_tile $model]]
         }
+        # The kit's models take their mismatch from mult and ignore m, so a
+        # line with m alone would vary as much as a single finger.
         set pairs {}
+        if {[lsearch -nocase -glob $words "m=*"] >= 0} {
+            lappend pairs "mult=$multiple"
+        }
         dict for {key value} [row::junctions $width $role] {
             lappend pairs "$key=[format %.6g $value]"
         }

@@ -80,6 +80,42 @@ test loop_spread_refuses_an_unknown_gain {
     expect_error {loop::spread $entries} "*ss_hot 1.08 and 550 MHz is not known, reaches only 520 MHz"
 }
 
+test loop_spread_refuses_fewer_than_two_gains {
+    expect_error {loop::spread [list [loop_entry "tt 1.2" 400 12.0]]} \
+        "the spread needs two loop gains, there are 1"
+    expect_error {loop::spread {}} "the spread needs two loop gains, there are 0"
+}
+
+# ------------------------------------------------------------------------------
+# Crossovers
+# ------------------------------------------------------------------------------
+
+test loop_crossovers_refuse_a_missing_gain {
+    set gains     [dict create "tt 1.2" [dict create 400 706.7]]
+    set slopes    [dict create "tt 1.2" [dict create 400 6.25 550 5.5]]
+    set converter [dict create tt 0.0125]
+    expect_error {loop::crossovers $gains $slopes $converter} \
+        "no control stage gain for tt 1.2 at 550 MHz"
+}
+
+# The reason at 550 MHz must not take the crossover of the 400 MHz entry
+# before it. At 400 MHz the crossover is
+#   800 uA/V x 6.25 MHz/uA x 0.0125 V / (2 pi) = 62.5 / (2 pi) = 9.9472 MHz.
+test loop_crossover_of_a_reason_follows_a_number {
+    set gains     [dict create "ss_hot 1.08" [dict create 400 800.0 550 1200.0]]
+    set slopes    [dict create "ss_hot 1.08" [dict create 400 6.25 550 "reaches only 520 MHz"]]
+    set converter [dict create ss_hot 0.0125]
+    set entries [loop::crossovers $gains $slopes $converter]
+    expect_equal "entries" [llength $entries] 2
+    lassign $entries first second
+    expect_equal "first edge" [dict get $first edge] 400
+    if {abs([dict get $first crossover] / 9.9472 - 1.0) > 1e-4} {
+        error "crossover [dict get $first crossover] MHz at 400 MHz, hand 9.9472 MHz"
+    }
+    expect_equal "second edge" [dict get $second edge] 550
+    expect_equal "second crossover" [dict get $second crossover] "reaches only 520 MHz"
+}
+
 # ------------------------------------------------------------------------------
 # Figures against hand values
 # ------------------------------------------------------------------------------

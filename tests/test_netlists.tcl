@@ -159,9 +159,9 @@ test junction_tile_lines_and_dummies {
     set text ".subckt alf_finger_n D G S B\nXM D G S B sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.35 m=4\nXDUMMY S B S B sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.35 m=2\n.ends"
     set lines [split [junction::add alf_finger_n $text 1] \n]
     expect_equal "device" [lindex $lines 1] \
-        "XM D G S B sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.35 m=4  ad=0.14  as=0.14  pd=1.28  ps=1.28"
+        "XM D G S B sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.35 m=4  mult=4  ad=0.14  as=0.14  pd=1.28  ps=1.28"
     expect_equal "dummy" [lindex $lines 2] \
-        "XDUMMY S B S B sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.35 m=2  ad=0.14  as=0.28  pd=1.28  ps=2.56"
+        "XDUMMY S B S B sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.35 m=2  mult=2  ad=0.14  as=0.28  pd=1.28  ps=2.56"
     expect_equal "comment lines" [llength [lsearch -all $lines {\**}]] 0
 }
 
@@ -217,5 +217,180 @@ test junction_every_built_transistor_line_has_areas {
     }
     if {$count < 40} {
         error "only $count transistor lines in the built netlists"
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Mismatch multiplier
+# ------------------------------------------------------------------------------
+
+test mult_follows_m {
+    set text "XN Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 m=8"
+    expect_equal "line with m" [junction::add cell $text 0] \
+        "XN Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 m=8  mult=8  ad=0.28  as=0.28  pd=2.28  ps=2.28"
+}
+
+test mult_absent_without_m {
+    set text "XN Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35"
+    expect_equal "line without m" [junction::add cell $text 0] \
+        "XN Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35  ad=0.28  as=0.28  pd=2.28  ps=2.28"
+}
+
+test mult_given_is_refused {
+    expect_error {junction::add cell "XN Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 m=4 mult=4" 0} \
+        "cell: XN already gives mult, which the writer sets from m"
+    expect_error {junction::add cell "XP Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 MULT=2" 0} \
+        "cell: XP already gives mult, which the writer sets from m"
+}
+
+test mult_on_every_built_line_with_m {
+    set count 0
+    foreach path [glob [file join $root build netlists *.spice]] {
+        set channel [open $path]
+        foreach line [split [read $channel] \n] {
+            if {![string match X* $line] || ![string match *fet* [lindex $line 5]]} {
+                continue
+            }
+            set mults [regexp -all -inline {(?:^|\s)mult=(\S+)} $line]
+            if {![regexp {\sm=(\S+)} $line -> multiple]} {
+                if {[llength $mults] > 0} {
+                    error "[file tail $path]: '$line' has mult without m"
+                }
+                continue
+            }
+            incr count
+            if {[llength $mults] != 2 || [lindex $mults 1] ne $multiple} {
+                error "[file tail $path]: '$line' does not have one mult of m = $multiple"
+            }
+        }
+        close $channel
+    }
+    if {$count < 20} {
+        error "only $count transistor lines with m in the built netlists"
+    }
+}
+
+# Drain current in uA of three forms of alf_finger_n at one seed, the
+# written line with m and mult, the same line without mult, and the fingers
+# of the extracted tile.
+proc mult_deck {seed netlists} {
+    set includes [join [lmap path $netlists {string cat ".include " $path}] \n]
+    return "* drain current of a 32-finger nfet_01v8_lvt under mismatch
+.lib [spice::models] tt_mm
+.option seed=$seed
+$includes
+.temp 27
+VG       g        0  0.45
+VMULT    dmult    0  0.6
+VSINGLE  dsingle  0  0.6
+VFINGER  dfinger  0  0.6
+XMULT    dmult    g  0  0  alf_finger_n_mult
+XSINGLE  dsingle  g  0  0  alf_finger_n_m_only
+XFINGER  dfinger  g  0  0  alf_finger_n
+.control
+set num_threads=1
+op
+let id_mult    = -i(vmult) * 1e6
+let id_m_only  = -i(vsingle) * 1e6
+let id_fingers = -i(vfinger) * 1e6
+echo \"id_mult = \$&id_mult\"
+echo \"id_m_only = \$&id_m_only\"
+echo \"id_fingers = \$&id_fingers\"
+.endc
+.end
+"
+}
+
+proc mult_write {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# mean and sample standard deviation
+proc mult_spread {values} {
+    set count [llength $values]
+    set mean  [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set sum   0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [list $mean [expr {sqrt($sum / ($count - 1))}]]
+}
+
+# Runs seeds 1 to 8 and seed 1 once more, each in its own folder, and
+# returns a dict of each form's mean and standard deviation. The rerun and
+# seed 2 show that the seed sets the kit's draws, since without a seed
+# ngspice draws anew in every run.
+proc mult_spread_figures {} {
+    global root
+    set params {W 1.0 L 0.5 NF 32 kit sky130A}
+    set seeds  {1 2 3 4 5 6 7 8}
+    set forms  {id_mult id_m_only id_fingers}
+    set dir    [scratch_dir mult_spread]
+
+    # netlists
+    set written [netlist_text [file join $root netlists alf_finger_n.spice] $params]
+    if {![regexp -line {^XM\s.*\sm=32\s+mult=32\s} $written]} {
+        error "the written alf_finger_n at NF 32 has no line XM with m=32 mult=32"
+    }
+    set netlists {}
+    foreach {name text} [list \
+            alf_finger_n_mult   $written \
+            alf_finger_n_m_only [regsub -all {\s+mult=\S+} $written ""]] {
+        set text [regsub -line {^\.subckt\s+alf_finger_n\s} $text ".subckt $name "]
+        lappend netlists [mult_write [file join $dir $name.spice] $text]
+    }
+    lappend netlists [extract_tile alf_finger_n $params [scratch_dir mult_spread_tile]]
+
+    # runs
+    set jobs {}
+    foreach seed $seeds {
+        lappend jobs [list $seed [mult_deck $seed $netlists] [file join $dir seed_$seed]]
+    }
+    lappend jobs [list again [mult_deck 1 $netlists] [file join $dir seed_1_again]]
+    set currents {}
+    dict for {name output} [spice::batch $jobs 3] {
+        dict set currents $name [spice::figures $output $forms]
+    }
+
+    # seed check
+    if {[dict get $currents again] ne [dict get $currents 1]} {
+        error "seed 1 gives {[dict get $currents 1]} uA in one run and {[dict get $currents again]} uA in another"
+    }
+    foreach form $forms first [dict get $currents 1] second [dict get $currents 2] {
+        if {$first == $second} {
+            error "seeds 1 and 2 give the same $form of $first uA, so the seed sets no draw"
+        }
+    }
+
+    # spread
+    set figures {}
+    foreach form $forms {
+        set index [lsearch $forms $form]
+        dict set figures $form [mult_spread [lmap seed $seeds {
+            lindex [dict get $currents $seed] $index
+        }]]
+    }
+    return $figures
+}
+
+# The m-only line draws the mismatch of one finger and carries it in all 32
+# copies, so its spread is that of a single finger, sqrt(32) times that of
+# 32 fingers that vary apart. It is printed and not judged.
+test mult_spread_against_extracted_fingers {
+    set figures [mult_spread_figures]
+    foreach {form label} {
+        id_mult     "m and mult       "
+        id_m_only   "m only           "
+        id_fingers  "extracted fingers"
+    } {
+        lassign [dict get $figures $form] mean sigma
+        puts [format "      %s  mean %.4f uA  sigma %.4f uA" $label $mean $sigma]
+    }
+    set ratio [expr {[lindex [dict get $figures id_mult] 1] / [lindex [dict get $figures id_fingers] 1]}]
+    if {$ratio > 1.5 || $ratio < 1.0 / 1.5} {
+        error "the m and mult sigma is [format %.3g $ratio] times the extracted fingers' sigma, outside a factor of 1.5"
     }
 }

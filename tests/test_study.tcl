@@ -78,6 +78,44 @@ test edges_wrong_column_count_fails {
     expect_error {edges::load [wave_case study_wave_running.txt] 2} "*line 1 has 6 fields, not 4"
 }
 
+# The under record stops one sample short of the sample that completes its
+# fourth rising edge, and the over record stops at that sample.
+test study_measure_three_edges_is_no_start {
+    set path [wave_case study_wave_under.txt]
+    expect_equal "rising edges" [llength [edges::rising [edges::load $path 3] 1 0.0 0.3]] 3
+    set result [study::measure $path 1.2]
+    expect_equal "started" [dict get $result started] 0
+    expect_equal "text" [dict get $result text] "no start"
+}
+
+test study_measure_four_edges_start {
+    set path [wave_case study_wave_over.txt]
+    expect_equal "rising edges" [llength [edges::rising [edges::load $path 3] 1 0.0 0.3]] 4
+    set result [study::measure $path 1.2]
+    expect_equal "started" [dict get $result started] 1
+    set frequency [dict get $result freq]
+    if {![string is double -strict $frequency] || $frequency <= 0} {
+        error "four edges gave a frequency of '$frequency'"
+    }
+}
+
+# The cut record holds the four edges of the over record, and its last line
+# still parses. With a newline added it must measure as started, so only the
+# cut check stands between it and a result.
+test study_measure_cut_wave_fails {
+    set path [wave_case study_wave_cut.txt]
+    expect_error {study::measure $path 1.2} "*study_wave_cut.txt ends inside line 326, the record is cut"
+
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set whole [file join [scratch_dir study_cut] wave.txt]
+    set channel [open $whole w]
+    puts $channel $text
+    close $channel
+    expect_equal "started with a newline" [dict get [study::measure $whole 1.2] started] 1
+}
+
 # ------------------------------------------------------------------------------
 # Clock phase gap
 # ------------------------------------------------------------------------------

@@ -87,3 +87,22 @@ write_case study_wave_three_edges.txt [lrange $rows 0 [rising_rows $rows 3]]
 set garbled [lrange $rows 0 [rising_rows $rows 6]]
 lset garbled 10 [string map {e- x-} [lindex $garbled 10]]
 write_case study_wave_garbled.txt $garbled
+
+# The under and over records keep the same run up to the fourth rising edge
+# of the differential output. The under record stops one sample before the
+# sample that completes that edge, so the edge rule sees three, and the over
+# record stops at that sample.
+set fourth [rising_rows $rows 4]
+write_case study_wave_under.txt [lrange $rows 0 [expr {$fourth - 1}]]
+write_case study_wave_over.txt  [lrange $rows 0 $fourth]
+
+# The cut record is the over record with its last line cut inside its last
+# number and no final newline. The cut keeps five characters of that number,
+# so the line still parses and only the missing newline shows the cut.
+set cut    [lrange $rows 0 $fourth]
+set fields [regexp -all -inline {\S+} [lindex $cut end]]
+lset fields end [string range [lindex $fields end] 0 4]
+lset cut end " [join $fields {  }]"
+set channel [open [file join $cases study_wave_cut.txt] w]
+puts -nonewline $channel [join $cut \n]
+close $channel

@@ -88,7 +88,7 @@ The pair has 2U fingers in each device. A mirror leg of weight w has w units on 
 
 The generators refuse a finger length under 0.35 um, a follower length outside 0.5 to 0.9 um, a resistor length under 0.5 um or a resistor width that is not one of the kit's widths, a segment count under 1, a finger width under 0.42 um, an odd finger count, an odd unit count in a pair or in the followers, a mirror with fewer than two legs or a weight that is not a whole number of 1 or more, a missing or non-numeric parameter, and a kit that is not installed. The dummies hold their gates on the body pin B and share the end source regions. The netlist writer refuses a netlist whose ports differ from the pins of its tile.
 
-The netlist writer gives every transistor line its drain and source areas and perimeters, ad, as, pd and ps, in um2 and um as the kit's models take them under their scale of 1u. Every region of a row is one contact wide with the contact-to-gate space on both sides, 0.28 um, and is shared by the two fingers beside it, so each finger of a device takes half a region on each side. A dummy also takes the whole end region of the row. A line of a tile's own netlist whose drain is its source and whose gate is its body is a dummy. The perimeter holds the gate edge, as Magic extracts it. A device of a composite cell, which no tile draws yet, takes an inner finger of the row tile of its model (alf_finger_n, alf_finger_p or alf_follower_nvt), and a comment under its `.subckt` line says so. The writer refuses a transistor of any other model, a line that gives its own areas, a line without a numeric width and a line that goes on in a continuation line.
+The netlist writer gives every transistor line its drain and source areas and perimeters, ad, as, pd and ps, in um2 and um as the kit's models take them under their scale of 1u. Every region of a row is one contact wide with the contact-to-gate space on both sides, 0.28 um, and is shared by the two fingers beside it, so each finger of a device takes half a region on each side. A dummy also takes the whole end region of the row. A line of a tile's own netlist whose drain is its source and whose gate is its body is a dummy. The perimeter holds the gate edge, as Magic extracts it. A device of a composite cell, which no tile draws yet, takes an inner finger of the row tile of its model (alf_finger_n, alf_finger_p or alf_follower_nvt), and a comment under its `.subckt` line says so. A line with m also gets mult of the same value, because the kit's models take their mismatch from mult and ignore m. Netgen drops mult before it compares, so LVS is not changed by it. The writer refuses a transistor of any other model, a line that gives its own areas or its own mult, a line without a numeric width and a line that goes on in a continuation line.
 
 ## 6 Layout check
 

@@ -73,6 +73,11 @@ The waveform cases are recorded from the ring study's own deck at tt, 1.2 V by `
 | study_wave_running.txt        | 40 uA, cut just after the sixth rising edge               | a frequency within 0.5% of study_wave_running.ref, and a frequency from its first four edges |
 | study_wave_running.ref        | ngspice's own measure of ten periods of the same run      | the reference frequency                             |
 | study_wave_garbled.txt        | study_wave_running.txt with the exponents of line 11 spoiled | fails, names line 11                             |
+| study_wave_under.txt          | 40 uA, cut one sample before the fourth rising edge is complete | no start, three rising edges                  |
+| study_wave_over.txt           | 40 uA, cut at the sample that completes the fourth rising edge | started, a positive frequency from four edges  |
+| study_wave_cut.txt            | study_wave_over.txt with its last number cut to five characters and no final newline | fails, names line 326 as cut |
+
+The under, over and cut records were made with a later ring than the others, which are kept as they were recorded. A new run of the generator rewrites every record, so only the files of a new case are taken from it.
 
 
 ## 6 SC converter bench cases
