@@ -10,8 +10,10 @@ arithmetic on the plan alone. The table of section 2 follows each of their
 findings to the test or run that covers it in this project. A row whose test is
 not written yet says so plainly. The block became a frequency-locked loop after
 the second review, and section 4 follows the findings made on the loop plan.
-Section 5 lists findings of the project's own sizing runs, and section 6
-the review of the OTA and CMFB arrangement.
+Section 5 lists findings of the project's own sizing runs, section 6
+the review of the OTA and CMFB arrangement, and section 7 the findings of the
+closed loops of the project's cells that the re-sizing of the ring and the
+control stage answers.
 
 2 Findings of the plan review
 =============================
@@ -421,11 +423,11 @@ test or run of this project that covers each.
        below the ring's 310 MHz at IMIN = 16 uA, so the loop would rest on
        its floor there.
      - A band bound at every corner at 1.2 V and 1.08 V, and IMIN lowered.
-       IMIN is 8 uA, 1.45 times the highest start current, 5.5 uA at ss,
-       -40 C, 1.08 V.
+       IMIN is 4.5 uA, 1.64 times the highest start current, 2.75 uA at
+       ss, -40 C, 1.08 V, since the re-sizing of section 7.
      - ``make sizing`` (band bound table) judges both ratios at all fourteen
        conditions. All are met. The bottom ratio is largest at ff_hot,
-       1.2 V, where f(IMIN) of 276.5 MHz is 0.92 of the band bottom of
+       1.2 V, where f(IMIN) of 241.8 MHz is 0.81 of the band bottom of
        300.4 MHz, against 0.95. The sweep at ff_hot and ff_cold is not built
        yet.
    * - R22 A cover bench that starts at code 0 picks the wrong code at the
@@ -450,10 +452,11 @@ test or run of this project that covers each.
      - ``make sizing`` (loop gain table) from the control stage's DC sweeps
        (Control stage study, section 3), the ring study's df/dIS and the
        sizing's VRP - VRN, with Cf and CI as MIM plates at the same corner.
-       The spread is 2.98, unmet, from ff, -40 C, 1.2 V at 550 MHz to ss,
+       The spread is 3.04, unmet, from ff, -40 C, 1.2 V at 550 MHz to ss,
        85 C, 1.08 V at 550 MHz. With CI of 1.5 pF the crossover runs from
-       8.1 to 24.1 MHz, within a twelfth of the lowest band frequency,
-       300.4 MHz at ff_hot. Section 5 gives the analysis.
+       9.7 to 29.4 MHz, past a twelfth of the lowest band frequency,
+       300.4 MHz at ff_hot, since the re-sizing of section 7. Section 5
+       gives the analysis.
    * - R24 The loop was to close before the buffer existed
      - medium
      - The ring's reach had 3.8% over the reach row without the buffer's
@@ -474,14 +477,15 @@ test or run of this project that covers each.
        every stage output. The ring is re-sized to a reach of at least
        700 MHz at every 1.08 V corner: inverters of 4 and 8 um, starve
        devices and bias diodes of 12 and 24 um a finger, and a control range
-       of 10 to 220 uA, since moved to 8 to 218 uA by R21.
+       of 10 to 220 uA, since moved to 8 to 218 uA by R21 and to 4.5 to
+       74.5 uA by R29.
      - The writer's areas of device M against Magic's extraction of
        alf_finger_n and alf_finger_p, which agree exactly, and the refusal of
        a transistor whose row is unknown, in the tests of ``make test``. The
-       ring study (Ring study, sections 2 and 6), whose reach is 705.1 MHz at
-       ss, -40 C, 1.08 V and 218 uA, the lowest of the 1.08 V corners, against the
-       bound check's 700 MHz. The reach bench after extraction is not built
-       yet.
+       ring study (Ring study, sections 2 and 7), whose reach is 728.2 MHz at
+       ss, 85 C, 1.08 V and 74.5 uA, the lowest of the 1.08 V corners,
+       against the bound check's 700 MHz. The reach bench after extraction
+       is not built yet.
 
 The SC converter alf_sc has eight switches, nfet_01v8_lvt of 14 um by
 0.35 um, four on each phase, and two MIM plates of 4.6 um, 45.1 fF at tt.
@@ -587,9 +591,10 @@ following table. Each gives the run that showed it.
        the start currents of the feasibility ring, and a PMOS pair beside it
        lowering the top of the ring's range.
      - The ring uses one NMOS keeper pair with its sources on the starved
-       NMOS node of its stage. The ring study with junction areas (Ring
-       study, section 2) found start currents of 1.0 to 5.5 uA at every
-       condition.
+       NMOS node of its stage. The ring study with junction areas and the
+       held bias copy (Ring study, section 2) finds start currents of 1.0 to
+       2.75 uA at every condition, and its keeper table (section 4) runs the
+       longer and wider candidates of R31.
    * - Clock phases at the top of the range
      - Exploratory schematic runs, which the project does not keep, showed
        phases taken from single-ended inverters on one ring half with
@@ -610,18 +615,20 @@ following table. Each gives the run that showed it.
      - The NAND latch is 6/6 um, and the buffer, predriver and driver have
        three times as much PMOS as NMOS width. The ring study (Ring study,
        section 2) finds no failure up to 240 uA at any condition.
-   * - Reach at ss, -40 C, 1.08 V
-     - With junctions and 12 fF of wiring on every stage output, the slowest
-       1.08 V corner at the top of the range is ss, -40 C, where the ring
-       reaches 705.1 MHz at IMIN + IT = 218 uA and 725.6 MHz at 240 uA (Ring study,
-       sections 5 and 6). Its curve has bent over by 550 MHz, which needs
-       114.1 uA there against 74.5 uA at ss, 85 C, and its slope there,
-       2.28 MHz/uA, sets the df/dIS spread of 4.91. Exploratory runs, not
-       kept, moved the reach there by only a few MHz with wider inverters or
-       starve devices, as the inverters' own gates grow with them.
-     - Met, with 0.7% over the reach limit of the sizing. The top of the
-       control range, IT = 210 uA, is spent by the control stage in every
-       state of the loop. The control stage must flatten the larger spread.
+   * - Reach at the slow 1.08 V corners
+     - With junctions and 12 fF of wiring on every stage output, and since
+       the re-sizing of section 7, the slowest 1.08 V corner at the top of
+       the range is ss, 85 C, where the ring reaches 728.2 MHz at IMIN + IT
+       = 74.5 uA, and ss, -40 C reaches 742.2 MHz there (Ring study,
+       sections 6 and 7). Both need about 59 uA for 700 MHz. The control
+       stage reaches only 70.1 uA at ss, -40 C, 1.08 V, because its floor
+       and tail copy the bias current at other drain voltages, and the ring
+       gives 731.9 MHz there (Control stage study, section 2). The curve at
+       ss, -40 C has bent over by 550 MHz, and its slope there, 8.16
+       MHz/uA, sets the df/dIS spread of 3.33.
+     - Met, with 4.0% over the reach limit of the sizing at the lowest
+       corner. IT = 70 uA is spent by the control stage in every state of
+       the loop.
    * - Source node area in Magic's extraction
      - Magic's extraction of alf_finger_n at W 1.5, L 0.5, NF 6 writes the
        whole source node on one dummy terminal besides the shares of the
@@ -636,32 +643,41 @@ following table. Each gives the run that showed it.
      - The ring study's runs at 550 MHz (Ring study, section 3) give the
        ring's share and the whole cell's supply current with the clock
        drivers under the switch load of four 14/0.35 um gates on each phase.
-       At tt, 1.2 V the cell draws 880 uA, of which the ring takes 324 uA,
-       against the plan's 350 uA for the ring and 250 uA for the clock
-       drivers, the buffer and the output loads. The switch gates alone,
-       2 x 166 fF swung by 1.2 V at 550 MHz, take 219 uA, and the chains'
-       own gates about as much again.
-     - Open. The converter issue sizes the switches, and the current bench
-       judges the whole block at every corner.
+       At tt, 1.2 V the cell draws 805 uA, of which the ring takes 249 uA,
+       against the plan's budget of 750 uA for the whole cell. A hand sum
+       of C x VDD x f over every switched node and the two bias branches,
+       a test of ``make test``, puts about 590 uA in the clock front and the
+       drivers, of which the switch gates alone, 2 x 166 fF swung by 1.2 V
+       at 550 MHz, take 219 uA. Before the re-sizing of section 7 the cell
+       drew 880 uA.
+     - Open. The clock front and the drivers, which the re-sizing left as
+       they were, hold the cell over its budget. The current bench judges
+       the whole block at every corner.
    * - Gate capacitance on node S
-     - The PMOS bias diode, its copy and the three PMOS starve devices put
-       768 um of 0.35 um gate on node S, about 1.2 pF in saturation by the
-       characterised 1.52 fF/um. The diode runs in weak inversion, where
-       gm/Id is at most 1/(n UT), about 30 1/V, so at IS of 30 uA its
-       transconductance is at most 0.9 mS and the pole at node S lies at or
-       below 120 MHz, falling with IS. This is a hand figure, not a run.
+     - The PMOS bias diode and its copy, upper and lower devices, and the
+       three PMOS starve devices put 864 um of 0.35 um gate on node S, about
+       1.3 pF in saturation by the characterised 1.52 fF/um. The diode runs
+       in weak inversion, where gm/Id is at most 1/(n UT), about 30 1/V. Since the
+       starve ratio went to 4:1, IS at 400 MHz is about 12 uA at tt, so the
+       diode's transconductance is at most 0.36 mS and the pole at node S
+       lies at or below about 44 MHz, falling with IS. The lower devices
+       leave the composite diode less transconductance than one device. This
+       is a hand figure, not a run.
      - Open for the control stage, whose loop crossover of 12 to 25 MHz
        must keep its phase margin with this pole at the bottom of the band.
    * - Loop gain with a square-law control pair
-     - ``make sizing`` gives a loop gain spread of 2.98 with the control
+     - ``make sizing`` gives a loop gain spread of 3.04 with the control
        stage alf_control at the OTA's output common mode and CI of 1.5 pF,
-       from 24.1 MHz of crossover at ff, -40 C, 1.2 V and 550 MHz to
-       8.1 MHz at ss, 85 C, 1.08 V and 550 MHz. The two ends need nearly the same IS, 53 and 75 uA, so no
-       gain that rises with IS alone can close them. At 550 MHz and 1.08 V
-       the ring's df/dIS is 4.66 MHz/uA at ff, -40 C against 2.68 MHz/uA at
-       ss, 85 C, the pair's gain is 1.23 times higher at ff, -40 C, and
-       2 Cf (VRP - VRN)/CI is 1.25 times higher there, because VRP - VRN
-       goes as 1/Cf at the best code while Cf/CI stays fixed. A gain law of
+       from 29.4 MHz of crossover at ff, -40 C, 1.2 V and 550 MHz to
+       9.7 MHz at ss, 85 C, 1.08 V and 550 MHz, since the re-sizing of
+       section 7. The two ends need nearly the same IS, 19.3 and 25.1 uA, so
+       no gain that rises with IS alone can close them. At 550 MHz and
+       1.08 V the ring's df/dIS is 15.8 MHz/uA at ff, -40 C against
+       8.5 MHz/uA at ss, 85 C, the pair's gain is 1.18 times higher at
+       ff, -40 C, and 2 Cf (VRP - VRN)/CI is 1.25 times higher there,
+       because VRP - VRN goes as 1/Cf at the best code while Cf/CI stays
+       fixed. Before that re-sizing the spread was 2.98 and the crossover
+       ran from 8.1 to 24.1 MHz. A gain law of
        (IS - IMIN)^a with no temperature term, fitted by hand to the
        control study's figures at a common mode of 0.9 V, before the OTA
        set it, reached 2.32 at best, at a = 0.75. Exploratory
@@ -671,9 +687,15 @@ following table. Each gives the run that showed it.
        row of ``signoff/pending``. A gain that tracks the capacitor corner,
        such as the pair's current scaled with the trim code, or one that
        rises with temperature, would be needed, and either changes the
-       plan. CI of 1.5 pF a side, against the plan's 0.25 pF, keeps the
-       largest crossover at a twelfth of the lowest band frequency, and
-       costs about 1500 um2 of MIM.
+       plan. CI of 1.5 pF a side, against the plan's 0.25 pF, costs about
+       1500 um2 of MIM and no longer holds the largest crossover at a
+       twelfth of the lowest band frequency. A pair of four fingers of
+       4/0.5 um brought it to 24.4 MHz in a control study that the project
+       does not keep, but its smaller gates raised the CMFB's unity gain,
+       and the OTA study of that pair, also not kept, gave 41 degrees of
+       CMFB margin at tt_cold, 1.2 V. The pair therefore keeps its size, and
+       CI is left to the block's phase budget, which takes the integrator's
+       response with the hold capacitors in place.
    * - Plate junctions of the SC switches
      - The converter study (Converter study, section 2) measures the SC
        current at tt at 1.040 and 1.042 times 2 f Cf (VRP - VRN) at 400 and
@@ -687,21 +709,24 @@ following table. Each gives the run that showed it.
        with Cf as drawn is a listed miss of ``make test``.
    * - Settling at the top of the control range
      - The converter study (Converter study, sections 4 and 5) compares the
-       charge per transfer at IMIN + IT with a slow clock at IMIN. At
-       ss, -40 C, 1.08 V the top carries 0.20% more, and at ff, -40 C, 1.2 V
-       0.94% more, both past the 0.1% bound. The charge does not fall at
-       the top, so the loop keeps its sign there. Across the control range
-       at ff, -40 C the charge rises by 1.7% from 141 to 385 MHz, as a DC
-       current of some tens of nA in the summing nodes would make it, and
-       falls by 0.8% from 774 to 1108 MHz, where the clock phases are still
-       rising when they fall. A run at ff, -40 C, 1.2 V and 1108 MHz, which
-       the project does not keep, showed the two plates within 0.1 mV of
-       each other at the end of the transfer, and 0.9 mV over VRP at the end
-       of the charge, where the phase was still rising.
-     - Open. Both settle bounds are unmet in ``make sizing`` and stand in
-       the sizing row of ``signoff/pending``. The slow clock at IMIN mixes
-       the DC current into the comparison, and a bench that takes it out
-       from two slow clocks would judge the settling alone.
+       charge per transfer at IMIN + IT with a slow clock at IMIN. With the
+       control range of 4.5 to 74.5 uA, the top at ss, -40 C, 1.08 V runs at
+       743 MHz and carries 0.07% more, within the 0.1% bound, and the top at
+       ff, -40 C, 1.2 V runs at 1131 MHz and carries 0.47% less, past it.
+       Across the control range at ff, -40 C the charge rises by 0.4% from
+       185 to 729 MHz, as a DC current of some tens of nA in the summing
+       nodes would make it, and falls by 1.2% from 729 to 1245 MHz, where
+       the clock phases are still rising when they fall. The charge falls
+       by only 0.5% at the top, so the loop keeps its sign there. Before the
+       re-sizing of section 7 the top ran at 1108 MHz and both bounds were
+       unmet. A run at ff, -40 C, 1.2 V and 1108 MHz, which the project does
+       not keep, showed the two plates within 0.1 mV of each other at the
+       end of the transfer, and 0.9 mV over VRP at the end of the charge,
+       where the phase was still rising.
+     - Open at ff, -40 C, 1.2 V, where the bound is unmet in ``make sizing``
+       and stands in the sizing row of ``signoff/pending``. The slow clock
+       at IMIN mixes the DC current into the comparison, and a bench that
+       takes it out from two slow clocks would judge the settling alone.
    * - Trim mirror's output leg and the PMOS mirror of the reference
      - The output leg of alf_mirror_n sinks IR from the PMOS diode, whose
        drain voltage lies above the trim diode's and moves away from it as
@@ -735,19 +760,17 @@ following table. Each gives the run that showed it.
        pull-down on the PMOS gates released once the mirror conducts
        would shorten it further.
    * - Supply current at 550 MHz
-     - The converter study (Converter study, section 6) gives 891 uA for
-       the ring with its clock drivers, 164 uA for the control stage at the
-       OTA's output common mode and 62 uA for the reference at tt, 1.2 V,
-       1117 uA in all, and 1019 uA at ss, 85 C, 1.08 V. The plan's budget for these consumers at tt is
-       560 uA and part of 250 uA. The clock drivers under the switch gates
-       take most of the excess, and IT of 210 uA, set by the reach at
-       ss, -40 C, 1.08 V, takes the rest.
-     - Open against the plan's budget. The converter study now adds the OTA
-       and CMFB, 138 uA, and the input network, 31 uA, from the OTA study,
-       1287 uA in all at tt, 1.2 V and 1184 uA at ss, 85 C, 1.08 V. The
-       buffer and the bias mirrors must fit in the remaining 213 uA at tt,
-       and the current bench judges the whole block at every corner against
-       the 1.5 mA row.
+     - Before the re-sizing of section 7 the converter study (Converter
+       study, section 6) gave 891 uA for the ring with its clock drivers,
+       164 uA for the control stage, 62 uA for the reference, 138 uA for the
+       OTA and CMFB and 31 uA for the input network at tt, 1.2 V, 1287 uA
+       before the buffer and the bias mirrors.
+     - Open against the target of 1.2 mA. The re-sizing brings the ring
+       cell to 816 uA and the control stage to 61 uA, and the study's table
+       now holds hand lines for the buffer and the bias mirrors. The total
+       is 1210 uA at tt, 1.2 V and 1081 uA at ss, 85 C, 1.08 V, which R32
+       of section 7 follows. The current bench judges the whole block at
+       every corner against the 1.5 mA row.
    * - Range of the CMFB
      - A diode-loaded error pair in weak inversion moves its output current
        by at most about dV/(n Ut) of its value. The PMOS output loads carry
@@ -760,7 +783,7 @@ following table. Each gives the run that showed it.
        near 100 MHz with under 10 degrees of margin.
      - The loads are fixed on the tail's bias, and the CMFB drives half of
        each folding sink, 10 of 20 uA. The OTA study gives a common-mode
-       error of at most 9.9 mV and a CMFB phase margin of at least 59.3
+       error of at most 9.9 mV and a CMFB phase margin of at least 57.4
        degrees at every condition (OTA, CMFB and input network study,
        sections 4 and 5).
    * - Right-half-plane zero of the Miller integrator
@@ -772,7 +795,7 @@ following table. Each gives the run that showed it.
        and 48 to 63 degrees at 25 MHz over the fourteen conditions.
      - A segment of the Rin tile, 8 kohm at tt and about twice 1/gm, runs in
        series with each CI and moves the zero into the left half plane at
-       every corner. The integrator then leads 1/(s CI) by 2.5 to 36 degrees
+       every corner. The integrator then leads 1/(s CI) by 3.0 to 37 degrees
        at 25 MHz (OTA, CMFB and input network study, section 3). The CMFB
        bench holds the same series resistor, and 200 fF across each
        averaging resistor of the CMFB keeps its margin. The loop margin is
@@ -864,3 +887,109 @@ ss, -40 C, 1.08 V. Four of its start-up transients at ff, -40 C, 1.2 V and
 ss, 85 C, 1.08 V stalled in its behavioural ring and were stopped, so those
 cases are not covered. The passing cases were run before the series
 resistor, the bypass capacitors and the wider control tail went in.
+
+7 Findings of the closed loops of the project's cells
+======================================================
+
+Two closed loops of the project's own cells, written apart from the project,
+and a split of the ring cell's supply current, were run for the plan's review
+and gave it findings R26 to R40. This section follows the five that the
+re-sizing of the ring and the control stage answers. The others come with the
+reference, the block and its benches. The figures of the state column are
+those of the ring, control stage, OTA and converter studies run on the new
+sizes (Ring study, sections 2 to 4 and 7, Control stage study, sections 2
+and 4, Converter study, sections 4 and 6), and of the tests of
+``make test``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 30 26 22
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - State
+   * - R29 The ring cell spends its current in keepers, bias copies and
+       drivers
+     - medium
+     - At tt and 550 MHz, under the real converter, the ring cell drew
+       891 uA. The stages took 207 uA, the bias diode and its copy 117 uA,
+       the clock front 153 uA and the predriver and driver 349 uA. The copy
+       carried 68 uA for IS of 48.5 uA, because its drain sat 0.3 V away
+       from the diode's.
+     - Starve devices of four times the bias diode's fingers, so that IS and
+       IT fall, a bias copy that holds its drain at the diode's drain
+       voltage, and keepers no larger than the start and floor bounds allow.
+     - Each starve device has four times the fingers of the diode. The
+       diode and its copy are each an upper device and a lower device of
+       twice its fingers in series, all gates on S, so the lower devices
+       hold both upper drains at one voltage. The NMOS diode now carries
+       1.11 times IS at tt and 550 MHz, and 0.94 to 1.66 times IS over all
+       conditions at 550 MHz and at IMIN, where a plain copy gave 0.8 to
+       5 times in runs that the project does not keep. IS for 550 MHz at tt
+       is 19.3 uA, IMIN 4.5 uA and IT 70 uA, against 48.5, 8 and 210 uA
+       before. The cell draws 805 uA at tt and 550 MHz, and the clock front
+       and the drivers, which were not re-sized, hold it over its 750 uA
+       budget.
+   * - R31 Keepers of one finger raise the floor past every bound of IMIN
+     - high
+     - With one finger a side and the 4:1 ratio, the floor at ff, 85 C,
+       1.2 V was 443 MHz at 4 uA, and the ring needed 2.6 uA to start at
+       ss, -40 C, 1.08 V, so no IMIN met the start bound and both floor
+       bounds.
+     - The keepers are sized against the start bound at ss, -40 C, 1.08 V
+       and the floor bounds at ff, 85 C, 1.2 V together, and no larger.
+     - The keeper tile draws ABBA pairs of at least two units, four fingers
+       of 0.42 um a side, so one and two fingers cannot be drawn. The ring
+       study's keeper table runs that size beside longer fingers of 0.5
+       and 0.7 um and a pair of four units. The tile's smallest size has the
+       lowest start current, 2.75 uA, a floor of 209.5 MHz at 1.3 times
+       that current, 700 MHz at 59.6 uA at the slower of the two slow
+       corners and 806 uA of cell current at 550 MHz. The longer keepers
+       start later, run faster at the floor and need more current for the
+       reach, and the pair of four units needs 179 uA for the reach and
+       880 uA at 550 MHz. With the held copy the floor at ff, 85 C, 1.2 V is
+       241.8 MHz at IMIN = 4.5 uA, under 340 MHz and 0.81 of the band
+       bottom, and IMIN is 1.64 times the start current, or 1.43 times with
+       the 3.92 uA that the floor device carries at ss, -40 C, 1.08 V.
+   * - R32 The listed levers do not reach the supply target
+     - medium
+     - With one-finger keepers, the 4:1 ratio and IT halved, the parts
+       summed about 1059 uA at tt before the buffer, whose rated load alone
+       takes 66 uA, and the bias mirrors.
+     - A target of 1.2 mA on schematic at every corner, IT cut to the reach
+       bound, and lines of their own for the buffer and the bias mirrors.
+     - Open. The converter study's supply table gives 1210 uA at tt, 1.2 V
+       and 1081 uA at ss, 85 C, 1.08 V, 10 uA over the target at tt. The
+       ring cell with its clock drivers and switches, 816 uA against a
+       budget of 750 uA, exceeds its budget, and the input network and the
+       reference exceed theirs by 1 and 2 uA. The buffer line, 91 uA, and
+       the bias-mirror line, 10 uA, are hand figures until those cells are
+       drawn. The lever left is the clock front and its drivers.
+   * - R33 The order of work re-sized the ring after its lock points and
+       states were stored
+     - medium
+     - The supply step came after the locked block, so its changes to the
+       keepers, the starve ratio, IT and IMIN would have left the band bound
+       from lock points, the stored states, the faults and the probe bench
+       stale.
+     - The ring and the control stage are re-sized first, and the block is
+       locked after.
+     - Done in that order. The ring, control stage, OTA and converter studies
+       were run again on the new sizes, and no lock point or stored state
+       exists yet.
+   * - R37 The schematic netlists overstate mismatch by the square root of m
+     - high
+     - The kit's transistor models divide their mismatch by
+       sqrt(l x w x mult) and ignore m, and the netlists gave m alone, so a
+       line of 32 fingers varied as one finger.
+     - The netlist writer gives every transistor line that carries m a mult
+       of the same value. netgen drops mult before it compares.
+     - Done. Over seeds 1 to 8 at tt_mm, alf_finger_n at 1/0.5 um and 32
+       fingers spreads by 0.134 uA as one line with m and mult, 0.095 uA
+       as the 32 fingers of its extracted tile and 0.490 uA with m alone,
+       in a test of ``make test`` that judges the first two within a factor
+       of 1.5. MIM lines with m, the reference's four decoupling plates, are
+       not transistor lines and carry no mult yet, so their spread is
+       overstated. Nothing in the loop reads that capacitor's mismatch.

@@ -73,9 +73,14 @@ XD2P     P2    F2   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w={clock_driver_wp}  
 * ------------------------------------------------------------------------------
 
 .subckt alf_ring S VGN R1A R1B R2A R2B R3A R3B P1 P2 VDD VSS
-XDP      S     S    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w={ring_starve_wp}  l={ring_l}  m={ring_diode_nf}
-XCP      VGN   S    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w={ring_starve_wp}  l={ring_l}  m={ring_diode_nf}
-XDN      VGN   VGN  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w={ring_starve_wn}  l={ring_l}  m={ring_diode_nf}
+* bias diode, held copy and NMOS diode
+XDP      DIODE_DRAIN  S    VDD          VDD          sky130_fd_pr__pfet_01v8_lvt  w={ring_starve_wp}  l={ring_l}  m={ring_diode_nf}
+XDC      S            S    DIODE_DRAIN  DIODE_DRAIN  sky130_fd_pr__pfet_01v8_lvt  w={ring_starve_wp}  l={ring_l}  m={ring_cascode_nf}
+XCP      COPY_DRAIN   S    VDD          VDD          sky130_fd_pr__pfet_01v8_lvt  w={ring_starve_wp}  l={ring_l}  m={ring_diode_nf}
+XCC      VGN          S    COPY_DRAIN   COPY_DRAIN   sky130_fd_pr__pfet_01v8_lvt  w={ring_starve_wp}  l={ring_l}  m={ring_cascode_nf}
+XDN      VGN          VGN  VSS          VSS          sky130_fd_pr__nfet_01v8_lvt  w={ring_starve_wn}  l={ring_l}  m={ring_diode_nf}
+
+* stages and clock phases
 X1       R3A   R3B  R1A  R1B  VGN  S  VDD  VSS  alf_ring_stage
 X2       R1A   R1B  R2A  R2B  VGN  S  VDD  VSS  alf_ring_stage
 X3       R2A   R2B  R3A  R3B  VGN  S  VDD  VSS  alf_ring_stage

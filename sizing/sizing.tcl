@@ -129,12 +129,19 @@ sizing::rows {
 # ------------------------------------------------------------------------------
 
 # The keeper pair is one NMOS cross-coupled pair tile at its smallest size,
-# four fingers of 0.42 um a side, with its sources on the starved node. Tied
-# to the rail, a pair that size holds the ring latched to several tens of uA.
-# Each starve device has twice the fingers of its bias diode, so the ring
-# stages carry twice the control current IS. The starve devices are wide so
-# that they keep their drain room at the top of the control range, which
-# sets the reach at ss, 85 C, 1.08 V once junctions and wiring load the ring.
+# two units of two 0.42 by 0.35 um fingers a side, with its sources on the
+# starved node. The ring study's keeper table holds the larger and longer
+# candidates, and the tile draws no pair with fewer units. Each starve device
+# has four times the fingers of its bias diode, so the control stage steers
+# a quarter of a stage's current. The starve devices are wide so that they
+# keep their drain room at the top of the control range.
+#
+# The PMOS bias diode and its copy are each an upper device and a lower
+# device of twice its fingers in series, with all four gates on S and each
+# lower device in its own well. The lower devices hold the drains of both
+# upper devices at one voltage, so the copy gives the NMOS diode IS although
+# VGN sits up to 0.6 V from S. A plain copy at L = 0.35 um carried up to five
+# times IS at ff, 85 C.
 sizing::rows {
     ring_l              0.35                                        um
     ring_wn             4.0                                         um
@@ -142,8 +149,10 @@ sizing::rows {
     ring_starve_wn      12.0                                        um
     ring_starve_wp      24.0                                        um
     ring_starve_nf      8                                           fingers
-    ring_diode_nf       4                                           fingers
+    ring_diode_nf       2                                           fingers
+    ring_cascode_nf     {2 * $ring_diode_nf}                        fingers
     ring_keeper_w       0.42                                        um
+    ring_keeper_l       0.35                                        um
     ring_keeper_nf      4                                           fingers
 }
 
@@ -199,26 +208,29 @@ sizing::rows {
 # Control range
 # ------------------------------------------------------------------------------
 
-# The floor keeps f(IMIN) under 0.95 of the bottom of the band at ff, 85 C,
-# 1.2 V, where the ring runs fastest at a given current, and stays above 1.3
-# times the start current at ss, -40 C, 1.08 V. The top brings ss, -40 C,
-# 1.08 V, the slowest corner there, just over the reach limit of the
-# sizing. It costs IT of the control stage in every state of the loop.
+# IMIN holds 1.3 times the highest start current of the ring study, at
+# ss, -40 C, 1.08 V, where the floor device also carries least, and keeps
+# f(IMIN) at ff, 85 C, 1.2 V well under 0.95 of the bottom of the band. IT
+# brings the slower of ss, -40 C and ss, 85 C at 1.08 V over the reach limit
+# of the sizing with the top that the control stage reaches there, which
+# lies a few percent under IMIN + IT. IT is a whole count of tail fingers.
 sizing::rows {
-    imin                8                                           uA
-    it                  210                                         uA
+    imin                4.5                                         uA
+    it                  70                                          uA
 }
 
 # ------------------------------------------------------------------------------
 # Control stage
 # ------------------------------------------------------------------------------
 
-# The pair runs in strong inversion, where its gain rises as the square root
-# of the current it sinks from node S. The tail and the floor are copies of
-# the bias current, the floor device narrower by IMIN over that current. The
-# tail fingers are 8 um wide so that the tail keeps 50 mV over its Vdsat at
-# ff, 85 C, where the CMFB holds the OTA outputs near 0.70 V in the OTA
-# study.
+# The pair runs near weak inversion at the smaller IT, where its gain rises
+# with the current it sinks from node S. It keeps its size, because its
+# gates load the OTA outputs and the CMFB's margin rests on that load, and
+# the CMFB's replica of one finger sets the outputs' common mode. The tail
+# and the floor are copies of the bias current, the floor device narrower
+# by IMIN over that current. The tail fingers are 8 um wide so that the
+# tail keeps 50 mV over its Vdsat at ff, 85 C, where the CMFB holds the OTA
+# outputs near 0.70 V in the OTA study.
 sizing::rows {
     control_w           8.0                                         um
     control_l           0.5                                         um
@@ -381,7 +393,7 @@ proc sizing::tiles {} {
         alf_pair_abba_p  [list W [value ota_input_w] L [value ota_input_l] U [value ota_input_units]] \
         alf_mirror_n     [list W 1.0 L 0.5 LEGS [list [value trim_base] 1 2 4 [value trim_base]]] \
         alf_mirror_p     {W 2.0 L 0.5 LEGS {2 1 1 2}} \
-        alf_xpair_n      [list W [value ring_keeper_w] L [value ring_l] \
+        alf_xpair_n      [list W [value ring_keeper_w] L [value ring_keeper_l] \
                               U [expr {int([value ring_keeper_nf]) / 2}]] \
         alf_xpair_p      {W 1.0 L 0.35 U 2} \
         alf_follower_nvt [list W [value follower_w] L [value follower_l] U [value follower_units]] \
@@ -551,8 +563,10 @@ proc sizing::lowest_frequency {devices} {
 }
 
 proc sizing::ratio {numerator denominator} {
-    if {![string is double -strict $denominator]} {
-        return $denominator
+    foreach value [list $numerator $denominator] {
+        if {![string is double -strict $value]} {
+            return $value
+        }
     }
     return [format %.3f [expr {$numerator / $denominator}]]
 }

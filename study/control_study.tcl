@@ -27,8 +27,7 @@ proc control::deck {corner vdd wave} {
     variable sweep
     variable step
     set netlists [file join $root build netlists]
-    set diode "sky130_fd_pr__pfet_01v8_lvt  w=[sizing::value ring_starve_wp]\
-        l=[sizing::value ring_l]  m=[sizing::value ring_diode_nf]"
+    set tail @m.xdut.xtail.msky130_fd_pr__nfet_01v8_lvt
     return "* control stage at [dict get $corner name], $vdd V
 .lib [spice::models] [dict get $corner process]
 .include [file join $netlists alf_control.spice]
@@ -39,7 +38,7 @@ IB       vdd    ib     dc [sizing::value control_bias]u
 XDUT     vop    von    s    ib   vdd  0  alf_control
 
 * ring bias diode
-XDIODE   d      d      vdd  vdd  $diode
+[study::bias_diode d vdd]
 VSENSE   d      s      0
 
 * differential drive
@@ -50,8 +49,9 @@ EON      von    cm     vd   0    -0.5
 
 .control
 set num_threads=1
+save i(vsense) v(xdut.tail) v(s) ${tail}\[vds\] ${tail}\[vdsat\]
 dc VD -$sweep $sweep $step
-wrdata $wave i(vsense) v(xdut.tail) v(s)
+wrdata $wave i(vsense) v(xdut.tail) v(s) ${tail}\[vds\] ${tail}\[vdsat\]
 .endc
 .end
 "
@@ -61,13 +61,14 @@ wrdata $wave i(vsense) v(xdut.tail) v(s)
 # Sweep
 # ------------------------------------------------------------------------------
 
-# Rows of Vod, IS in uA, tail and S from the wrdata file, whose first column
-# is the swept source.
+# Rows of Vod, IS in uA, tail, S and the tail device's room over its
+# saturation voltage from the wrdata file, whose first column is the swept
+# source.
 proc control::load {path} {
     set rows {}
-    foreach row [edges::load $path 3] {
-        lassign $row vod is tail s
-        lappend rows [list $vod [expr {$is * 1e6}] $tail $s]
+    foreach row [edges::load $path 5] {
+        lassign $row vod is tail s vds vdsat
+        lappend rows [list $vod [expr {$is * 1e6}] $tail $s [expr {$vds - $vdsat}]]
     }
     return $rows
 }
@@ -145,7 +146,9 @@ proc control::main {jobs} {
     foreach job $batch {
         lassign $job key deck dir
         set rows [load [file join $dir wave.txt]]
-        lappend ranges [list {*}$key [lindex $rows 0 1] [lindex $rows end 1]]
+        set rooms [lmap row $rows {lindex $row 4}]
+        lappend ranges [list {*}$key [lindex $rows 0 1] [lindex $rows end 1] \
+            [tcl::mathfunc::min {*}$rooms] [lindex $rows end 4]]
         foreach edge $edges {
             set current [curve::current_at [dict get $curves $key] $edge]
             set point [gain_at $rows $current]
@@ -164,6 +167,28 @@ proc control::main {jobs} {
 # ------------------------------------------------------------------------------
 # Datasheet section
 # ------------------------------------------------------------------------------
+
+# The loop gain lines of the sizing report, from the study just written
+proc control::loop_report {} {
+    variable root
+    set devices [characterise::read_table [file join $root sizing devices.tcl]]
+    set converter [dict create]
+    foreach corner $sizing::corners {
+        dict set converter $corner [sizing::converter_term $devices $corner]
+    }
+    set entries [loop::crossovers [loop::read [file join $root doc control_study.csv]] \
+        [bounds::slopes [file join $root doc ring_study.csv]] $converter]
+    set layout "%-13s %-6s %-15s %-15s %s"
+    set lines [list [format $layout condition edge "dIS/dV uA/V" "df/dIS MHz/uA" "crossover MHz"]]
+    foreach entry $entries {
+        dict with entry {}
+        lappend lines [format $layout $condition $edge [format %.1f $gain] \
+            [study::cell $slope %.3f] [study::cell $crossover %.2f]]
+    }
+    lappend lines ""
+    lappend lines {*}[lindex [loop::judge $entries [sizing::lowest_frequency $devices]] 0]
+    return [join $lines \n]
+}
 
 proc control::write_rst {path lines ranges} {
     variable sweep
@@ -188,12 +213,15 @@ proc control::write_rst {path lines ranges} {
     lappend out [study::table {Name Value Unit} $rows] ""
 
     lappend out "2 Control range" "---------------" ""
-    lappend out "The ring current at both ends of the sweep is listed in the following table. It must lie at IMIN = [sizing::value imin] uA and at IMIN + IT = [expr {[sizing::value imin] + [sizing::value it]}] uA." ""
+    lappend out "The ring current at both ends of the sweep is listed in the following table. It must lie at IMIN = [sizing::value imin] uA and at IMIN + IT = [expr {[sizing::value imin] + [sizing::value it]}] uA."
+    lappend out "The room of the tail device is its drain-source voltage less its saturation voltage, as the model gives it. The table gives the least room over the whole sweep and the room at its top end, where the pair steers all of IT into S. A positive room keeps the tail in saturation." ""
     set rows [lmap range $ranges {
-        lassign $range corner vdd low high
-        list $corner $vdd [format %.2f $low] [format %.1f $high]
+        lassign $range corner vdd low high least top
+        list $corner $vdd [format %.2f $low] [format %.1f $high] [format %.0f [expr {1e3 * $least}]] \
+            [format %.0f [expr {1e3 * $top}]]
     }]
-    lappend out [study::table {Corner "VDD (V)" "IS at -$sweep V (uA)" "IS at +$sweep V (uA)"} $rows] ""
+    lappend out [study::table [list Corner "VDD (V)" "IS at -$sweep V (uA)" "IS at +$sweep V (uA)" \
+        "Least tail room (mV)" "Tail room at +$sweep V (mV)"] $rows] ""
 
     lappend out "3 Gain at the band edges" "------------------------" ""
     lappend out "The gain, the Vod at which the sweep reaches the band-edge current, and the tail and S nodes there are listed in the following table." ""
@@ -201,7 +229,14 @@ proc control::write_rst {path lines ranges} {
     foreach line [lrange $lines 1 end] {
         lappend rows [split $line ,]
     }
-    lappend out [study::table {Corner "VDD (V)" "Edge (MHz)" "IS (uA)" "Vod (V)" "dIS/dV (uA/V)" "Tail (V)" "S (V)"} $rows]
+    lappend out [study::table {Corner "VDD (V)" "Edge (MHz)" "IS (uA)" "Vod (V)" "dIS/dV (uA/V)" "Tail (V)" "S (V)"} $rows] ""
+
+    lappend out "4 Loop gain" "-----------" ""
+    lappend out "The sizing script took these gains with the slopes of the ring study and the converter's term at the best code of each corner, and printed the loop gain report below. Each crossover is dIS/dV x df/dIS x 2 (Cf + Cp/2)(VRP - VRN)/CI over 2 pi." ""
+    lappend out "::" ""
+    foreach line [split [loop_report] \n] {
+        lappend out [string trimright "    $line"]
+    }
 
     set channel [open $path w]
     puts $channel [join $out \n]

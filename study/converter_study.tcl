@@ -14,6 +14,10 @@ namespace eval converter {
     variable drop_limit 0.05
     variable sweep      {30 100}
 
+    variable supply_target 1200
+    variable buffer_load   50
+    variable buffer_taper  4
+
     variable results {}
 }
 
@@ -302,6 +306,45 @@ proc converter::write_csv {path} {
 }
 
 # ------------------------------------------------------------------------------
+# Buffer and bias mirrors
+# ------------------------------------------------------------------------------
+
+# drain capacitance per gate capacitance, as the kit gives them at tt for an
+# inner finger of each polarity, averaged over the two
+proc converter::buffer_drain_share {} {
+    set devices [characterise::read_table [file join $converter::root sizing devices.tcl]]
+    set shares {}
+    foreach type {nfet_01v8_lvt pfet_01v8_lvt} {
+        lappend shares [expr {([sizing::device $devices $type,cdo,tt] + [sizing::device $devices $type,cjd,tt])
+            / [sizing::device $devices $type,cgg_sat,tt]}]
+    }
+    return [expr {([lindex $shares 0] + [lindex $shares 1]) / 2.0}]
+}
+
+# Switched capacitance of both sides of the buffer, in fF, for a load per
+# side. The output pair's gate is the load over the taper, and each earlier
+# stage's gate a taper smaller again. Every node holds the next gate and the
+# drain of the stage that drives it.
+proc converter::buffer_capacitance {} {
+    variable buffer_load
+    variable buffer_taper
+    set drain [buffer_drain_share]
+    set side 0.0
+    set next $buffer_load
+    foreach stage {output second first} {
+        set gate [expr {$next / double($buffer_taper)}]
+        set side [expr {$side + $next + $drain * $gate}]
+        set next $gate
+    }
+    return [expr {2.0 * $side}]
+}
+
+# average supply current in uA at 550 MHz
+proc converter::buffer_estimate {vdd} {
+    return [expr {[buffer_capacitance] * 1e-15 * $vdd * 550e6 * 1e6}]
+}
+
+# ------------------------------------------------------------------------------
 # Datasheet section
 # ------------------------------------------------------------------------------
 
@@ -310,6 +353,9 @@ proc converter::percent {value} {
 }
 
 proc converter::write_rst {path cost} {
+    variable supply_target
+    variable buffer_load
+    variable buffer_taper
     variable step
     variable settling
     variable window
@@ -388,32 +434,50 @@ proc converter::write_rst {path cost} {
     lappend out [study::table {Corner "IS (uA)" "f (MHz)" "Q/(VRP - VRN) (fF)" "Cf (fF)" Ratio "Common mode (uA)"} $rows] ""
 
     lappend out "6 Supply current at 550 MHz" "---------------------------" ""
-    lappend out "The supply current of each cell with the control stage set to the Vod at which the control stage study gives the 550 MHz current is listed in the following table, against the budget of the modulator's plan at tt. The control stage's share holds its bias current of [sizing::value control_bias] uA and the reference's share holds IREF, because both come from the block's bias mirrors. The ring's share holds its clock drivers under the switch load. The shares of the OTA, its CMFB and the input network come from the OTA study at the same condition, and hold their bias currents too." ""
+    lappend out "The supply current of each part with the control stage set to the Vod at which the control stage study gives the 550 MHz current is listed in the following table, against the budget of the modulator's plan at tt. The control stage's share holds its bias current of [sizing::value control_bias] uA and the reference's share holds IREF, because both come from the block's bias mirrors. The ring's share holds its clock drivers under the switch load. The shares of the OTA, its CMFB and the input network come from the OTA study at the same condition, and hold their bias currents too."
+    lappend out "The buffer and the bias mirrors are not drawn yet, so their lines are hand figures. The buffer line is the rated load of 2 x [format %g $buffer_load] fF switched at 550 MHz and VDD, and the buffer's own stages, two pseudo-differential stages and an output inverter pair that rise by a taper of [format %g $buffer_taper] towards the load, each node holding the gate of the next stage and a drain of [format %.2f [buffer_drain_share]] times its own gate, the kit's drain and gate figures at tt. The bias-mirror line is the PMOS master leg that carries IBIAS from VDD, because every output leg is already counted in the part that it feeds." ""
     set tt  [result supply_tt]
     set hot [result supply_ss_hot]
-    set rows {}
-    foreach {label figure budget} {"Ring and clock drivers" ring_ua "350 + part of 250"
-                                   "Control stage" control_ua 110
-                                   "Reference" reference_ua 100} {
-        lappend rows [list $label [format %.0f [dict get $tt $figure]] [format %.0f [dict get $hot $figure]] $budget]
-    }
     set columns {idd_ua idd_input_ua idd_ota_ua idd_cmfb_ua}
     set ota_tt  [study::ota_row tt 1.2 $columns]
     set ota_hot [study::ota_row ss_hot 1.08 $columns]
-    lappend rows [list "OTA and CMFB" \
-        [format %.0f [expr {[dict get $ota_tt idd_ota_ua] + [dict get $ota_tt idd_cmfb_ua]}]] \
-        [format %.0f [expr {[dict get $ota_hot idd_ota_ua] + [dict get $ota_hot idd_cmfb_ua]}]] \
-        "100 + part of 60"]
-    lappend rows [list "Input network" [format %.0f [dict get $ota_tt idd_input_ua]] \
-        [format %.0f [dict get $ota_hot idd_input_ua]] "part of 60"]
-    set sum_tt  [expr {[dict get $tt ring_ua] + [dict get $tt control_ua] + [dict get $tt reference_ua]
-        + [dict get $ota_tt idd_ua]}]
-    set sum_hot [expr {[dict get $hot ring_ua] + [dict get $hot control_ua] + [dict get $hot reference_ua]
-        + [dict get $ota_hot idd_ua]}]
-    lappend rows [list Sum [format %.0f $sum_tt] [format %.0f $sum_hot] "720 + part of 250"]
-    lappend out [study::table {Consumer "tt, 1.2 V (uA)" "ss_hot, 1.08 V (uA)" "Budget at tt (uA)"} $rows] ""
+    set parts [list \
+        "Ring cell with clock drivers and switches" [dict get $tt ring_ua] [dict get $hot ring_ua] 750 \
+        "Control stage" [dict get $tt control_ua] [dict get $hot control_ua] 80 \
+        "OTA and CMFB" [expr {[dict get $ota_tt idd_ota_ua] + [dict get $ota_tt idd_cmfb_ua]}] \
+            [expr {[dict get $ota_hot idd_ota_ua] + [dict get $ota_hot idd_cmfb_ua]}] 140 \
+        "Input network" [dict get $ota_tt idd_input_ua] [dict get $ota_hot idd_input_ua] 30 \
+        "Reference" [dict get $tt reference_ua] [dict get $hot reference_ua] 60 \
+        "Buffer, hand figure" [buffer_estimate 1.2] [buffer_estimate 1.08] 100 \
+        "Bias mirrors, hand figure" [sizing::value ibias] [sizing::value ibias] 30]
+    set rows {}
+    set sum_tt 0.0
+    set sum_hot 0.0
+    set budget 0
+    set over {}
+    foreach {label at_tt at_hot limit} $parts {
+        lappend rows [list $label [format %.0f $at_tt] [format %.0f $at_hot] $limit]
+        set sum_tt  [expr {$sum_tt + $at_tt}]
+        set sum_hot [expr {$sum_hot + $at_hot}]
+        incr budget $limit
+        if {max($at_tt, $at_hot) > $limit} {
+            lappend over $label
+        }
+    }
+    lappend rows [list Total [format %.0f $sum_tt] [format %.0f $sum_hot] $budget]
+    lappend out [study::table {Part "tt, 1.2 V (uA)" "ss_hot, 1.08 V (uA)" "Budget at tt (uA)"} $rows] ""
     lappend out [format "The runs ran at %.1f MHz at tt, 1.2 V and at %.1f MHz at ss_hot, 1.08 V." \
-        [dict get $tt average freq_mhz] [dict get $hot average freq_mhz]] ""
+        [dict get $tt average freq_mhz] [dict get $hot average freq_mhz]]
+    set verdict "within"
+    if {max($sum_tt, $sum_hot) > $supply_target} {
+        set verdict "over"
+    }
+    lappend out [format "The total is %.0f uA at tt and %.0f uA at ss_hot, 1.08 V, %s the target of %.0f uA on schematic." \
+        $sum_tt $sum_hot $verdict $supply_target]
+    if {[llength $over] > 0} {
+        lappend out "The parts over their budget are the following: [join [lmap label $over {string tolower $label 0 0}] {, }]."
+    }
+    lappend out ""
 
     lappend out "7 Simulation cost" "-----------------" ""
     lappend out [format "The study ran %d transients, %d at a time with one ngspice thread each, in %.0f s of wall time." \

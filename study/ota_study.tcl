@@ -58,8 +58,6 @@ proc ota::bench {corner vdd mode {netlists ""}} {
         set integrators "XCIA     xa     cia    $mim\nXRZA     cia    vop    0  $resistor
 XCIB     xb     cib    $mim\nXRZB     cib    von    0  $resistor"
     }
-    set diode "sky130_fd_pr__pfet_01v8_lvt  w=[sizing::value ring_starve_wp]\
-        l=[sizing::value ring_l]  m=[sizing::value ring_diode_nf]"
     set cm [sizing::value envelope_cm]
     return "* OTA, CMFB and input network at [dict get $corner name], $vdd V, $mode bench
 [spice::library $corner]
@@ -92,7 +90,7 @@ $integrators
 
 * control stage and ring bias diode
 XCTRL    vop    von    s      ibct   vddct  0   alf_control
-XDIODE   d      d      vddct  vddct  $diode
+[study::bias_diode d vddct]
 VS       d      s      0
 
 * converter stand-in

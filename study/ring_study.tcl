@@ -23,6 +23,7 @@ namespace eval study {
 source [file join $study::root scripts spice.tcl]
 source [file join $study::root study edges.tcl]
 source [file join $study::root sizing sizing.tcl]
+source [file join $study::root scripts netlists.tcl]
 
 # ------------------------------------------------------------------------------
 # Conditions
@@ -63,15 +64,18 @@ proc study::corners {limits} {
 
 # VDD ramps from 0 with no initial condition, so the ring starts from rest.
 # The clock phases carry the gates of the SC switches as bench devices.
-proc study::bench {corner vdd current} {
+proc study::bench {corner vdd current {keeper ""}} {
     variable root
     variable ramp
     set netlists [file join $root build netlists]
+    if {$keeper eq ""} {
+        set keeper [file join $netlists alf_xpair_n.spice]
+    }
     set switch "sky130_fd_pr__nfet_01v8_lvt  w=[sizing::value switch_w]\
         l=[sizing::value switch_l]  m=[sizing::value switch_count]"
     return "* ring study at [dict get $corner name], $vdd V, $current uA
 .lib [spice::models] [dict get $corner process]
-.include [file join $netlists alf_xpair_n.spice]
+.include $keeper
 .include [file join $netlists alf_ring.spice]
 .temp [dict get $corner temp]
 
@@ -89,7 +93,7 @@ VX       x      0      [sizing::value switch_level]
 "
 }
 
-proc study::deck {corner vdd current wave {stop ""} {window ""}} {
+proc study::deck {corner vdd current wave {stop ""} {window ""} {keeper ""}} {
     variable step
     if {$stop eq ""} {
         set stop $study::stop
@@ -97,7 +101,7 @@ proc study::deck {corner vdd current wave {stop ""} {window ""}} {
     if {$window eq ""} {
         set window $study::window
     }
-    return "[bench $corner $vdd $current]
+    return "[bench $corner $vdd $current $keeper]
 .control
 set num_threads=1
 tran ${step}p ${stop}n [expr {$stop - $window}]n
@@ -105,6 +109,18 @@ wrdata $wave v(r1a)-v(r1b) v(p1) v(p2)
 .endc
 .end
 "
+}
+
+# A copy of the ring's PMOS bias diode, the upper and lower devices with all
+# gates on the node, as a load for the stages that drive S.
+proc study::bias_diode {node supply} {
+    set upper "sky130_fd_pr__pfet_01v8_lvt  w=[sizing::value ring_starve_wp]\
+        l=[sizing::value ring_l]  m=[sizing::value ring_diode_nf]"
+    set lower "sky130_fd_pr__pfet_01v8_lvt  w=[sizing::value ring_starve_wp]\
+        l=[sizing::value ring_l]  m=[sizing::value ring_cascode_nf]"
+    return [join [list \
+        [format "%-8s %-6s %-6s %-6s %-6s %s" XDIODE drain $node $supply $supply $upper] \
+        [format "%-8s %-6s %-6s %-6s %-6s %s" XCASCODE $node $node drain drain $lower]] \n]
 }
 
 # One bench capacitor from each ring stage output to ground stands for the
@@ -225,11 +241,10 @@ proc study::bisect {corners jobs} {
 }
 
 # ------------------------------------------------------------------------------
-# Supply current
+# Supply current and bias copy
 # ------------------------------------------------------------------------------
 
 namespace eval study {
-    variable supply_conditions {{tt 1.2} {ss_hot 1.08} {ss_cold 1.08}}
     variable supply_frequency  550
     variable supplied          {}
 }
@@ -241,14 +256,16 @@ proc study::ring_multiple {} {
 
 # The PMOS bias diode, its copy and the three PMOS starve devices are the
 # whole path of the ring from VDD, so their average currents over the
-# window are the ring's share of the supply.
-proc study::supply_deck {corner vdd current wave} {
+# window are the ring's share of the supply. The NMOS diode's average
+# current is what the copy gives it.
+proc study::supply_deck {corner vdd current wave {keeper ""}} {
     variable step
     variable stop
     variable window
     set from [expr {$stop - $window}]n
     set devices {xdp pfet xcp pfet x1.xsp pfet x2.xsp pfet x3.xsp pfet}
-    set saves    {}
+    set copy    @m.xring.xdn.msky130_fd_pr__nfet_01v8_lvt\[id\]
+    set saves    [list $copy]
     set parts    {}
     set measures ""
     foreach {device type} $devices {
@@ -257,57 +274,208 @@ proc study::supply_deck {corner vdd current wave} {
         lappend parts "abs(ring_[string map {. _} $device])"
         append measures "meas tran ring_[string map {. _} $device] avg $vector from=$from to=${stop}n\n"
     }
-    return "[bench $corner $vdd $current]
+    return "[bench $corner $vdd $current $keeper]
 .control
 set num_threads=1
 save v(r1a) v(r1b) v(p1) v(p2) i(vdd) [join $saves]
 tran ${step}p ${stop}n $from
 ${measures}meas tran supply_average avg i(vdd) from=$from to=${stop}n
+meas tran copy_average avg $copy from=$from to=${stop}n
 let ring_ua = ([join $parts { + }]) * 1e6
 let supply_ua = abs(supply_average) * 1e6
+let copy_ua = abs(copy_average) * 1e6
 echo \"ring_ua = \$&ring_ua\"
 echo \"supply_ua = \$&supply_ua\"
+echo \"copy_ua = \$&copy_ua\"
 wrdata $wave v(r1a)-v(r1b) v(p1) v(p2)
 .endc
 .end
 "
 }
 
-# One run at the current that gives 550 MHz at each supply condition, read
-# from the study's own curve.
-proc study::supply {corners jobs csv} {
+# Runs each {key corner vdd current keeper} of points with the supply deck and
+# returns a dict of key and figures. A point whose ring does not run is
+# recorded with frequency 0, so the caller decides whether that is an error.
+proc study::supply_runs {points folder jobs} {
     variable root
-    variable supply_conditions
+    set batch {}
+    foreach point $points {
+        lassign $point key corner vdd current keeper
+        set dir [file join $root build ring_study $folder [join $key _]]
+        file delete -force $dir
+        lappend batch [list $key [supply_deck $corner $vdd $current [file join $dir wave.txt] $keeper] $dir]
+    }
+    set outputs [spice::batch $batch $jobs]
+    set results {}
+    foreach job $batch point $points {
+        lassign $job key deck dir
+        set current [lindex $point 3]
+        lassign [spice::figures [dict get $outputs $key] {ring_ua supply_ua copy_ua}] ring whole copy
+        set result [measure [file join $dir wave.txt] [lindex $point 2]]
+        dict set results $key [dict create current $current freq [dict get $result freq] \
+            ring $ring whole $whole copy $copy ratio [expr {$copy / $current}]]
+    }
+    return $results
+}
+
+# At every condition, one run at the current that gives 550 MHz on the
+# study's own curve and one at IMIN.
+proc study::supply {corners jobs csv} {
+    variable supplies
     variable supply_frequency
     variable supplied
     set curves [curve::read $csv]
+    set points {}
+    foreach vdd $supplies {
+        foreach corner $corners {
+            set condition [list [dict get $corner name] $vdd]
+            set current [format %.2f [curve::current_at [dict get $curves $condition] $supply_frequency]]
+            lappend points [list [list {*}$condition band] $corner $vdd $current ""]
+            lappend points [list [list {*}$condition floor] $corner $vdd [sizing::value imin] ""]
+        }
+    }
+    set supplied [supply_runs $points supply $jobs]
+    dict for {key result} $supplied {
+        if {[lindex $key 2] eq "band" && [dict get $result freq] == 0} {
+            error "the supply run at [lrange $key 0 1] did not start"
+        }
+        puts [format "%-8s %-5s %-5s %6.2f uA  %7.1f MHz, ring %.0f uA, cell %.0f uA, copy %.3f IS" \
+            {*}$key [dict get $result current] [dict get $result freq] [dict get $result ring] \
+            [dict get $result whole] [dict get $result ratio]]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Keeper candidates
+# ------------------------------------------------------------------------------
+
+# Each candidate is a keeper tile size, with the width of the sizing table.
+# Its start current is taken at ss, -40 C, 1.08 V, its floor is the
+# frequency at ff, 85 C, 1.2 V at 1.3 times that start current, its reach is
+# the current that gives 700 MHz at the slower of ss, -40 C and ss, 85 C at
+# 1.08 V, and its supply is the cell's current at 550 MHz at tt, 1.2 V.
+namespace eval study {
+    variable keepers {
+        {U 2 L 0.35}
+        {U 2 L 0.5}
+        {U 2 L 0.7}
+        {U 4 L 0.35}
+    }
+    variable keeper_grids {
+        {ss_cold 1.08} {1 1.5 2 2.5 3 4 5 6 8 10}
+        {ff_hot 1.2}   {1 2 3 4 5 6 8 10 12}
+        {ss_hot 1.08}  {30 40 50 60 70 80 100 120 140 160 200}
+        {tt 1.2}       {10 14 18 22 26 30 35 40 50}
+    }
+    variable keeper_reach {{ss_cold 1.08} {ss_hot 1.08}}
+    variable keeper_results {}
+    variable keeper_runs    0
+}
+
+proc study::keeper_name {candidate} {
+    return "U[dict get $candidate U]_L[dict get $candidate L]"
+}
+
+# The keeper tile's netlist at the candidate's size, written the way the
+# netlist writer writes the tile.
+proc study::keeper_netlist {candidate} {
+    variable root
+    set params [dict merge $::tile(alf_xpair_n) $candidate]
+    set path [file join $root build ring_study keepers [keeper_name $candidate] alf_xpair_n.spice]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel [netlist_text [file join $root netlists alf_xpair_n.spice] $params]
+    close $channel
+    return $path
+}
+
+proc study::keeper_grid {corners candidate netlist grids jobs} {
+    variable root
     set batch {}
-    foreach condition $supply_conditions {
+    foreach {condition currents} $grids {
         lassign $condition name vdd
         set corner [lsearch -inline -exact -index 1 $corners $name]
-        if {$corner eq ""} {
-            error "the specification has no corner $name"
+        foreach current $currents {
+            set key [list $name $vdd $current]
+            set dir [file join $root build ring_study keepers [keeper_name $candidate] [join $key _]]
+            file delete -force $dir
+            lappend batch [list $key [deck $corner $vdd $current [file join $dir wave.txt] "" "" $netlist] $dir]
         }
-        set current [format %.2f [curve::current_at [dict get $curves $condition] $supply_frequency]]
-        set dir [file join $root build ring_study supply_[join $condition _]]
-        file delete -force $dir
-        lappend batch [list [list $name $vdd $current] \
-            [supply_deck $corner $vdd $current [file join $dir wave.txt]] $dir]
     }
-    set outputs [spice::batch $batch $jobs]
-    set supplied {}
+    spice::batch $batch $jobs
+    incr study::keeper_runs [llength $batch]
+    set points {}
     foreach job $batch {
         lassign $job key deck dir
-        lassign [spice::figures [dict get $outputs $key] {ring_ua supply_ua}] ring whole
         set result [measure [file join $dir wave.txt] [lindex $key 1]]
-        if {![dict get $result started]} {
-            error "the supply run at $key did not start"
+        dict lappend points [lrange $key 0 1] [list [lindex $key 2] [dict get $result freq] [dict get $result started]]
+    }
+    return $points
+}
+
+proc study::keepers {corners jobs} {
+    variable keepers
+    variable keeper_grids
+    variable keeper_reach
+    variable keeper_results
+    variable bisection
+    variable supply_frequency
+    set keeper_results {}
+    foreach candidate $keepers {
+        set netlist [keeper_netlist $candidate]
+        set grids $keeper_grids
+        foreach condition $keeper_reach {
+            dict set grids $condition [lsort -real -unique [concat [dict get $keeper_grids {ss_hot 1.08}] \
+                [expr {[dict exists $grids $condition] ? [dict get $grids $condition] : {}}]]]
         }
-        lappend supplied [dict create condition [lrange $key 0 1] current [lindex $key 2] \
-            count [expr {[ring_multiple] * [lindex $key 2]}] freq [dict get $result freq] \
-            ring $ring whole $whole]
-        puts [format "%-8s %-5s %6s uA  %7.1f MHz, ring %.0f uA, cell %.0f uA" {*}$key \
-            [dict get $result freq] $ring $whole]
+        set points [keeper_grid $corners $candidate $netlist $grids $jobs]
+
+        # start by halving above the highest stop
+        set cold {ss_cold 1.08}
+        for {set round 0} {$round < $bisection} {incr round} {
+            set sorted [lsort -real -index 0 [dict get $points $cold]]
+            set low {}
+            set high {}
+            foreach point $sorted {
+                lassign $point current freq started
+                if {!$started} {
+                    set low $current
+                    set high {}
+                } elseif {$high eq ""} {
+                    set high $current
+                }
+            }
+            if {$low eq "" || $high eq ""} {
+                break
+            }
+            set extra [keeper_grid $corners $candidate $netlist \
+                [list $cold [list [format %g [expr {($low + $high) / 2.0}]]]] $jobs]
+            dict lappend points $cold {*}[dict get $extra $cold]
+        }
+        set start [curve::start [dict get $points $cold]]
+        set least [expr {$bounds::start_margin * $start}]
+        if {[catch {curve::freq_at [dict get $points {ff_hot 1.2}] $least} floor]} {
+            set floor "not measured"
+        }
+        set reach {}
+        foreach condition $keeper_reach {
+            if {[catch {curve::current_at [dict get $points $condition] $bounds::reach_high} current]} {
+                set current "over [lindex [dict get $keeper_grids {ss_hot 1.08}] end]"
+            }
+            lappend reach $current
+        }
+        set band [curve::current_at [dict get $points {tt 1.2}] $supply_frequency]
+        set tt [lsearch -inline -exact -index 1 $corners tt]
+        set supply [supply_runs [list [list {tt 1.2 band} $tt 1.2 [format %.2f $band] $netlist]] \
+            keepers/[keeper_name $candidate]/supply $jobs]
+        incr study::keeper_runs
+        set run [dict get $supply {tt 1.2 band}]
+        set result [dict create candidate $candidate start $start least $least floor $floor \
+            reach $reach band $band whole [dict get $run whole] freq [dict get $run freq]]
+        lappend keeper_results $result
+        puts [format "keeper %-10s start %.2f uA, floor %s MHz at %.2f uA, reach %s uA, %.1f uA for 550 MHz, cell %.0f uA" \
+            [keeper_name $candidate] $start [cell $floor %.1f] $least \
+            [join [lmap value $reach {cell $value %.1f}] /] $band [dict get $run whole]]
     }
 }
 
@@ -379,6 +547,7 @@ proc study::main {jobs} {
     set csv [file join $root doc ring_study.csv]
     write_csv $csv $corners
     supply $corners $jobs $csv
+    keepers $corners $jobs
     set cost [cost [lindex $corners 0]]
     puts [format "cost %.4f s per simulated ns at tt, and %.1f s to load the kit in each run" \
         [dict get $cost per_ns] [dict get $cost load]]
@@ -393,7 +562,7 @@ proc study::main {jobs} {
 namespace eval study {
     variable shown {
         ring_l ring_wn ring_wp ring_starve_wn ring_starve_wp ring_starve_nf
-        ring_diode_nf ring_keeper_w ring_keeper_nf
+        ring_diode_nf ring_cascode_nf ring_keeper_w ring_keeper_l ring_keeper_nf
         clock_input_wn clock_input_wp clock_latch_wn clock_latch_wp
         clock_second_wn clock_second_wp clock_nand_wn clock_nand_wp
         clock_buffer_wn clock_buffer_wp clock_predriver_wn clock_predriver_wp
@@ -524,7 +693,7 @@ proc study::write_rst {path csv corners cost} {
     lappend lines "Every transistor line of the ring and its clock drivers carries the drain and source areas and perimeters of its finger row, as the netlist writer gives them, so the junction capacitance that the layout will have is simulated."
     lappend lines "Each of the six ring stage outputs carries a bench capacitor of $study::wiring fF to ground for the wiring that the layout will add."
     lappend lines "That is the wiring that signoff's extraction of the tiles at their drawn sizes gives the five tile nets that one stage output joins, the drain buses of the two inverter pairs and of the keeper pair and the gate buses of the next stage's inverter pairs. The capacitor stays until the extraction of the ring gives the figure."
-    lappend lines "Every point is its own transient, with VDD ramped from 0 in $ramp ns and no initial condition, so the ring starts from rest."
+    lappend lines "Every point is its own transient, with VDD ramped from 0 in $ramp ns and no initial condition, so the ring starts from rest. The power-up is symmetric, because both halves of the ring start from the same state and only the ring's own instability parts them."
     lappend lines "The frequency is taken over whole periods of the differential output of the first stage between [expr {$stop - $window}] and $stop ns."
     lappend lines "A point with fewer than four rising edges in that window is recorded as not started, so a ring slower than about [expr {round(3000.0 / $window)}] MHz counts as stopped."
     lappend lines "The start current is the least current at which the ring started and above which every point started, found by halving the interval above the highest stopped grid point three times."
@@ -579,19 +748,51 @@ proc study::write_rst {path csv corners cost} {
         [dict get $picked largest_edge] [dict get $picked smallest_value] \
         [dict get $picked smallest_condition] [dict get $picked smallest_edge]] ""
 
-    lappend lines "3 Ring current at 550 MHz" "-------------------------" ""
+    lappend lines "3 Ring current and bias copy" "----------------------------" ""
     lappend lines "The ring current at the control current that gives $study::supply_frequency MHz is listed in the following table. By count it is [format %g [ring_multiple]] x IS, because the two bias branches carry IS each and the starve devices of each of the three stages carry [format %g [expr {([ring_multiple] - 2) / 3.0}]] x IS."
     lappend lines "A further transient at that current, read from the curve of the study, averaged the currents of the PMOS bias diode, its copy and the three PMOS starve devices over the window. Their sum is the ring's share of the supply. The whole supply current of the cell adds the clock drivers under the switch load."
-    lappend lines "The starve devices carry their full current only while a node is charged or discharged, so the count is an upper bound of the ring's share." ""
+    lappend lines "The starve devices carry their full current only while a node is charged or discharged, so the count is an upper bound of the ring's share. The copy column is the average current of the NMOS bias diode over IS, which is 1 when the copy holds its drain at the diode's." ""
     set rows {}
-    foreach run $study::supplied {
-        lappend rows [list {*}[dict get $run condition] [format %.1f [dict get $run current]] \
-            [format %.0f [dict get $run count]] [format %.1f [dict get $run freq]] \
-            [format %.0f [dict get $run ring]] [format %.0f [dict get $run whole]]]
+    foreach vdd $supplies {
+        foreach corner $corners {
+            set run [dict get $study::supplied [list [dict get $corner name] $vdd band]]
+            lappend rows [list [dict get $corner name] $vdd [format %.1f [dict get $run current]] \
+                [format %.0f [expr {[ring_multiple] * [dict get $run current]}]] \
+                [format %.1f [dict get $run freq]] [format %.0f [dict get $run ring]] \
+                [format %.0f [dict get $run whole]] [format %.3f [dict get $run ratio]]]
+        }
     }
-    lappend lines [table {Corner "VDD (V)" "IS (uA)" "Count (uA)" "Run (MHz)" "Ring (uA)" "Cell (uA)"} $rows] ""
+    lappend lines [table {Corner "VDD (V)" "IS (uA)" "Count (uA)" "Run (MHz)" "Ring (uA)" "Cell (uA)" Copy} $rows] ""
+    lappend lines "The same figures at IMIN = [sizing::value imin] uA, the floor of the control range, are listed in the following table. A frequency of 0 marks a ring that did not start there." ""
+    set rows {}
+    foreach vdd $supplies {
+        foreach corner $corners {
+            set run [dict get $study::supplied [list [dict get $corner name] $vdd floor]]
+            lappend rows [list [dict get $corner name] $vdd [format %.1f [dict get $run freq]] \
+                [format %.0f [dict get $run whole]] [format %.3f [dict get $run ratio]]]
+        }
+    }
+    lappend lines [table {Corner "VDD (V)" "f (MHz)" "Cell (uA)" Copy} $rows] ""
+    set ratios [lmap run [dict values $study::supplied] {dict get $run ratio}]
+    lappend lines [format "The copy gives the NMOS diode from %.3f to %.3f times IS over both tables." \
+        [tcl::mathfunc::min {*}$ratios] [tcl::mathfunc::max {*}$ratios]] ""
 
-    set section 4
+    lappend lines "4 Keeper candidates" "-------------------" ""
+    lappend lines "The keeper sizes that the study ran are listed in the following table, each with the sizing's width of [sizing::value ring_keeper_w] um and U units of two fingers a side. Each candidate ran the grids of its own from the same symmetric power-up."
+    lappend lines "The start is the start current at ss_cold and 1.08 V, found as in section 2. The floor is the frequency at ff_hot and 1.2 V at 1.3 times that start current, the least IMIN that the start bound allows there, against the reach_low limit of $bounds::reach_low MHz and the band bound. The reach columns give the control current for $bounds::reach_high MHz at ss_cold and at ss_hot, both at 1.08 V. The supply is the whole cell at the current that gives $study::supply_frequency MHz at tt and 1.2 V."
+    lappend lines "The tile draws a pair of at least two units, so no candidate has fewer fingers than the first." ""
+    set rows {}
+    foreach result $study::keeper_results {
+        set candidate [dict get $result candidate]
+        lassign [dict get $result reach] cold hot
+        lappend rows [list [dict get $candidate U] [dict get $candidate L] \
+            [format %.2f [dict get $result start]] [format %.2f [dict get $result least]] \
+            [cell [dict get $result floor] %.1f] [cell $cold %.1f] [cell $hot %.1f] \
+            [format %.1f [dict get $result band]] [format %.0f [dict get $result whole]]]
+    }
+    lappend lines [table {U "L (um)" "Start (uA)" "1.3 x start (uA)" "Floor (MHz)" "700 MHz, ss_cold (uA)" "700 MHz, ss_hot (uA)" "I550 (uA)" "Cell at 550 MHz (uA)"} $rows] ""
+
+    set section 5
     foreach vdd $supplies {
         set title "$section Frequency at $vdd V"
         lappend lines $title [string repeat - [string length $title]] ""
@@ -633,7 +834,7 @@ proc study::write_rst {path csv corners cost} {
 
     set title "$section Simulation cost"
     lappend lines $title [string repeat - [string length $title]] ""
-    lappend lines "The study ran [dict get $cost runs] transients of $stop ns with a largest time step of $step ps, [dict get $cost jobs] at a time with one ngspice thread each, with the junction areas and the wiring capacitors in every run."
+    lappend lines "The study ran [dict get $cost runs] transients on its grids, [dict size $study::supplied] at 550 MHz and at IMIN and $study::keeper_runs for the keeper candidates, each of $stop ns with a largest time step of $step ps, [dict get $cost jobs] at a time with one ngspice thread each, with the junction areas and the wiring capacitors in every run."
     lappend lines "Its cost was then measured at tt, 1.2 V and 40 uA by two runs alone on one thread, of 2 ns and of 300 ns."
     lappend lines "Their difference gives [format %.4f [dict get $cost per_ns]] s per simulated ns, and each run spends a further [format %.1f [dict get $cost load]] s loading the kit library, whatever its length."
 

@@ -124,3 +124,16 @@ test sizing_reference_voltage_against_hand {
         error "Cf is $cap fF"
     }
 }
+
+# ------------------------------------------------------------------------------
+# Band ratios
+# ------------------------------------------------------------------------------
+
+# A frequency that the study cannot give, such as f(IMIN) under the start
+# current, stands in for the ratio on either side, so the band bound prints
+# it as unmet instead of failing the report.
+test sizing_ratio_passes_a_reason_on_either_side {
+    expect_equal "ratio" [sizing::ratio 290.0 300.0] 0.967
+    expect_equal "numerator" [expr {[sizing::ratio "no start" 300.0] eq "no start"}] 1
+    expect_equal "denominator" [expr {[sizing::ratio 290.0 "no start"] eq "no start"}] 1
+}

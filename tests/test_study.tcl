@@ -218,17 +218,16 @@ test study_frequency_against_hand_calculation {
     }
 }
 
-# The ring's share of the supply in the study's run at 550 MHz, tt, 1.2 V.
-# Each bias branch carries IS. By the slew model above each output conducts
-# during C VDD / I of a period of N C VDD / I, so a stage draws its starve
-# current 2/N of the time, for both outputs. The share is then
-# (2 + 3 x 2 x 2/3) IS = 6 IS, against the count of 8 IS. A tolerance of 20%
-# catches the count itself.
+# ------------------------------------------------------------------------------
+# Supply current against a hand sum
+# ------------------------------------------------------------------------------
+
+# The row of a condition in the table of the ring current at 550 MHz
 proc study_supply_row {condition} {
-    foreach line [split [study_section "Ring current at 550 MHz"] \n] {
+    foreach line [split [study_section "Ring current and bias copy"] \n] {
         if {[lrange $line 0 1] eq $condition} {
-            if {[llength $line] != 7} {
-                error "the ring current row of $condition has [llength $line] fields, not 7: '$line'"
+            if {[llength $line] != 8} {
+                error "the ring current row of $condition has [llength $line] fields, not 8: '$line'"
             }
             foreach field [lrange $line 2 end] {
                 if {![string is double -strict $field]} {
@@ -241,18 +240,91 @@ proc study_supply_row {condition} {
     error "doc/ring_study.rst has no ring current row for $condition"
 }
 
+# Switched capacitance in fF of gates and drains of the widths given as
+# {nmos pmos} pairs. A gate swings through its whole range, so it takes the
+# mean of the characterised figures in saturation and fully on. A drain
+# takes the figure of an off device and the junction of an inner finger.
+proc study_gates {pairs} {
+    set devices [study_devices]
+    set total 0.0
+    foreach {n p} $pairs {
+        set total [expr {$total
+            + $n * ([dict get $devices nfet_01v8_lvt,cgg_sat,tt] + [dict get $devices nfet_01v8_lvt,cgg_on,tt]) / 2.0
+            + $p * ([dict get $devices pfet_01v8_lvt,cgg_sat,tt] + [dict get $devices pfet_01v8_lvt,cgg_on,tt]) / 2.0}]
+    }
+    return $total
+}
+
+proc study_drains {pairs} {
+    set devices [study_devices]
+    set total 0.0
+    foreach {n p} $pairs {
+        set total [expr {$total
+            + $n * ([dict get $devices nfet_01v8_lvt,cdo,tt] + [dict get $devices nfet_01v8_lvt,cjd,tt])
+            + $p * ([dict get $devices pfet_01v8_lvt,cdo,tt] + [dict get $devices pfet_01v8_lvt,cjd,tt])}]
+    }
+    return $total
+}
+
+# The cell's current at f and VDD in three parts, in uA. Every node that
+# switches is charged from VDD once a period, C VDD f, and the bias diode
+# and its copy carry IS and the copy's share. A ring output holds its
+# inverter pair's and keeper's drains, the next pair's and the other
+# keeper's gates and the wiring capacitor, and the third stage also drives
+# the clock inputs. The clock nodes are the input pair and its latch, the
+# second inverters, the NAND latch, whose output holds one NMOS and two
+# PMOS drains, the buffer, the predriver and the driver with four switch
+# gates fully on. Through-currents of the gates are left out.
+proc study_hand_supply {frequency vdd current copy} {
+    foreach name {ring_wn ring_wp ring_keeper_w ring_keeper_nf clock_input_wn clock_input_wp
+                  clock_latch_wn clock_latch_wp clock_second_wn clock_second_wp clock_nand_wn
+                  clock_nand_wp clock_buffer_wn clock_buffer_wp clock_predriver_wn
+                  clock_predriver_wp clock_driver_wn clock_driver_wp switch_w switch_count} {
+        set $name [sizing::value $name]
+    }
+    set keeper [expr {$ring_keeper_w * $ring_keeper_nf}]
+    set output [expr {[study_drains [list $ring_wn $ring_wp $keeper 0]]
+        + [study_gates [list $ring_wn $ring_wp $keeper 0]] + $study::wiring}]
+    set ring [expr {6 * $output + 2 * [study_gates [list $clock_input_wn $clock_input_wp]]}]
+
+    set input  [expr {[study_drains [list $clock_input_wn $clock_input_wp $clock_latch_wn $clock_latch_wp]]
+        + [study_gates [list $clock_latch_wn $clock_latch_wp $clock_second_wn $clock_second_wp]]}]
+    set second [expr {[study_drains [list $clock_second_wn $clock_second_wp]]
+        + [study_gates [list $clock_nand_wn $clock_nand_wp]]}]
+    set nand   [expr {[study_drains [list $clock_nand_wn [expr {2 * $clock_nand_wp}]]]
+        + [study_gates [list $clock_nand_wn $clock_nand_wp $clock_buffer_wn $clock_buffer_wp]]}]
+    set buffer [expr {[study_drains [list $clock_buffer_wn $clock_buffer_wp]]
+        + [study_gates [list $clock_predriver_wn $clock_predriver_wp]]}]
+    set predriver [expr {[study_drains [list $clock_predriver_wn $clock_predriver_wp]]
+        + [study_gates [list $clock_driver_wn $clock_driver_wp]]}]
+    set driver [expr {[study_drains [list $clock_driver_wn $clock_driver_wp]]
+        + $switch_count * $switch_w * [dict get [study_devices] nfet_01v8_lvt,cgg_on,tt]}]
+    set clock [expr {2 * ($input + $second + $nand + $buffer + $predriver + $driver)}]
+
+    set scale [expr {$vdd * $frequency * 1e-3}]
+    return [dict create stage [expr {$ring * $scale}] bias [expr {$current * (1.0 + $copy)}] \
+        clock [expr {$clock * $scale}]]
+}
+
+# The ring's share, its bias branches and the PMOS starve devices, against
+# the bias and stage parts of the hand sum, and the whole cell against all
+# three, at 550 MHz, tt, 1.2 V. A factor of 2 in any part falls outside 20%.
 test study_ring_current_against_hand_calculation {
     sizing::evaluate
-    lassign [study_supply_row {tt 1.2}] current count frequency ring whole
-    set stages [expr {[sizing::value ring_starve_nf] / [sizing::value ring_diode_nf]}]
-    set hand [expr {(2 + 3 * $stages * 2.0 / 3) * $current}]
-    puts [format "      %.0f uA of ring current in the study at %.1f uA, %.0f uA by hand, %.0f uA by count" \
-        $ring $current $hand $count]
-    if {abs($ring / $hand - 1.0) > 0.2} {
-        error "the study gives $ring uA of ring current at $current uA, the hand figure is $hand uA"
-    }
+    lassign [study_supply_row {tt 1.2}] current count frequency ring whole copy
+    set hand [study_hand_supply $frequency 1.2 $current $copy]
+    set share [expr {[dict get $hand stage] + [dict get $hand bias]}]
+    set cell  [expr {$share + [dict get $hand clock]}]
+    puts [format "      ring %.0f uA in the study, %.0f uA by hand; cell %.0f uA in the study,\
+        %.0f uA by hand, of which the clock %.0f uA" $ring $share $whole $cell [dict get $hand clock]]
     if {abs($frequency - 550.0) > 0.03 * 550.0} {
         error "the supply run at $current uA ran at $frequency MHz, not near 550 MHz"
+    }
+    if {abs($ring / $share - 1.0) > 0.2} {
+        error "the study gives $ring uA of ring current at $current uA, the hand figure is [format %.1f $share] uA"
+    }
+    if {abs($whole / $cell - 1.0) > 0.2} {
+        error "the study gives $whole uA for the cell at $current uA, the hand figure is [format %.1f $cell] uA"
     }
 }
 

@@ -145,17 +145,21 @@ The ring cell `alf_ring` in `netlists/alf_ring.spice` is drawn on schematic from
 
 | Port          | Direction | Description                                                        |
 |---------------|-----------|--------------------------------------------------------------------|
-| S             | input     | control current node, the drain and gate of the PMOS bias diode, which is also VGP |
+| S             | input     | control current node, the gate of the PMOS bias diode and the drain of its lower device, which is also VGP |
 | VGN           | output    | gate of the NMOS bias diode and of the NMOS starve devices          |
 | R1A to R3B    | output    | the two halves of the outputs of the three stages                   |
 | P1, P2        | output    | non-overlapping clock phases for the SC switches                    |
 | VDD, VSS      | supply    | supply and ground, also the bodies                                  |
 
-Each of the three stages has two lvt inverters on a starved source pair, one NMOS and one PMOS starve device, and an NMOS cross-coupled keeper pair, the tile alf_xpair_n, with its sources on the starved NMOS node. A PMOS copy of the bias diode feeds the NMOS bias diode, so rise and fall run from one current. Every starve device has twice the fingers of its bias diode, so each stage carries twice IS.
+Each of the three stages has two lvt inverters on a starved source pair, one NMOS and one PMOS starve device, and an NMOS cross-coupled keeper pair, the tile alf_xpair_n, with its sources on the starved NMOS node. A PMOS copy of the bias diode feeds the NMOS bias diode, so rise and fall run from one current. Every starve device has four times the fingers of its bias diode, so each stage carries four times IS and the control stage steers a quarter of a stage's current.
+
+The PMOS bias diode and its copy are each two devices in series with all four gates on S, an upper device at VDD and a lower device of twice its fingers in its own well. The lower devices hold the drains of the two upper devices at one voltage, so the copy gives the NMOS diode IS although VGN lies up to 0.6 V from S over the corners. A plain copy at L = 0.35 um gave the NMOS diode from 0.8 to 5 times IS, most at ff, 85 C and low IS, where it raised the ring's floor.
+
+The keepers are the tile alf_xpair_n at its smallest size, two units of 0.42 by 0.35 um a side, which is also the smallest keeper that the ABBA tile can draw. The ring study runs it beside longer and wider candidates against the start and floor bounds together.
 
 The clock phases come from the third stage. An input inverter on each half and a weak latch across the two make both switch at the differential crossing. Two NAND gates in a latch make the phases, so they are never high together, and the latch feedback is taken before the three-inverter driver chains so that the load on the phases does not slow it. The driver chains have three times as much PMOS as NMOS width, so that a high pulse keeps its width along the chain at ss, 85 C, 1.08 V.
 
-The ring study, `make ring-study`, runs `study/ring_study.tcl`. It reads the corners from the specification table, runs one transient per point from a VDD ramp with no initial condition, with one ngspice thread per run and one run folder per point under `build/ring_study/`, and counts edges with `study/edges.tcl`. A point with fewer than four rising edges in the last 50 ns is recorded as not started. Every transistor line carries its junction areas, and each of the six stage outputs carries a bench capacitor of 12 fF for the wiring of the layout, the wiring that signoff's extraction of the tiles at their drawn sizes gives the five tile nets that one stage output joins. The capacitor stays until the extraction of the ring gives the figure. At the current that gives 550 MHz at tt, 1.2 V, at ss, 85 C, 1.08 V and at ss, -40 C, 1.08 V, a further run averages the currents of the bias branches and the PMOS starve devices and the whole supply current of the cell. The study writes `doc/ring_study.csv` and the datasheet section `doc/ring_study.rst`, which holds the sizes it ran with, the start currents, the currents and slopes at both band edges, the df/dIS spread, the ring current at 550 MHz, the frequency tables, the bound report and the cost per simulated ns.
+The ring study, `make ring-study`, runs `study/ring_study.tcl`. It reads the corners from the specification table, runs one transient per point from a VDD ramp with no initial condition, with one ngspice thread per run and one run folder per point under `build/ring_study/`, and counts edges with `study/edges.tcl`. A point with fewer than four rising edges in the last 50 ns is recorded as not started. Every transistor line carries its junction areas, and each of the six stage outputs carries a bench capacitor of 12 fF for the wiring of the layout, the wiring that signoff's extraction of the tiles at their drawn sizes gives the five tile nets that one stage output joins. The capacitor stays until the extraction of the ring gives the figure. The power-up is symmetric, because both halves start from the same state. At the current that gives 550 MHz and at IMIN, at every condition, a further run averages the currents of the bias branches and the PMOS starve devices, the whole supply current of the cell and the current of the NMOS bias diode, which gives the copy's error. Each keeper candidate of the study's list runs its own grids for its start current at ss, -40 C, 1.08 V, its floor at ff, 85 C, 1.2 V at 1.3 times that current, the current that reaches 700 MHz at ss, -40 C and ss, 85 C at 1.08 V, and the cell's current at 550 MHz at tt. The study writes `doc/ring_study.csv` and the datasheet section `doc/ring_study.rst`, which holds the sizes it ran with, the start currents, the currents and slopes at both band edges, the df/dIS spread, the ring current and the copy's error at 550 MHz and at IMIN, the keeper candidates, the frequency tables, the bound report and the cost per simulated ns.
 
 ## 9 Control stage
 
@@ -168,9 +172,9 @@ The control stage `alf_control` in `netlists/alf_control.spice` turns the OTA ou
 | IB        | input     | bias current of 10 uA flowing into the cell                        |
 | VDD, VSS  | supply    | supply and ground, also the bodies                                  |
 
-An NMOS pair of 8 fingers of 8/0.5 um a side shares a tail of IT = 210 uA. One drain sinks from S and the other returns its share to VDD. A floor device beside the pair sinks IMIN = 8 uA from S, so IS stays within [IMIN, IMIN + IT] whatever the OTA does. The tail and the floor are copies of the bias current in devices of L = 1 um. The pair runs in strong inversion, so its gain rises with the current it sinks.
+An NMOS pair of 8 fingers of 8/0.5 um a side shares a tail of IT = 70 uA. One drain sinks from S and the other returns its share to VDD. A floor device beside the pair sinks IMIN = 4.5 uA from S, so IS stays within [IMIN, IMIN + IT] whatever the OTA does. The tail and the floor are copies of the bias current in devices of L = 1 um. The pair's gain rises with the current it sinks. IMIN is 1.3 times the ring's highest start current, and IT brings the slowest 1.08 V corner over the reach limit of 700 MHz with the top that the stage reaches there.
 
-The control stage study, `make control-study`, runs `study/control_study.tcl`. At every corner at 1.2 V and 1.08 V it sweeps Vod = VOP - VON from -0.6 to 0.6 V in 2 mV steps about the OTA's output common mode at the same condition, read from `doc/ota.csv`, with a copy of the ring's bias diode as the load. At the ring currents that give 400 and 550 MHz in the ring study it takes the gain dIS/dV by a central difference over 10 mV either side, against the swing of one output, which is half of Vod. It writes `doc/control_study.csv` and the datasheet section `doc/control_study.rst`, which the sizing script reads for the loop gain. A test compares the gain at tt, 1.2 V and 400 MHz with 2 gmA gmB/(gmA + gmB) from the operating point of the pair.
+The control stage study, `make control-study`, runs `study/control_study.tcl`. At every corner at 1.2 V and 1.08 V it sweeps Vod = VOP - VON from -0.6 to 0.6 V in 2 mV steps about the OTA's output common mode at the same condition, read from `doc/ota.csv`, with a copy of the ring's bias diode, upper and lower device, as the load. At the ring currents that give 400 and 550 MHz in the ring study it takes the gain dIS/dV by a central difference over 10 mV either side, against the swing of one output, which is half of Vod. It also records IS at both ends of the sweep and the tail device's room over its saturation voltage, least over the sweep and at the top end. It writes `doc/control_study.csv` and the datasheet section `doc/control_study.rst`, which the sizing script reads for the loop gain and which also holds the loop gain report of the sizing script. A test compares the gain at tt, 1.2 V and 400 MHz with 2 gmA gmB/(gmA + gmB) from the operating point of the pair.
 
 ## 10 SC converter
 
@@ -185,7 +189,7 @@ The SC converter `alf_sc` in `netlists/alf_sc.spice` draws a current in proporti
 
 Two MIM capacitors Cf, square plates of cap_mim_m3_1, work in ping-pong. While P1 is high one charges between VRP and VRN and the other, charged in the half period before, moves its charge into XA and out of XB, and P2 swaps them. Each capacitor has four NMOS lvt switches of 14/0.35 um, two on each phase. Every node that a switch touches lies at or below about 0.4 V.
 
-The converter study, `make converter-study`, runs `study/converter_study.tcl`. It clocks the converter from the ring cell, driven by a bench current into S, with the reference cell `alf_reference` giving VRP and XA and XB held at 0.3 V by bench sources. It measures the SC current against 2 f Cf (VRP - VRN) at 400 and 550 MHz at tt, the drop of VRP between the ring stopped and the ring running at the top of the control range, the charge per transfer at IMIN + IT against a slow clock at IMIN at ss, -40 C, 1.08 V and ff, -40 C, 1.2 V, the charge per transfer across the control range at ff, -40 C, 1.2 V, and the supply current of the ring, the control stage and the reference at the 550 MHz current at tt and ss, 85 C, 1.08 V. It writes `doc/converter.csv`, whose settle errors the bound check reads, `doc/converter_transfer.csv` and the datasheet section `doc/converter.rst`.
+The converter study, `make converter-study`, runs `study/converter_study.tcl`. It clocks the converter from the ring cell, driven by a bench current into S, with the reference cell `alf_reference` giving VRP and XA and XB held at 0.3 V by bench sources. It measures the SC current against 2 f Cf (VRP - VRN) at 400 and 550 MHz at tt, the drop of VRP between the ring stopped and the ring running at the top of the control range, the charge per transfer at IMIN + IT against a slow clock at IMIN at ss, -40 C, 1.08 V and ff, -40 C, 1.2 V, the charge per transfer across the control range at ff, -40 C, 1.2 V, and the supply current of the ring, the control stage and the reference at the 550 MHz current at tt and ss, 85 C, 1.08 V. Its supply table adds the OTA, the CMFB and the input network from the OTA study and hand lines for the buffer and the bias mirrors, which are not drawn yet, and compares the total with the target of 1.2 mA on schematic. The buffer line is C x VDD x f of the rated load of 2 x 50 fF and of a chain of two stages and an output pair with a taper of 4, and the bias-mirror line is the one master leg that carries IBIAS from VDD. It writes `doc/converter.csv`, whose settle errors the bound check reads, `doc/converter_transfer.csv` and the datasheet section `doc/converter.rst`.
 
 The measurement `study/transfer.tcl` reads the bench's waveform of v(p1), i(vxa), i(vxb) and v(vrp). It finds the rising edges of P1 through half the supply and averages over the span from the first to the last of them, so only whole periods count, by the trapezoid rule with both ends interpolated. It gives the frequency, the per-side differential current (i_A - i_B)/2, the common-mode current (i_A + i_B)/2 and the average VRP. A record with fewer than 8 whole periods, a P1 that never switches, or a record that is cut, garbled or missing is an error that names the file and the line. The checks that it makes are listed in the following table.
 
