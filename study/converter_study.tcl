@@ -344,6 +344,37 @@ proc converter::buffer_estimate {vdd} {
     return [expr {[buffer_capacitance] * 1e-15 * $vdd * 550e6 * 1e6}]
 }
 
+# Sums {label tt hot budget} rows and judges the larger total against the
+# target, and each part's larger figure against its budget. A figure that is
+# not a number is an error.
+proc converter::supply_judge {parts target} {
+    if {[llength $parts] == 0 || [llength $parts] % 4 != 0} {
+        error "the supply table needs rows of a label, two currents and a budget"
+    }
+    set tt 0.0
+    set hot 0.0
+    set budget 0.0
+    set over {}
+    foreach {label at_tt at_hot limit} $parts {
+        foreach value [list $at_tt $at_hot $limit] {
+            if {![string is double -strict $value]} {
+                error "the supply of $label holds '$value', not a number"
+            }
+        }
+        set tt     [expr {$tt + $at_tt}]
+        set hot    [expr {$hot + $at_hot}]
+        set budget [expr {$budget + $limit}]
+        if {max($at_tt, $at_hot) > $limit} {
+            lappend over $label
+        }
+    }
+    set verdict within
+    if {max($tt, $hot) > $target} {
+        set verdict over
+    }
+    return [dict create tt $tt hot $hot budget [format %g $budget] verdict $verdict over $over]
+}
+
 # ------------------------------------------------------------------------------
 # Datasheet section
 # ------------------------------------------------------------------------------
@@ -450,32 +481,21 @@ proc converter::write_rst {path cost} {
         "Reference" [dict get $tt reference_ua] [dict get $hot reference_ua] 60 \
         "Buffer, hand figure" [buffer_estimate 1.2] [buffer_estimate 1.08] 100 \
         "Bias mirrors, hand figure" [sizing::value ibias] [sizing::value ibias] 30]
+    set judged [supply_judge $parts $supply_target]
     set rows {}
-    set sum_tt 0.0
-    set sum_hot 0.0
-    set budget 0
-    set over {}
     foreach {label at_tt at_hot limit} $parts {
         lappend rows [list $label [format %.0f $at_tt] [format %.0f $at_hot] $limit]
-        set sum_tt  [expr {$sum_tt + $at_tt}]
-        set sum_hot [expr {$sum_hot + $at_hot}]
-        incr budget $limit
-        if {max($at_tt, $at_hot) > $limit} {
-            lappend over $label
-        }
     }
-    lappend rows [list Total [format %.0f $sum_tt] [format %.0f $sum_hot] $budget]
+    lappend rows [list Total [format %.0f [dict get $judged tt]] [format %.0f [dict get $judged hot]] \
+        [dict get $judged budget]]
     lappend out [study::table {Part "tt, 1.2 V (uA)" "ss_hot, 1.08 V (uA)" "Budget at tt (uA)"} $rows] ""
     lappend out [format "The runs ran at %.1f MHz at tt, 1.2 V and at %.1f MHz at ss_hot, 1.08 V." \
         [dict get $tt average freq_mhz] [dict get $hot average freq_mhz]]
-    set verdict "within"
-    if {max($sum_tt, $sum_hot) > $supply_target} {
-        set verdict "over"
-    }
     lappend out [format "The total is %.0f uA at tt and %.0f uA at ss_hot, 1.08 V, %s the target of %.0f uA on schematic." \
-        $sum_tt $sum_hot $verdict $supply_target]
-    if {[llength $over] > 0} {
-        lappend out "The parts over their budget are the following: [join [lmap label $over {string tolower $label 0 0}] {, }]."
+        [dict get $judged tt] [dict get $judged hot] [dict get $judged verdict] $supply_target]
+    if {[llength [dict get $judged over]] > 0} {
+        lappend out "The parts over their budget are the following:\
+            [join [lmap label [dict get $judged over] {string tolower $label 0 0}] {, }]."
     }
     lappend out ""
 

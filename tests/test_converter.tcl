@@ -114,3 +114,50 @@ test converter_settle_rows_refuse_a_missing_condition {
     expect_error {bounds::read_settle [file join $tests_dir cases converter_missing.csv]} \
         "no settle error for ff_cold 1.2"
 }
+
+# ------------------------------------------------------------------------------
+# Supply table
+# ------------------------------------------------------------------------------
+
+source [file join $root study converter_study.tcl]
+
+test converter_supply_total_just_inside_and_just_past {
+    set inside [converter::supply_judge {A 700.0 650.0 750 B 499.0 400.0 450} 1200]
+    expect_equal "total inside" [dict get $inside tt] 1199.0
+    expect_equal "verdict inside" [dict get $inside verdict] within
+    set past [converter::supply_judge {A 700.0 650.0 750 B 501.0 400.0 450} 1200]
+    expect_equal "verdict past" [dict get $past verdict] over
+    expect_equal "budget" [dict get $past budget] 1200
+}
+
+# The larger corner decides, whichever column holds it.
+test converter_supply_judges_the_larger_corner_in_both_orders {
+    foreach parts {{A 1201.0 900.0 1300} {A 900.0 1201.0 1300}} {
+        expect_equal "verdict of $parts" [dict get [converter::supply_judge $parts 1200] verdict] over
+    }
+    foreach parts {{A 760.0 700.0 750 B 10.0 10.0 30} {A 700.0 760.0 750 B 10.0 10.0 30}} {
+        expect_equal "parts over in $parts" [dict get [converter::supply_judge $parts 1200] over] A
+    }
+    expect_equal "part at its budget" [dict get [converter::supply_judge {A 750.0 700.0 750} 1200] over] {}
+}
+
+test converter_supply_refuses_a_garbled_or_missing_figure {
+    expect_error {converter::supply_judge {A 70o.0 650.0 750} 1200} "the supply of A holds '70o.0', not a number"
+    expect_error {converter::supply_judge {A 700.0 650.0} 1200} "the supply table needs rows*"
+    expect_error {converter::supply_judge {} 1200} "the supply table needs rows*"
+}
+
+# With a taper of 4 and a 50 fF load each side holds
+#   50 + 12.5 + 3.125 fF of next gates and d x (12.5 + 3.125 + 0.78125) fF
+# of drains, with d the drain share, and both sides switch at 550 MHz.
+test converter_buffer_figure_against_hand {
+    sizing::evaluate
+    set share [converter::buffer_drain_share]
+    set hand [expr {2.0 * (65.625 + $share * 16.40625) * 1e-15 * 1.2 * 550e6 * 1e6}]
+    if {abs([converter::buffer_estimate 1.2] / $hand - 1.0) > 1e-6} {
+        error "buffer [converter::buffer_estimate 1.2] uA, hand $hand uA"
+    }
+    if {$share < 0.1 || $share > 0.4} {
+        error "drain share $share, outside what the kit's figures give"
+    }
+}
