@@ -16,8 +16,9 @@ NETLISTS := $(patsubst netlists/%.spice,$(BUILD)/netlists/%.spice,$(wildcard net
 LAYOUTS  := $(patsubst %,$(BUILD)/mag/%.mag,$(TILES))
 SIZING   := $(BUILD)/sizing/params.tcl
 SIZERS   := sizing/sizing.tcl sizing/devices.tcl sizing/characterise.tcl \
-            sizing/bounds.tcl sizing/loop.tcl study/curve.tcl doc/ring_study.csv \
-            doc/control_study.csv doc/converter.csv
+            sizing/bounds.tcl sizing/loop.tcl study/curve.tcl study/trim.tcl \
+            study/mismatch.tcl doc/ring_study.csv doc/control_study.csv \
+            doc/converter.csv doc/reference.csv doc/reference_mismatch.csv
 
 export PDK_ROOT
 

@@ -13,7 +13,7 @@ the second review, and section 4 follows the findings made on the loop plan.
 Section 5 lists findings of the project's own sizing runs, section 6
 the review of the OTA and CMFB arrangement, and section 7 the findings of the
 closed loops of the project's cells that the re-sizing of the ring and the
-control stage answers.
+control stage and the rebuilt reference answer.
 
 2 Findings of the plan review
 =============================
@@ -711,8 +711,16 @@ following table. Each gives the run that showed it.
      - The converter study (Converter study, sections 4 and 5) compares the
        charge per transfer at IMIN + IT with a slow clock at IMIN. With the
        control range of 4.5 to 74.5 uA, the top at ss, -40 C, 1.08 V runs at
-       743 MHz and carries 0.07% more, within the 0.1% bound, and the top at
-       ff, -40 C, 1.2 V runs at 1131 MHz and carries 0.47% less, past it.
+       743 MHz and carried 0.07% more with the first reference, within the
+       0.1% bound, and the top at ff, -40 C, 1.2 V runs at 1131 MHz and
+       carried 0.47% less, past it. With the reference rebuilt by R27 and
+       R38 they carry 0.14% and 0.62% less, both past the bound. The first
+       reference ran about 9% low at ss, -40 C, 1.08 V, and the rebuilt one
+       gives VRP at its law, 197 mV at code 6, so the switches have less
+       gate drive. In runs that the project does not keep, the same pair at
+       code 7, where VRP is 184 mV, gave 0.04%, while a decoupling capacitor
+       of 3 pF, a feed of 40 fingers or a shunt of one finger left code 6
+       between 0.14% and 0.16%.
        Across the control range at ff, -40 C the charge rises by 0.4% from
        185 to 729 MHz, as a DC current of some tens of nA in the summing
        nodes would make it, and falls by 1.2% from 729 to 1245 MHz, where
@@ -723,7 +731,7 @@ following table. Each gives the run that showed it.
        not keep, showed the two plates within 0.1 mV of each other at the
        end of the transfer, and 0.9 mV over VRP at the end of the charge,
        where the phase was still rising.
-     - Open at ff, -40 C, 1.2 V, where the bound is unmet in ``make sizing``
+     - Open at both corners, where the bound is unmet in ``make sizing``
        and stands in the sizing row of ``signoff/pending``. The slow clock
        at IMIN mixes the DC current into the comparison, and a bench that
        takes it out from two slow clocks would judge the settling alone.
@@ -744,21 +752,32 @@ following table. Each gives the run that showed it.
        put lvt cascodes of 1/0.5 um on the diode and output legs, with their
        gates on a 0.42/4 um diode fed 1.25 uA, and kept IR within -0.3 to
        +1.4% at every corner that it ran.
-     - Open. The trim law test of ``make test`` is a listed miss. The lvt
-       cascodes need a bias current of their own and a start-up that does
-       not rest on IR.
+     - Closed by R27 of section 7. Every leg of the trim mirror and of the
+       PMOS mirror now stands under a cascode of equal density, and the
+       reference study gives IR within +0.84% and the replica current
+       within +1.44% at every code and condition (Reference, section 2).
+       The trim law tests of ``make test`` pass at tt, 1.2 V and at
+       ss_cold, 1.08 V and ff_hot, 1.2 V.
    * - Start-up of the reference
      - Only IR pulls the gates of the PMOS mirror down at power-up. With
        fingers of 8/3 um, about 10 pF of gate, VRP stayed near 0 V for
        240 ns after VDD at tt, in a run that the project does not keep, and
        the review of the native cascode, in runs of its own, found 0.45 us
        to 98% at tt and 0.61 us at ss, -40 C.
-     - The PMOS mirror is 8 fingers of 4/2 um, and VRP came within 1% by
-       about 160 ns at tt in a run that the project does not keep. The
-       converter study lets the reference settle for 250 ns before each
-       window. The startup bench of the block is not built yet, and a
-       pull-down on the PMOS gates released once the mirror conducts
-       would shorten it further.
+     - Open. The mirrors sized for matching by R38 hold about 4500 um2 of
+       gate against about 600 um2 before. A start-up kick pulls the trim
+       mirror's gate up until a copy of the PMOS mirror conducts, and the
+       reference study's power-up transient (Reference, section 8) gives
+       VRP within 1% of its DC value 614 and 606 ns after VDD reaches 90%
+       at tt, 1.2 V, and 584 and 840 ns at ss_cold, 1.08 V, at codes 0 and
+       7, against about 160 ns for the first cell in a run that the
+       project does not keep. The slow parts are the PMOS gate node, which
+       IR discharges, and the replica's gate, which the quarter of IR in
+       the follower's share charges. The startup row of the block allows
+       500 ns from VDD to the frequency within 2%, so the reference needs a
+       faster start-up before the startup bench can pass. A kick that also
+       charges the replica's gate, sensed on the feed node, latched at
+       ss_cold, 1.08 V in a run that the project does not keep.
    * - Supply current at 550 MHz
      - Before the re-sizing of section 7 the converter study (Converter
        study, section 6) gave 891 uA for the ring with its clock drivers,
@@ -766,9 +785,10 @@ following table. Each gives the run that showed it.
        OTA and CMFB and 31 uA for the input network at tt, 1.2 V, 1287 uA
        before the buffer and the bias mirrors.
      - Open against the target of 1.2 mA. The re-sizing brings the ring
-       cell to 816 uA and the control stage to 61 uA, and the study's table
-       now holds hand lines for the buffer and the bias mirrors. The total
-       is 1210 uA at tt, 1.2 V and 1081 uA at ss, 85 C, 1.08 V, which R32
+       cell to 817 uA and the control stage to 61 uA, the rebuilt reference
+       draws 55 uA, and the study's table now holds hand lines for the
+       buffer and the bias mirrors. The total is 1203 uA at tt, 1.2 V and
+       1075 uA at ss, 85 C, 1.08 V, which R32
        of section 7 follows. The current bench judges the whole block at
        every corner against the 1.5 mA row.
    * - Range of the CMFB
@@ -894,12 +914,13 @@ resistor, the bypass capacitors and the wider control tail went in.
 Two closed loops of the project's own cells, written apart from the project,
 and a split of the ring cell's supply current, were run for the plan's review
 and gave it findings R26 to R40. This section follows the five that the
-re-sizing of the ring and the control stage answers. The others come with the
-reference, the block and its benches. The figures of the state column are
-those of the ring, control stage, OTA and converter studies run on the new
-sizes (Ring study, sections 2 to 4 and 7, Control stage study, sections 2
-and 4, Converter study, sections 4 and 6), and of the tests of
-``make test``.
+re-sizing of the ring and the control stage answers, and the two that the
+rebuilt reference and input network answer. The others come with the block
+and its benches. The figures of the state column are those of the ring,
+control stage, OTA, converter and reference studies run on the new sizes
+(Ring study, sections 2 to 4 and 7, Control stage study, sections 2 and 4,
+Converter study, sections 4 and 6, Reference, sections 2 to 8), of
+``make sizing`` and of the tests of ``make test``.
 
 .. list-table::
    :header-rows: 1
@@ -910,6 +931,62 @@ and 4, Converter study, sections 4 and 6), and of the tests of
      - Failing case
      - Fix
      - State
+   * - R27 VRP follows IR x RR only to about 10% over the corners
+     - high
+     - The reference study's own table gave the replica current 11.8% low
+       at ss_cold 1.08 V and IR 10.4% high at ff_hot, because the PMOS
+       diode and its copies, and the trim diode and its output leg, sat at
+       different drain voltages. In a closed loop of the project's cells
+       VRP ran 5% high at ss_hot and code 7, the top code, so the frequency
+       ran 5% low with no code left.
+     - IR and the replica current within 2% of IBIAS x 8/(8 + code) at
+       every code and condition, with every mirror output at its diode's
+       drain voltage, and the codes of the sizing report taken from the
+       measured VRP.
+     - Done. Every trim leg, the reference leg included, stands under a
+       cascode of one finger a unit, whose gates sit on IREF above a bias
+       resistor of three Rin segments, so the lower devices share one drain
+       voltage whatever the code. The tile alf_mirror_n brings the
+       reference leg's drain out for it. Each PMOS device is a lower device
+       under a cascode of its own gate. Six of the eight fingers that copy
+       IR into RR feed RR's top, and two feed the replica device that stands
+       on it, so the pair squeezed at ss_cold, 1.08 V carries a quarter of
+       IR. The reference study gives IR within +0.84% and the replica
+       current within +1.44% at every code and condition, worst at ff_hot,
+       1.2 V, code 7, and the range IR(0)/IR(7) within 0.1% of 15/8. At
+       ss_cold, 1.08 V and code 0 the cascode of the replica's pair keeps
+       6 mV over its saturation voltage and the trim mirror's output cascode
+       16 mV (Reference, section 3). ``make sizing`` predicts each
+       condition's code from the study's VRP and gives a least coverage
+       margin of 39.4 MHz at ss_hot, 1.08 V, code 7, against 44.4 MHz from
+       the formula. The cover bench, which would show the lock, is not
+       built yet.
+   * - R38 VRP spreads by 5% over mismatch even with mult set
+     - high
+     - With mult set, VRP at tt and code 3 spread with a sigma of about
+       5.1% over eight seeds, against a coverage margin of about 8% at ss,
+       1.08 V. The trim mirror ran its 1/0.5 um fingers at about 0.23 uA
+       each, in weak inversion.
+     - A mismatch budget in the sizing report holding the sigma of fc at or
+       below a third of the least coverage margin at ss, 1.08 V, mirrors
+       sized for matching, and a fixed-seed mismatch set in the reference
+       study.
+     - Done. The reference study runs sixteen seeds at tt, 1.2 V and at
+       ss_hot, 1.08 V with the kit's mismatch sections. The sigma of VRP is
+       1.37% at tt and 1.16% at ss_hot, 1.08 V, at its worst code, against
+       2%, and lies 0.86 to 1.18 times a hand figure from the kit's
+       matching constants and the operating points, which a test of
+       ``make test`` holds within a factor of 1.5. The input network's IF
+       spreads by 0.95% and 0.86% against 1%, with its devices in strong
+       inversion at long lengths. The trim mirror stays in weak inversion,
+       because 10 uA over 92 fingers of one row leaves no room for long
+       fingers, and its fingers grew to 24/0.5 um instead. ``make sizing``
+       gives a sigma of fc of 1.37%, 6.65 MHz, at ss_hot, 1.08 V, code 7,
+       against 13.1 MHz, a third of the 39.4 MHz margin. The bias mirrors
+       that feed IREF and IB are not drawn yet, and their spread is not in
+       the budget. The area and the slower power-up that the matching costs
+       are followed in section 5, and so is the converter's settle error at
+       ss, -40 C, 1.08 V, which the accurate VRP there raises.
    * - R29 The ring cell spends its current in keepers, bias copies and
        drivers
      - medium
@@ -960,11 +1037,12 @@ and 4, Converter study, sections 4 and 6), and of the tests of
        takes 66 uA, and the bias mirrors.
      - A target of 1.2 mA on schematic at every corner, IT cut to the reach
        bound, and lines of their own for the buffer and the bias mirrors.
-     - Open. The converter study's supply table gives 1210 uA at tt, 1.2 V
-       and 1081 uA at ss, 85 C, 1.08 V, 10 uA over the target at tt. The
-       ring cell with its clock drivers and switches, 816 uA against a
-       budget of 750 uA, exceeds its budget, and the input network and the
-       reference exceed theirs by 1 and 2 uA. The buffer line, 91 uA, and
+     - Open. The converter study's supply table gives 1203 uA at tt, 1.2 V
+       and 1075 uA at ss, 85 C, 1.08 V, 3 uA over the target at tt. The
+       ring cell with its clock drivers and switches, 817 uA against a
+       budget of 750 uA, exceeds its budget, and the input network exceeds
+       its own by 1 uA. The rebuilt reference draws 55 uA there against its
+       60 uA. The buffer line, 91 uA, and
        the bias-mirror line, 10 uA, are hand figures until those cells are
        drawn. The lever left is the clock front and its drivers.
    * - R33 The order of work re-sized the ring after its lock points and

@@ -265,19 +265,23 @@ sizing::rows {
 # and 2.6 uA at 400 and 550 MHz at tt in the converter study, so the sinks
 # ICM carry the rest of what holds XA and XB at their level. The sinks are
 # fingers of the bias diode's width scaled by their current, and IF leaves
-# XA through an NMOS copy and enters XB through a PMOS mirror.
+# XA through an NMOS copy and enters XB through a PMOS mirror. The devices
+# run in strong inversion at long lengths and are sized for a sigma of IF
+# under 1%. In runs that the project does not keep, 1.6 times this gate area
+# gave 0.75% against 0.95% over the same sixteen seeds, but took 550 ns
+# against 341 ns to bring IF within 2% after power-up from an ideal IB.
 sizing::rows {
     envelope_cm         0.45                                        V
     converter_common    2.3                                         uA
     input_level         0.3                                         V
     input_common        {($envelope_cm - $input_level) / $rin * 1e3 - $converter_common}  uA
-    input_w             2.0                                         um
-    input_l             2.0                                         um
+    input_w             5.4                                         um
+    input_l             9.6                                         um
     input_bias_nf       4                                           fingers
     input_common_w      {$input_w * $input_common * $input_bias_nf / $ibias}  um
     input_feedback_w    {$input_w * $current_feedback / $ibias}     um
-    input_source_w      4.0                                         um
-    input_source_l      2.0                                         um
+    input_source_w      14.4                                        um
+    input_source_l      5.4                                         um
     input_source_nf     4                                           fingers
 }
 
@@ -348,34 +352,64 @@ sizing::rows {
 # Reference
 # ------------------------------------------------------------------------------
 
-# The trim mirror's output leg sinks IR from the diode of the PMOS mirror,
-# which turns it into the replica current and k x IR for the follower. The
-# PMOS devices are kept small, because only IR pulls their gates down at
-# power-up. With fingers of 8/3 um, about 10 pF of gate, VRP stayed near 0 V
-# for 240 ns after power-up at tt in a run that the project does not keep. The
-# replica and output devices share one width per finger, so the output device
-# carries k times the replica's density and cancels its gate-source voltage.
-# At code 7 the follower still carries 1.67 times the 16 uA that the SC
-# converter draws at the top of the control range. The decoupling MIM
-# capacitor of 2 pF takes the charge of one transfer, about 10.5 fC at the tt
-# code, with a step of about 5 mV, and no compensation capacitor is needed.
+# Every mirror leg of the reference stands under a cascode of equal density,
+# so the lower devices of the diodes and of the outputs share one drain
+# voltage. The trim cascodes take their gate from the top of a bias resistor
+# that IREF crosses, and the PMOS cascodes share the gate of their lower
+# devices. The trim mirror runs in weak inversion, because 10 uA spread over
+# 92 fingers leaves no room for long fingers in one row, and its gate area
+# is sized for matching instead.
+#
+# Six of the eight PMOS replica fingers feed RR directly, where they have
+# room at every corner. Two feed the follower's replica device, whose
+# source is RR's top, so RR still carries IR while the finger pair squeezed
+# by the gate-source voltage at ss_cold and 1.08 V holds only a quarter of
+# it. The output device carries the feed current at the replica's density,
+# and a load source copies the PMOS gate into VRP beside it. A feed of 4
+# fingers with a load source of 12 um held the DC load but rang under the
+# switched load, with an overshoot of 0.44 of the dip at tt in a run that
+# the project does not keep, so the feed keeps 16 fingers for the
+# follower's gain and the load source tops it up.
+#
+# The bias resistor is three segments of the Rin tile, each written with the
+# span between its contact slots as the tile writes it. The mirror gates
+# hold about 10 pF each. A start-up kick pulls the trim gate up until a copy
+# of the PMOS mirror carries more than a weak hold sink, so the reference
+# does not wait for IREF to charge it.
 sizing::rows {
-    reference_switch_w      2.0                                     um
-    reference_switch_l      0.35                                    um
-    reference_mirror_w      4.0                                     um
-    reference_mirror_l      2.0                                     um
-    reference_mirror_nf     8                                       fingers
-    reference_ratio         5                                       1
-    reference_feed_nf       {$reference_mirror_nf * $reference_ratio}   fingers
-    reference_replica_w     8.0                                     um
-    reference_replica_l     0.5                                     um
-    reference_replica_nf    4                                       fingers
-    reference_output_nf     {$reference_replica_nf * $reference_ratio}  fingers
-    reference_shunt_w       4.0                                     um
-    reference_shunt_l       1.0                                     um
-    reference_decap         2000                                    fF
-    reference_decap_count   4                                       1
-    reference_decap_side    {round(100.0 * [sizing::mim_side [expr {$reference_decap / $reference_decap_count}] $mim_area $mim_perimeter]) / 100.0}  um
+    reference_trim_w            24.0                                um
+    reference_trim_l            0.5                                 um
+    reference_cascode_w         16.0                                um
+    reference_cascode_l         1.0                                 um
+    reference_bias_length       {$rin_length + 0.16}                um
+    reference_switch_w          2.0                                 um
+    reference_switch_l          0.35                                um
+    reference_mirror_w          8.0                                 um
+    reference_mirror_l          6.0                                 um
+    reference_mirror_nf         8                                   fingers
+    reference_direct_nf         6                                   fingers
+    reference_share_nf          {$reference_mirror_nf - $reference_direct_nf}  fingers
+    reference_feed_nf           16                                  fingers
+    reference_mirror_cascode_w  32.0                                um
+    reference_mirror_cascode_l  1.0                                 um
+    reference_load_w            4.0                                 um
+    reference_load_l            0.5                                 um
+    reference_replica_w         8.0                                 um
+    reference_replica_l         0.5                                 um
+    reference_replica_nf        12                                  fingers
+    reference_output_nf         {$reference_replica_nf * $reference_feed_nf / $reference_share_nf}  fingers
+    reference_shunt_w           4.0                                 um
+    reference_shunt_l           1.0                                 um
+    reference_shunt_nf          4                                   fingers
+    reference_sense_w           8.0                                 um
+    reference_sense_l           1.0                                 um
+    reference_hold_w            0.42                                um
+    reference_hold_l            20.0                                um
+    reference_kick_w            8.0                                 um
+    reference_kick_l            1.0                                 um
+    reference_decap             2000                                fF
+    reference_decap_count       4                                   1
+    reference_decap_side        {round(100.0 * [sizing::mim_side [expr {$reference_decap / $reference_decap_count}] $mim_area $mim_perimeter]) / 100.0}  um
 }
 
 # ------------------------------------------------------------------------------
@@ -391,7 +425,8 @@ proc sizing::tiles {} {
         alf_finger_p     {W 2.0 L 0.35 NF 4} \
         alf_pair_abba_n  [list W [value cmfb_pair_w] L [value cmfb_pair_l] U [value cmfb_pair_units]] \
         alf_pair_abba_p  [list W [value ota_input_w] L [value ota_input_l] U [value ota_input_units]] \
-        alf_mirror_n     [list W 1.0 L 0.5 LEGS [list [value trim_base] 1 2 4 [value trim_base]]] \
+        alf_mirror_n     [list W [value reference_trim_w] L [value reference_trim_l] \
+                              LEGS [list [value trim_base] 1 2 4 [value trim_base]] DIODE 0] \
         alf_mirror_p     {W 2.0 L 0.5 LEGS {2 1 1 2}} \
         alf_xpair_n      [list W [value ring_keeper_w] L [value ring_keeper_l] \
                               U [expr {int([value ring_keeper_nf]) / 2}]] \
@@ -442,19 +477,26 @@ proc sizing::span {devices corner} {
     return [expr {[value span_x] / [resistor_ratio $devices $corner]}]
 }
 
+# Cf against its tt value, with the plate junctions of the switches held at
+# their tt value
+proc sizing::cap_ratio {devices corner} {
+    set plate [expr {[value cap_plate] / 2.0}]
+    return [expr {([cap_value $devices $corner] + $plate) / ([value cap_feedback] + $plate)}]
+}
+
+# The loop gain and the converter and control stage studies take the code
+# and VRP of the trim formula at each corner, so these figures stay beside
+# the measured ones below.
 proc sizing::trim_factor {code} {
     set base [value trim_base]
     return [expr {double($base + $code) / ($base + [value trim_code_tt])}]
 }
 
 # The centre moves as 1/(RR Cf) with the corner and as the trim factor with
-# the code, with the plate junctions of the switches held at their tt value.
-# The best code brings the centre closest to the band centre.
+# the code. The best code brings the centre closest to the band centre.
 proc sizing::centre {devices corner code} {
-    set plate [expr {[value cap_plate] / 2.0}]
-    set cap_ratio [expr {([cap_value $devices $corner] + $plate) / ([value cap_feedback] + $plate)}]
     return [expr {[value freq_centre] * [trim_factor $code]
-        / ([resistor_ratio $devices $corner] * $cap_ratio)}]
+        / ([resistor_ratio $devices $corner] * [cap_ratio $devices $corner])}]
 }
 
 proc sizing::best_code {devices corner} {
@@ -484,9 +526,203 @@ proc sizing::converter_term {devices corner} {
         * [reference_voltage $devices $corner $code] * 1e-3}]
 }
 
+# ------------------------------------------------------------------------------
+# Measured reference
+# ------------------------------------------------------------------------------
+
+source [file join $sizing::root study trim.tcl]
+source [file join $sizing::root study mismatch.tcl]
+
+# VRP in mV with no load by condition and code, from a trim table of the
+# reference study
+proc sizing::reference_voltages {path} {
+    set rows [trim::read $path trim]
+    set voltages {}
+    foreach condition [bounds::conditions] {
+        lassign $condition corner vdd
+        if {[catch {trim::by_code $rows $corner $vdd} found]} {
+            error "$path: $found"
+        }
+        dict for {code row} $found {
+            set vrp [trim::column $row vrp_mv]
+            if {$vrp <= 0} {
+                error "$path: $condition V has VRP $vrp mV at code $code"
+            }
+            dict set voltages $condition $code $vrp
+        }
+    }
+    set extra [expr {[llength $rows] - [llength $trim::codes] * [llength [bounds::conditions]]}]
+    if {$extra > 0} {
+        error "$path holds $extra rows outside the [llength [bounds::conditions]] conditions"
+    }
+    return $voltages
+}
+
+# IF is fixed by IBIAS, so the centre moves as vref/VRP with the measured
+# VRP and as 1/Cf with the capacitor corner.
+proc sizing::measured_centre {devices voltages condition code} {
+    if {![dict exists $voltages $condition $code]} {
+        error "the reference table has no VRP for $condition V at code $code"
+    }
+    return [expr {[value freq_centre] * [value vref] / [dict get $voltages $condition $code]
+        / [cap_ratio $devices [lindex $condition 0]]}]
+}
+
+# The code whose centre lies closest to the band centre in log terms. A tie
+# goes to the lower code.
+proc sizing::predicted_code {devices voltages condition} {
+    set best {}
+    foreach code $trim::codes {
+        set centre [measured_centre $devices $voltages $condition $code]
+        set error  [expr {abs(log($centre / [value freq_centre]))}]
+        if {$best eq "" || $error < [lindex $best 1]} {
+            set best [list $code $error]
+        }
+    }
+    return [lindex $best 0]
+}
+
+# x follows the resistor corner, as Rin does.
+proc sizing::measured_band {devices voltages condition} {
+    set x    [span $devices [lindex $condition 0]]
+    set code [predicted_code $devices $voltages $condition]
+    set fc   [measured_centre $devices $voltages $condition $code]
+    set high [expr {$fc * (1 + $x)}]
+    set low  [expr {$fc * (1 - $x)}]
+    return [dict create x $x code $code vrp [dict get $voltages $condition $code] fc $fc \
+        high $high low $low margin [expr {min($high - [value freq_high], [value freq_low] - $low)}]]
+}
+
+# ------------------------------------------------------------------------------
+# Mismatch budget
+# ------------------------------------------------------------------------------
+
+# The sigma of fc may take a third of the least coverage margin of the ss
+# corners at 1.08 V.
+namespace eval sizing {
+    variable budget_condition {ss_hot 1.08}
+    variable budget_margins   {{ss_cold 1.08} {ss_hot 1.08}}
+    variable budget_divisor   3.0
+    variable sampled_codes    {0 3 7}
+}
+
+# The reference samples hold codes 0, 3 and 7. A code halfway between two
+# of them takes the higher.
+proc sizing::sampled_code {code} {
+    variable sampled_codes
+    set nearest {}
+    foreach sampled [lsort -integer $sampled_codes] {
+        set distance [expr {abs($code - $sampled)}]
+        if {$nearest eq "" || $distance <= [lindex $nearest 1]} {
+            set nearest [list $sampled $distance]
+        }
+    }
+    return [lindex $nearest 0]
+}
+
+# Relative sigmas of fc at the budget condition and the given code, as
+# dicts of name, source, sigma and part. IR and RR are parts of VRP, whose
+# samples already hold them, and are not added again.
+proc sizing::mismatch_items {samples kit code} {
+    variable budget_condition
+    lassign $budget_condition corner vdd
+    set seeds   $mismatch::seeds
+    set sampled [sampled_code $code]
+
+    # samples
+    set vrp      [mismatch::statistics $samples reference $corner $vdd vrp_mv_$sampled $seeds]
+    set ir       [mismatch::statistics $samples reference $corner $vdd ir_ua_$sampled $seeds]
+    set feedback [mismatch::statistics $samples input $corner $vdd if_ua $seeds]
+
+    # Rin tile, segments in series
+    set width    [value rin_width]
+    set length   [value rin_length]
+    set segments [value rin_segments]
+    set resistor [mismatch::device_sigma [mismatch::coefficient $kit sw_mm_sky130_fd_pr__res_high_po] \
+        $width $length $segments]
+
+    # Each input resistor carries (VCM - level)/Rin. A mismatch d between
+    # the two moves f as an input offset, by that current x d / (2 IF).
+    set current [expr {([value envelope_cm] - [value input_level]) / [value rin] * 1e3}]
+    set input   [expr {$current * sqrt(2.0) * $resistor / (2.0 * [value current_feedback])}]
+
+    # Cf, two plates taking turns
+    set side [value cap_feedback_side]
+    set cap  [expr {[mismatch::device_sigma [mismatch::coefficient $kit sw_mm_cmim] $side $side 1]
+        / sqrt(2.0)}]
+
+    set tile [format "%g segments of %g x %g um" $segments $width $length]
+    return [list \
+        [dict create name VRP source "reference vrp_mv_$sampled" \
+            sigma [dict get $vrp relative] part ""] \
+        [dict create name IR source "reference ir_ua_$sampled" \
+            sigma [dict get $ir relative] part VRP] \
+        [dict create name RR source "kit res_high_po, $tile" sigma $resistor part VRP] \
+        [dict create name IF source "input if_ua" sigma [dict get $feedback relative] part ""] \
+        [dict create name Rin source [format "kit res_high_po, %.3g uA each against 2 IF" $current] \
+            sigma $input part ""] \
+        [dict create name Cf source [format "kit cmim, two plates of %g um" $side] \
+            sigma $cap part ""]]
+}
+
+# Judges fc x sqrt of the sum of the added items squared against the least
+# margin of the given ones, a dict of condition and MHz. Conditions are
+# visited in sorted order and a tie keeps the first, so the pick does not
+# follow the order of the dict.
+proc sizing::budget {items fc margins} {
+    variable budget_divisor
+    if {![string is double -strict $fc] || $fc <= 0} {
+        error "fc '$fc' is not a positive frequency"
+    }
+
+    # items
+    set sum   0.0
+    set added 0
+    foreach item $items {
+        foreach key {name source sigma part} {
+            if {![dict exists $item $key]} {
+                error "the budget item {$item} has no $key"
+            }
+        }
+        set sigma [dict get $item sigma]
+        if {![string is double -strict $sigma] || $sigma < 0} {
+            error "the budget item [dict get $item name] has sigma '$sigma', not a number of 0 or more"
+        }
+        if {[dict get $item part] eq ""} {
+            set sum [expr {$sum + $sigma ** 2}]
+            incr added
+        }
+    }
+    if {$added == 0} {
+        error "the budget has no item to add"
+    }
+
+    # least margin
+    set least {}
+    foreach condition [lsort -dictionary [dict keys $margins]] {
+        set margin [dict get $margins $condition]
+        if {![string is double -strict $margin]} {
+            error "the margin at $condition is '$margin', not a number"
+        }
+        if {$least eq "" || $margin < [lindex $least 1]} {
+            set least [list $condition $margin]
+        }
+    }
+    if {$least eq ""} {
+        error "the budget has no margin to hold"
+    }
+    lassign $least condition margin
+
+    set total [expr {sqrt($sum)}]
+    set sigma [expr {$fc * $total}]
+    set limit [expr {$margin / $budget_divisor}]
+    return [dict create total $total sigma $sigma condition $condition margin $margin \
+        limit $limit met [expr {$sigma <= $limit}]]
+}
 
 # ------------------------------------------------------------------------------
 # Outputs
+# ------------------------------------------------------------------------------
 # ------------------------------------------------------------------------------
 
 proc sizing::header {path comment} {
@@ -556,7 +792,7 @@ proc sizing::band {devices corner} {
         low [expr {$fc * (1 - $x)}]]
 }
 
-# The bottom of the band at the best code, lowest over the corners
+# The bottom of the band at the formula's best code, lowest over the corners
 proc sizing::lowest_frequency {devices} {
     variable corners
     return [tcl::mathfunc::min {*}[lmap corner $corners {dict get [band $devices $corner] low}]]
@@ -571,49 +807,92 @@ proc sizing::ratio {numerator denominator} {
     return [format %.3f [expr {$numerator / $denominator}]]
 }
 
-proc sizing::report {devices study control converter} {
+# Every table is read and the budget worked out before the first line is
+# printed, so a missing or garbled table stops the report at once.
+proc sizing::report {devices study control converter reference samples} {
     variable corners
     variable margin_limit
     variable band_top
     variable band_bottom
-    set curves [bounds::load $study]
+    variable budget_condition
+    variable budget_margins
+    set curves   [bounds::load $study]
+    set voltages [reference_voltages $reference]
+    set rows     [mismatch::samples $samples]
+    set kit      [mismatch::kit_file]
     set imin [value imin]
     set top  [expr {$imin + [value it]}]
     set unmet 0
 
+    # bands and budget
+    set bands [dict create]
+    foreach condition [bounds::conditions] {
+        dict set bands $condition [measured_band $devices $voltages $condition]
+    }
+    set margins [dict create]
+    foreach condition $budget_margins {
+        dict set margins $condition [dict get $bands $condition margin]
+    }
+    set budget_band [dict get $bands $budget_condition]
+    set items [mismatch_items $rows $kit [dict get $budget_band code]]
+    set judgement [budget $items [dict get $budget_band fc] $margins]
+
     # span and trim
-    puts "Span and trim"
+    puts "Span and trim at the measured VRP"
     puts ""
-    set layout "%-9s %-7s %-6s %-11s %-11s %-11s %-12s %s"
-    puts [format $layout corner x code "fc MHz" "f high MHz" "f low MHz" "margin MHz" \
-        "reach ratio"]
-    foreach corner $corners {
-        set figures [band $devices $corner]
-        dict with figures {}
-        set margin [expr {min($high - [value freq_high], [value freq_low] - $low)}]
-        set reach [bounds::frequency [dict get $curves "$corner 1.08"] $top]
+    set layout "%-13s %-7s %-6s %-9s %-9s %-11s %-11s %-12s %s"
+    puts [format $layout condition x code "VRP mV" "fc MHz" "f high MHz" "f low MHz" \
+        "margin MHz" "reach ratio"]
+    foreach condition [bounds::conditions] {
+        set band [dict get $bands $condition]
+        dict with band {}
+        set reach [bounds::frequency [dict get $curves $condition] $top]
         set text [format %.1f $margin]
         if {$margin < $margin_limit} {
             incr unmet
             append text " unmet"
         }
-        puts [format $layout $corner [format %.3f $x] $code [format %.1f $fc] \
-            [format %.1f $high] [format %.1f $low] $text [ratio $high $reach]]
+        puts [format $layout $condition [format %.3f $x] $code [format %.1f $vrp] \
+            [format %.1f $fc] [format %.1f $high] [format %.1f $low] $text [ratio $high $reach]]
     }
     puts ""
-    puts [format "trim range %.3f, largest step %.1f%%, least margin %g MHz" \
+    puts [format "formula trim range %.3f, largest step %.1f%%, least margin %g MHz" \
         [expr {[trim_factor 7] / [trim_factor 0]}] \
         [expr {100.0 * ([trim_factor 1] / [trim_factor 0] - 1)}] $margin_limit]
     puts ""
 
+    # mismatch budget
+    puts [format "Mismatch budget of fc at %s, code %d, %d seeds" $budget_condition \
+        [dict get $budget_band code] [llength $mismatch::seeds]]
+    puts ""
+    set layout "%-6s %-54s %s"
+    puts [format $layout item source "sigma %"]
+    foreach item $items {
+        dict with item {}
+        if {$part ne ""} {
+            set name "  $name"
+            append source ", in $part"
+        }
+        puts [format $layout $name $source [format %.3f [expr {100.0 * $sigma}]]]
+    }
+    puts ""
+    dict with judgement {}
+    if {!$met} {
+        incr unmet
+    }
+    puts [format "sigma of fc %.3f%% or %.2f MHz at %.1f MHz, max %.2f MHz\
+        (a third of the %.1f MHz margin at %s), %s" [expr {100.0 * $total}] $sigma \
+        [dict get $budget_band fc] $limit $margin $condition [expr {$met ? "met" : "unmet"}]]
+    puts ""
+
     # band bound
-    puts "Band bound at the best code"
+    puts "Band bound at the predicted code"
     puts ""
     set layout "%-13s %-6s %-16s %-16s %s"
     puts [format $layout condition code "top ratio" "bottom ratio" result]
     foreach condition [bounds::conditions] {
-        set figures [band $devices [lindex $condition 0]]
-        dict with figures {}
+        set band [dict get $bands $condition]
+        dict with band {}
         set points [dict get $curves $condition]
         set upper [ratio $high [bounds::frequency $points $top]]
         set lower [ratio [bounds::frequency $points $imin] $low]
@@ -638,7 +917,7 @@ proc sizing::report {devices study control converter} {
         dict set converter $corner [converter_term $devices $corner]
     }
     set entries [loop::crossovers [loop::read $control] [bounds::slopes $study] $converter]
-    puts "Loop gain at the best code, CI [format %.4g [value cap_integrator]] fF"
+    puts "Loop gain at the formula's best code, CI [format %.4g [value cap_integrator]] fF"
     puts ""
     set layout "%-13s %-6s %-15s %-15s %-16s %s"
     puts [format $layout condition edge "dIS/dV uA/V" "df/dIS MHz/uA" "2 Cf dV/CI mV" \
@@ -659,27 +938,29 @@ proc sizing::report {devices study control converter} {
     return $unmet
 }
 
-proc sizing::main {devices_path study control converter out} {
+proc sizing::main {devices_path study control converter reference samples out} {
     set devices [characterise::read_table $devices_path]
     evaluate
     write_spice [file join $out params.spice]
     write_tcl   [file join $out params.tcl]
-    set unmet [report $devices $study $control $converter]
+    set unmet [report $devices $study $control $converter $reference $samples]
     puts ""
     puts "wrote [file join $out params.spice] and params.tcl"
     return $unmet
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq $sizing::script} {
-    set out   [file join $sizing::root build sizing]
-    set study   [file join $sizing::root doc ring_study.csv]
+    set out       [file join $sizing::root build sizing]
+    set study     [file join $sizing::root doc ring_study.csv]
     set control   [file join $sizing::root doc control_study.csv]
     set converter [file join $sizing::root doc converter.csv]
+    set reference [file join $sizing::root doc reference.csv]
+    set samples   [file join $sizing::root doc reference_mismatch.csv]
     if {[llength $argv] > 0} {
         set out [file normalize [lindex $argv 0]]
     }
     if {[catch {sizing::main [file join $sizing::root sizing devices.tcl] $study $control \
-            $converter $out} message]} {
+            $converter $reference $samples $out} message]} {
         puts stderr "sizing.tcl: $message"
         exit 1
     }

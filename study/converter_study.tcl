@@ -63,7 +63,7 @@ XCONTROL vop    von    s    ib   vddc  0  alf_control"
 .temp [dict get $corner temp]
 
 VDDR     vddr   0      pwl 0 0 ${ramp}n $vdd
-VDDF     vddf   0      pwl 0 0 ${ramp}n $vdd
+VDDF     vddf   0      $vdd
 IREF     vddf   iref   dc [sizing::value ibias]u
 [join $bits \n]
 XREF     iref   t0     t1   t2   vrp  vddf  0  alf_reference
@@ -399,7 +399,7 @@ proc converter::write_rst {path cost} {
     lappend out "The ring runs from a bench current into node S, except in the supply runs, where the control stage alf_control drives it from a bench Vod."
     lappend out "XA and XB are held at [sizing::value switch_level] V by bench sources, whose currents are the SC currents. VRN is VSS. The trim bits are bench levels and IREF is a bench source of [sizing::value ibias] uA."
     lappend out "Every transistor line carries its junction areas, and each ring stage output carries the study's [format %g $study::wiring] fF wiring capacitor. Each corner runs with its own resistor and capacitor corner swapped into the kit section of its transistors, as in the reference study."
-    lappend out "Each run ramps VDD from 0 in $converter::ramp ns, settles for $settling ns and is measured over the following $window ns or $periods periods, whichever is longer, with a largest time step of $step ps."
+    lappend out "Each run ramps the supplies of the ring and the control stage from 0 in $converter::ramp ns, settles for $settling ns and is measured over the following $window ns or $periods periods, whichever is longer, with a largest time step of $step ps. The reference's supply is on from the start, so the reference begins at its operating point, because its own power-up takes longer than the settling time and is the subject of the reference study."
     lappend out "Currents and VRP are averaged over whole periods of P1, from its first to its last rising edge in the window. The SC current is the per-side differential current, half of the current into XA less the current into XB." ""
 
     lappend out "1 Cells under test" "------------------" ""

@@ -13,6 +13,23 @@ namespace eval reference {
     variable law_condition    {tt 1.2}
     variable range_conditions {{ss_hot 1.2} {ff_cold 1.2}}
     variable current_codes    {0 3 7}
+    variable supply_budget    60
+    variable budget_code      3
+    variable room_condition   {ss_cold 1.08}
+    variable room_codes       {0 7}
+
+    variable mismatch_conditions {{tt 1.2} {ss_hot 1.08}}
+    variable mismatch_codes      {0 3 7}
+    variable vrp_limit           0.02
+    variable feedback_limit      0.01
+    variable hand_factor         1.5
+
+    variable startup_conditions {{tt 1.2} {ss_cold 1.08}}
+    variable startup_codes      {0 7}
+    variable ramp               100
+    variable startup_stop       1500
+    variable startup_step       1
+    variable startup_bands      {0.02 0.01}
 
     variable transient_conditions {{tt 1.2} {ss_cold 1.08}}
     variable transient_codes      {0 3 7}
@@ -30,14 +47,25 @@ namespace eval reference {
 
     # name, instance, terminal, net, current out of or into the instance
     variable probes {
-        sink     XTRIM 5  PG    in
+        sink     XCO   1  PG    in
         replica  XRR   1  RP    in
-        feed     XPF   1  X     out
+        feed     XPFC  1  X     out
+    }
+
+    # the devices whose gm/Id the hand figure of the mismatch takes
+    variable hand_devices {
+        trim_diode   xtrim.xref
+        trim_output  xtrim.xleg4
+        mirror       xpd
+        feed         xpf
+        output       xmo
     }
 }
 
 source [file join $reference::root study ring_study.tcl]
 source [file join $reference::root study trim.tcl]
+source [file join $reference::root study mismatch.tcl]
+source [file join $reference::root study op.tcl]
 
 # ------------------------------------------------------------------------------
 # Probe copy
@@ -76,7 +104,7 @@ proc reference::probe_copy {text} {
 proc reference::netlists {} {
     variable root
     set paths {}
-    foreach cell {alf_mirror_n alf_res_hpo alf_reference} {
+    foreach cell {alf_mirror_n alf_res_hpo alf_reference alf_input} {
         set path [file join $root build netlists $cell.spice]
         if {![file exists $path]} {
             error "$path is missing, make netlists writes it"
@@ -109,25 +137,79 @@ proc reference::bits {code vdd} {
     return [lmap bit {0 1 2} {expr {(($code >> $bit) & 1) ? $vdd : 0}}]
 }
 
-# one run per condition, every code with and without the load
-proc reference::dc_deck {corner vdd probe} {
+proc reference::code_steps {code vdd} {
+    set steps ""
+    foreach bit {0 1 2} level [bits $code $vdd] {
+        append steps "alter vt$bit dc = $level\n"
+    }
+    return $steps
+}
+
+# Figures go to a file, because ngspice's notes on standard error, such as
+# its gmin stepping, can break into lines that it prints on standard output.
+proc reference::print {name expression path} {
+    return "let $name = $expression\nprint $name >> $path\n"
+}
+
+proc reference::printed {path} {
+    if {![file readable $path]} {
+        error "$path is missing, so its run printed nothing"
+    }
+    set channel [open $path]
+    set text [::read $channel]
+    close $channel
+    return $text
+}
+
+# the transistors of the cell as op.tcl names them, under instance XREF
+proc reference::devices {} {
+    variable root
+    return [op::devices [file join $root build netlists] alf_reference "xref."]
+}
+
+proc reference::hand_list {} {
+    variable hand_devices
+    set all [devices]
+    return [lmap {name path} $hand_devices {
+        set device [lsearch -inline -exact -index 0 $all "xref.$path"]
+        if {$device eq ""} {
+            error "the cell has no transistor $path for the hand figure"
+        }
+        set device
+    }]
+}
+
+# one run per condition, every code with and without the load, and the
+# operating points that the room table and the hand figure read
+proc reference::dc_deck {corner vdd probe dir} {
     variable load
+    variable room_condition
+    variable room_codes
+    variable law_condition
+    variable mismatch_codes
+    set figures [file join $dir figures.txt]
+    set condition [list [dict get $corner name] $vdd]
     set steps ""
     foreach code $trim::codes {
-        foreach bit {0 1 2} level [bits $code $vdd] {
-            append steps "alter vt$bit dc = $level\n"
-        }
+        append steps [code_steps $code $vdd]
         append steps "alter iload dc = 0\nop\n"
         foreach {name expression} [list \
                 vrp_${code}_open     "v(vrp) * 1e3" \
                 sink_$code           "i(v.xref.vsink) * 1e6" \
                 replica_$code        "i(v.xref.vreplica) * 1e6" \
                 feed_$code           "i(v.xref.vfeed) * 1e6" \
-                supply_$code         "-i(vdd) * 1e6"] {
-            append steps [characterise::print $name $expression] \n
+                supply_$code         "-i(vdd) * 1e6" \
+                iref_$code           "v(iref)"] {
+            append steps [print $name $expression $figures]
+        }
+        if {$condition eq $room_condition && $code in $room_codes} {
+            append steps [op::prints [devices] [file join $dir op_$code.txt]] \n
+        }
+        if {$condition eq $law_condition && $code in $mismatch_codes} {
+            append steps [op::prints [hand_list] [file join $dir hand_$code.txt]] \n
         }
         append steps "alter iload dc = ${load}u\nop\n"
-        append steps [characterise::print vrp_${code}_loaded "v(vrp) * 1e3"] \n
+        append steps [print vrp_${code}_loaded "v(vrp) * 1e3" $figures]
     }
     return "[head "reference DC at [dict get $corner name], $vdd V" $corner $vdd $probe]
 VT0      t0     0      0
@@ -139,6 +221,105 @@ XREF     iref t0 t1 t2 vrp vdd 0  alf_reference_probe
 .control
 set num_threads=1
 ${steps}.endc
+.end
+"
+}
+
+# The corner of a mismatch run takes the kit's section of the same process
+# with its mismatch switched on, and keeps its resistor and capacitor corner.
+proc reference::mismatch_corner {corner} {
+    return [dict replace $corner process "[dict get $corner process]_mm"]
+}
+
+proc reference::mismatch_deck {corner vdd seed probe dir} {
+    variable mismatch_codes
+    set figures [file join $dir figures.txt]
+    set steps ""
+    foreach code $mismatch_codes {
+        append steps [code_steps $code $vdd] "op\n"
+        foreach {name expression} [list \
+                vrp_mv_$code      "v(vrp) * 1e3" \
+                ir_ua_$code       "i(v.xref.vsink) * 1e6" \
+                replica_ua_$code  "i(v.xref.vreplica) * 1e6"] {
+            append steps [print $name $expression $figures]
+        }
+    }
+    set mm [mismatch_corner $corner]
+    return "[head "reference mismatch at [dict get $corner name], $vdd V, seed $seed" $mm $vdd $probe]
+.option seed=$seed
+VT0      t0     0      0
+VT1      t1     0      0
+VT2      t2     0      0
+XREF     iref t0 t1 t2 vrp vdd 0  alf_reference_probe
+
+.control
+set num_threads=1
+${steps}.endc
+.end
+"
+}
+
+# The summing nodes and both envelope inputs sit at the summing-node level,
+# so the input resistors carry nothing and the node sources take the sinks
+# and IF alone. IF_eff = (I_A - I_B)/2 holds the common-mode sinks' mismatch.
+proc reference::input_deck {corner vdd seed dir} {
+    set level [sizing::value input_level]
+    set figures [file join $dir figures.txt]
+    set netlists [netlists]
+    set mm [expr {$seed eq "" ? $corner : [mismatch_corner $corner]}]
+    set option [expr {$seed eq "" ? "" : ".option seed=$seed"}]
+    return "* input network IF at [dict get $corner name], $vdd V, seed $seed
+[spice::library $mm]
+$option
+.include [dict get $netlists alf_res_hpo]
+.include [dict get $netlists alf_input]
+.temp [dict get $corner temp]
+
+VDD      vdd    0      $vdd
+IB       vdd    ib     [sizing::value ibias]u
+VENVP    envp   0      $level
+VENVN    envn   0      $level
+VXA      xa     0      $level
+VXB      xb     0      $level
+XIN      envp envn xa xb ib vdd 0  alf_input
+
+.control
+set num_threads=1
+op
+[print if_ua "(i(vxb) - i(vxa)) / 2 * 1e6" $figures].endc
+.end
+"
+}
+
+# VDD and the source of IREF ramp from 0 together, the trim bits with them.
+proc reference::startup_deck {corner vdd code cell dir} {
+    variable ramp
+    variable startup_stop
+    variable startup_step
+    set pulses [lmap level [bits $code $vdd] {
+        expr {$level > 0 ? "pwl 0 0 ${ramp}n $vdd" : "0"}
+    }]
+    lassign $pulses b0 b1 b2
+    return "* reference power-up at [dict get $corner name], $vdd V, code $code
+[spice::library $corner]
+.include [dict get [netlists] alf_mirror_n]
+.include [dict get [netlists] alf_res_hpo]
+.include $cell
+.temp [dict get $corner temp]
+
+VDD      vdd    0      pwl 0 0 ${ramp}n $vdd
+VBIAS    bias   0      pwl 0 0 ${ramp}n $vdd
+IREF     bias   iref   [sizing::value ibias]u
+VT0      t0     0      $b0
+VT1      t1     0      $b1
+VT2      t2     0      $b2
+XREF     iref t0 t1 t2 vrp vdd 0  alf_reference
+
+.control
+set num_threads=1
+tran ${startup_step}n ${startup_stop}n 0 ${startup_step}n uic
+wrdata [file join $dir vrp.txt] v(vrp)
+.endc
 .end
 "
 }
@@ -215,6 +396,119 @@ proc reference::windows {} {
 }
 
 # ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+# The time in ns after from of the last sample outside final x (1 +- band),
+# from the two columns time and value that wrdata writes. A run that ends
+# outside the band has not settled, and that is an error.
+proc reference::settle_time {path final band from} {
+    set text [printed $path]
+    set last ""
+    set count 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        if {[llength $fields] != 2} {
+            error "$path line $number holds [llength $fields] fields, not a time and a value"
+        }
+        lassign $fields time value
+        if {![string is double -strict $time] || ![string is double -strict $value]} {
+            error "$path line $number is '$line', not two numbers"
+        }
+        incr count
+        set outside [expr {abs($value - $final) > $band * abs($final)}]
+        if {$outside} {
+            set last $time
+        }
+        set end $outside
+    }
+    if {$count == 0} {
+        error "$path holds no sample"
+    }
+    if {$end} {
+        error "VRP ends outside [format %g [expr {100 * $band}]]% of [format %.4g $final] V in $path, so it has not settled"
+    }
+    if {$last eq ""} {
+        return 0.0
+    }
+    return [expr {max(0.0, $last * 1e9 - $from)}]
+}
+
+# Relative sigma of IR, the replica current and VRP at one code, from the
+# gm/Id of the devices at the nominal operating point and the kit's
+# matching constants, which act on the threshold only. The trim ratio sets
+# IR, the PMOS mirror the replica current, and the replica's offset against
+# the output device and the density of the output device through the feed
+# add to VRP with the resistor.
+proc reference::hand_sigma {points code vrp constants} {
+    set n  [dict get $constants nfet]
+    set p  [dict get $constants pfet]
+    set r  [dict get $constants resistor]
+    set trim_area [expr {4.0 * [sizing::value reference_trim_w] * [sizing::value reference_trim_l]}]
+    set pmos_area [expr {[sizing::value reference_mirror_w] * [sizing::value reference_mirror_l]}]
+    set replica_area [expr {[sizing::value reference_replica_w] * [sizing::value reference_replica_l]}]
+    foreach name {trim_diode trim_output mirror feed output} {
+        if {![dict exists $points $name]} {
+            error "the hand figure has no operating point of $name"
+        }
+        lassign [dict get $points $name] gm id
+        if {$id <= 0} {
+            error "$name carries $id A, so its gm/Id is undefined"
+        }
+        set ratio($name) [expr {$gm / $id}]
+    }
+
+    # trim mirror
+    set base [sizing::value trim_base]
+    set output [expr {$n / sqrt($trim_area * $base)}]
+    set diode  [expr {$n / sqrt($trim_area * ($base + $code))}]
+    set ir [expr {0.5 * ($ratio(trim_diode) + $ratio(trim_output)) * hypot($output, $diode)}]
+
+    # PMOS mirror
+    set fingers [sizing::value reference_mirror_nf]
+    set group [expr {$p / sqrt($pmos_area * $fingers)}]
+    set mirror [expr {$ratio(mirror) * hypot($group, $group)}]
+    set replica [expr {hypot($ir, $mirror)}]
+
+    # follower and resistor
+    set offset [expr {$n * sqrt(1.0 / ($replica_area * [sizing::value reference_replica_nf])
+        + 1.0 / ($replica_area * [sizing::value reference_output_nf]))}]
+    set feed [expr {$ratio(feed) * $p * sqrt(1.0 / ($pmos_area * [sizing::value reference_feed_nf])
+        + 1.0 / ($pmos_area * [sizing::value reference_share_nf]))}]
+    set density [expr {$feed / $ratio(output)}]
+    set segments [sizing::value rin_segments]
+    set resistor [expr {$r / sqrt([sizing::value rin_width] * [sizing::value rin_length]) / sqrt($segments)}]
+    set vrp_sigma [expr {sqrt($replica ** 2 + $resistor ** 2 + (hypot($offset, $density) / ($vrp * 1e-3)) ** 2)}]
+    return [dict create ir $ir replica $replica vrp $vrp_sigma resistor $resistor \
+        offset [expr {hypot($offset, $density) / ($vrp * 1e-3)}]]
+}
+
+proc reference::constants {} {
+    set path [mismatch::kit_file]
+    return [dict create \
+        nfet     [mismatch::coefficient $path sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt] \
+        pfet     [mismatch::coefficient $path sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt] \
+        resistor [mismatch::coefficient $path sw_mm_sky130_fd_pr__res_high_po]]
+}
+
+# gm and Id of the hand devices, by the hand figure's names
+proc reference::hand_points {output} {
+    variable hand_devices
+    set table [op::read $output [hand_list]]
+    set points {}
+    foreach {name path} $hand_devices {
+        set values [dict get $table xref.$path]
+        dict set points $name [list [dict get $values gm] [expr {abs([dict get $values id])}]]
+    }
+    return $points
+}
+
+# ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
 
@@ -231,42 +525,149 @@ proc reference::write {path text} {
     close $channel
 }
 
-# trim rows, load rows and currents by code, from runs under base
+proc reference::corner {corners name} {
+    set corner [lsearch -inline -exact -index 1 $corners $name]
+    if {$corner eq ""} {
+        error "the specification has no corner $name"
+    }
+    return $corner
+}
+
+# trim rows, load rows, currents, operating points and hand points
 proc reference::dc {corners conditions jobs base} {
     variable load
+    variable room_condition
+    variable room_codes
+    variable law_condition
+    variable mismatch_codes
     set probe [file join $base alf_reference_probe.spice]
     set channel [open [dict get [netlists] alf_reference]]
-    set text [read $channel]
+    set text [::read $channel]
     close $channel
     write $probe "* probe copy of alf_reference, written by tclsh study/reference_study.tcl\n[probe_copy $text]\n"
 
     set batch {}
+    set dirs {}
     foreach condition $conditions {
         lassign $condition name vdd
-        set corner [lsearch -inline -exact -index 1 $corners $name]
-        if {$corner eq ""} {
-            error "the specification has no corner $name"
-        }
-        lappend batch [list $condition [dc_deck $corner $vdd $probe] [folder $base dc_${name}_$vdd]]
+        set dir [folder $base dc_${name}_$vdd]
+        dict set dirs $condition $dir
+        lappend batch [list $condition [dc_deck [corner $corners $name] $vdd $probe $dir] $dir]
     }
-    set outputs [spice::batch $batch $jobs]
+    spice::batch $batch $jobs
 
     set trim_rows {}
     set load_rows {}
     set currents  {}
+    set rooms     {}
+    set hands     {}
     foreach condition $conditions {
         lassign $condition name vdd
-        set output [dict get $outputs $condition]
+        set dir [dict get $dirs $condition]
+        set output [printed [file join $dir figures.txt]]
         foreach code $trim::codes {
             lassign [spice::figures $output [list vrp_${code}_open vrp_${code}_loaded sink_$code \
-                replica_$code feed_$code supply_$code]] open loaded sink replica feed supply
+                replica_$code feed_$code supply_$code iref_$code]] open loaded sink replica feed supply iref
             lappend trim_rows [list $name $vdd $code $sink $replica $open]
             lappend load_rows [list $name $vdd $code $open $loaded $load]
             dict set currents $condition $code [dict create sink $sink replica $replica \
-                feed $feed supply $supply]
+                feed $feed supply $supply iref $iref]
+        }
+        if {$condition eq $room_condition} {
+            foreach code $room_codes {
+                set table [op::read [printed [file join $dir op_$code.txt]] [devices]]
+                dict set rooms $code [op::rooms $table]
+            }
+        }
+        if {$condition eq $law_condition} {
+            foreach code $mismatch_codes {
+                dict set hands $code [hand_points [printed [file join $dir hand_$code.txt]]]
+            }
         }
     }
-    return [list $trim_rows $load_rows $currents]
+    return [list $trim_rows $load_rows $currents $rooms $hands]
+}
+
+# sample rows of the reference and of the input network at every seed
+proc reference::mismatch {corners jobs base} {
+    variable mismatch_conditions
+    variable mismatch_codes
+    set probe [file join $base alf_reference_probe.spice]
+    set batch {}
+    foreach condition $mismatch_conditions {
+        lassign $condition name vdd
+        set corner [corner $corners $name]
+        foreach seed $mismatch::seeds {
+            set dir [folder $base mismatch_${name}_${vdd}_$seed]
+            lappend batch [list [list reference $name $vdd $seed] \
+                [mismatch_deck $corner $vdd $seed $probe $dir] $dir]
+            set dir [folder $base input_${name}_${vdd}_$seed]
+            lappend batch [list [list input $name $vdd $seed] \
+                [input_deck $corner $vdd $seed $dir] $dir]
+        }
+    }
+    spice::batch $batch $jobs
+
+    set rows {}
+    foreach job $batch {
+        lassign $job key deck dir
+        lassign $key set name vdd seed
+        set output [printed [file join $dir figures.txt]]
+        set names [expr {$set eq "input" ? {if_ua} : [concat {*}[lmap code $mismatch_codes {
+            list vrp_mv_$code ir_ua_$code replica_ua_$code
+        }]]}]
+        foreach figure $names value [spice::figures $output $names] {
+            lappend rows [list $set $name $vdd $seed $figure $value]
+        }
+    }
+    return [list $rows [llength $batch]]
+}
+
+# IF at every condition with no mismatch
+proc reference::feedback {corners conditions jobs base} {
+    set batch {}
+    foreach condition $conditions {
+        lassign $condition name vdd
+        set dir [folder $base input_${name}_$vdd]
+        lappend batch [list $condition [input_deck [corner $corners $name] $vdd "" $dir] $dir]
+    }
+    spice::batch $batch $jobs
+    set values {}
+    foreach job $batch {
+        lassign $job condition deck dir
+        dict set values $condition [lindex [spice::figures [printed [file join $dir figures.txt]] if_ua] 0]
+    }
+    return $values
+}
+
+proc reference::startups {corners trims jobs base} {
+    variable startup_conditions
+    variable startup_codes
+    variable startup_bands
+    variable ramp
+    set cell [dict get [netlists] alf_reference]
+    set batch {}
+    foreach condition $startup_conditions {
+        lassign $condition name vdd
+        foreach code $startup_codes {
+            set dir [folder $base startup_${name}_${vdd}_$code]
+            lappend batch [list [list $name $vdd $code] \
+                [startup_deck [corner $corners $name] $vdd $code $cell $dir] $dir]
+        }
+    }
+    spice::batch $batch $jobs
+    set results {}
+    foreach job $batch {
+        lassign $job key deck dir
+        lassign $key name vdd code
+        set final [expr {[dict get [trim::by_code $trims $name $vdd] $code vrp_mv] * 1e-3}]
+        set times {}
+        foreach band $startup_bands {
+            lappend times [settle_time [file join $dir vrp.txt] $final $band [expr {0.9 * $ramp}]]
+        }
+        dict set results $key [dict create final $final times $times]
+    }
+    return $results
 }
 
 proc reference::transients {corners jobs base} {
@@ -278,12 +679,9 @@ proc reference::transients {corners jobs base} {
     set batch {}
     foreach condition $transient_conditions {
         lassign $condition name vdd
-        set corner [lsearch -inline -exact -index 1 $corners $name]
-        if {$corner eq ""} {
-            error "the specification has no corner $name"
-        }
         foreach code $transient_codes {
-            lappend batch [list [list $name $vdd $code] [transient_deck $corner $vdd $code $cell] \
+            lappend batch [list [list $name $vdd $code] \
+                [transient_deck [corner $corners $name] $vdd $code $cell] \
                 [folder $base tran_${name}_${vdd}_$code]]
         }
     }
@@ -316,16 +714,36 @@ proc reference::csv {path header rows} {
     write $path "[join $lines \n]\n"
 }
 
+# sigma over the seeds of every figure of the mismatch sets
+proc reference::spreads {samples} {
+    variable mismatch_conditions
+    variable mismatch_codes
+    set spreads {}
+    foreach condition $mismatch_conditions {
+        lassign $condition name vdd
+        foreach code $mismatch_codes {
+            foreach figure [list vrp_mv_$code ir_ua_$code replica_ua_$code] {
+                dict set spreads $condition $figure [mismatch::statistics $samples reference \
+                    $name $vdd $figure $mismatch::seeds]
+            }
+        }
+        dict set spreads $condition if_ua [mismatch::statistics $samples input \
+            $name $vdd if_ua $mismatch::seeds]
+    }
+    return $spreads
+}
+
 proc reference::main {jobs} {
     variable root
     variable supplies
     variable tolerance
     variable drop_limit
-    variable law_condition
     variable range_conditions
-    set corners [corners [file join $root signoff pfm.limits.toml]]
+    variable mismatch_codes
+    set corners [study::corners [file join $root signoff pfm.limits.toml]]
     sizing::evaluate
     netlists
+    set started [clock seconds]
 
     set conditions {}
     foreach vdd $supplies {
@@ -335,18 +753,20 @@ proc reference::main {jobs} {
     }
     # DC runs and judgements
     set base [file join $root build reference_study]
-    lassign [dc $corners $conditions $jobs $base] trim_rows load_rows currents
+    file mkdir $base
+    lassign [dc $corners $conditions $jobs $base] trim_rows load_rows currents rooms hands
     set trim_path [file join $base trim.csv]
     set load_path [file join $base load.csv]
     csv $trim_path [dict get $trim::tables trim] $trim_rows
     csv $load_path [dict get $trim::tables load] $load_rows
+    csv [file join $root doc reference.csv] [dict get $trim::tables trim] $trim_rows
 
     set trims [trim::read $trim_path trim]
     set loads [trim::read $load_path load]
     set ibias [sizing::value ibias]
     set results [dict create]
     foreach name {sink replica} {
-        dict set results law $name [trim::law $trims {*}$law_condition $ibias $tolerance ${name}_ua]
+        dict set results law $name [trim::errors $trims $conditions $ibias $tolerance ${name}_ua]
     }
     foreach condition $range_conditions {
         foreach name {sink_ua replica_ua vrp_mv} {
@@ -357,10 +777,28 @@ proc reference::main {jobs} {
     dict set results currents $currents
     dict set results loads $loads
     dict set results trims $trims
+    dict set results rooms $rooms
+    dict set results feedback [feedback $corners $conditions $jobs $base]
+
+    # mismatch
+    lassign [mismatch $corners $jobs $base] sample_rows mismatch_runs
+    set samples_path [file join $root doc reference_mismatch.csv]
+    csv $samples_path $mismatch::columns $sample_rows
+    set samples [mismatch::samples $samples_path]
+    dict set results spreads [spreads $samples]
+    set constants [constants]
+    foreach code $mismatch_codes {
+        set vrp [dict get [trim::by_code $trims {*}$reference::law_condition] $code vrp_mv]
+        dict set results hand $code [hand_sigma [dict get $hands $code] $code $vrp $constants]
+    }
+
     # transients
+    dict set results startup [startups $corners $trims $jobs $base]
     dict set results settle [transients $corners $jobs $base]
-    dict set results runs [expr {[llength $conditions] + [dict size [dict get $results settle]]}]
+    dict set results runs [dict create dc [expr {2 * [llength $conditions]}] mismatch $mismatch_runs \
+        startup [dict size [dict get $results startup]] settle [dict size [dict get $results settle]]]
     dict set results jobs $jobs
+    dict set results seconds [expr {[clock seconds] - $started}]
 
     write [file join $root doc reference.rst] [document $results $corners]
     return [verdicts $results]
@@ -378,19 +816,32 @@ proc reference::percent {value} {
     return [format %+.2f%% [expr {100.0 * $value}]]
 }
 
+proc reference::supply {results} {
+    variable law_condition
+    variable budget_code
+    return [dict get $results currents $law_condition $budget_code supply]
+}
+
 # judged lines with met or unmet
 proc reference::verdicts {results} {
     variable load
-    variable law_condition
     variable range_conditions
+    variable mismatch_conditions
     variable tolerance
     variable drop_limit
     variable ringing
+    variable supply_budget
+    variable vrp_limit
+    variable feedback_limit
+    variable budget_code
     set lines {}
-    set law [dict get $results law sink]
-    lappend lines [format "trim law at %s V, IR of the output leg within %.0f%%: %s, worst code %d at %s" \
-        $law_condition [expr {100 * $tolerance}] [met [dict get $law met]] \
-        [dict get $law worst_code] [percent [dict get $law worst_error]]]
+    foreach {name text} {sink IR replica "the replica current"} {
+        set law [dict get $results law $name]
+        set worst [dict get $law worst]
+        lappend lines [format "trim law of %s within %.0f%% at every code and condition: %s, worst %s %s V code %d at %s" \
+            $text [expr {100 * $tolerance}] [met [dict get $law met]] [dict get $worst corner] \
+            [dict get $worst vdd] [dict get $worst code] [percent [dict get $worst error]]]
+    }
     foreach condition $range_conditions {
         set range [dict get $results range $condition sink_ua]
         lappend lines [format "trim range at %s V, IR(0)/IR(7) within %.0f%% of 15/8: %s, %.4f at %s" \
@@ -407,6 +858,25 @@ proc reference::verdicts {results} {
             [lrange $key 0 1] [lindex $key 2] [expr {100 * $ringing}] [met [dict get $settle met]] \
             [expr {100 * [dict get $settle ratio]}]]
     }
+    set supply [supply $results]
+    lappend lines [format "supply current at tt 1.2 V code %d within %g uA: %s, %.1f uA" \
+        $budget_code $supply_budget [met [expr {$supply <= $supply_budget}]] $supply]
+    foreach condition $mismatch_conditions {
+        set worst {}
+        dict for {figure spread} [dict get $results spreads $condition] {
+            if {[string match vrp_mv_* $figure]
+                    && ($worst eq "" || [dict get $spread relative] > [lindex $worst 1])} {
+                set worst [list $figure [dict get $spread relative]]
+            }
+        }
+        lappend lines [format "sigma of VRP at %s V within %.0f%%: %s, %.2f%% at code %s" \
+            $condition [expr {100 * $vrp_limit}] [met [expr {[lindex $worst 1] <= $vrp_limit}]] \
+            [expr {100 * [lindex $worst 1]}] [lindex [split [lindex $worst 0] _] end]]
+        set spread [dict get $results spreads $condition if_ua relative]
+        lappend lines [format "sigma of IF at %s V within %.0f%%: %s, %.2f%%" \
+            $condition [expr {100 * $feedback_limit}] [met [expr {$spread <= $feedback_limit}]] \
+            [expr {100 * $spread}]]
+    }
     return $lines
 }
 
@@ -416,17 +886,37 @@ proc reference::verdicts {results} {
 
 namespace eval reference {
     variable shown {
-        reference_switch_w reference_switch_l
-        reference_mirror_w reference_mirror_l reference_mirror_nf reference_ratio
-        reference_feed_nf reference_replica_w reference_replica_l reference_replica_nf
-        reference_output_nf reference_shunt_w reference_shunt_l reference_decap
-        reference_decap_count reference_decap_side
+        reference_trim_w reference_trim_l reference_cascode_w reference_cascode_l
+        reference_bias_length reference_switch_w reference_switch_l
+        reference_mirror_w reference_mirror_l reference_mirror_nf reference_direct_nf
+        reference_share_nf reference_feed_nf reference_mirror_cascode_w
+        reference_mirror_cascode_l reference_load_w reference_load_l
+        reference_replica_w reference_replica_l reference_replica_nf reference_output_nf
+        reference_shunt_w reference_shunt_l reference_shunt_nf
+        reference_sense_w reference_sense_l reference_hold_w reference_hold_l
+        reference_kick_w reference_kick_l
+        reference_decap reference_decap_count reference_decap_side
     }
 }
 
 proc reference::title {lines text character} {
     upvar 1 $lines out
     lappend out $text [string repeat $character [string length $text]] ""
+}
+
+# gate area in um2 of each group of the cell, from the sizing table
+proc reference::areas {} {
+    set trim_fingers [expr {4 * ([sizing::value trim_base] * 2 + 7) + 2}]
+    set pmos [expr {[sizing::value reference_mirror_w] * [sizing::value reference_mirror_l]}]
+    set cascode [expr {[sizing::value reference_mirror_cascode_w] * [sizing::value reference_mirror_cascode_l]}]
+    set pmos_fingers [expr {[sizing::value reference_mirror_nf] * 2 + [sizing::value reference_feed_nf]}]
+    set replica [expr {[sizing::value reference_replica_w] * [sizing::value reference_replica_l]}]
+    return [list \
+        "Trim mirror, alf_mirror_n with its dummies" [expr {$trim_fingers * [sizing::value reference_trim_w] * [sizing::value reference_trim_l]}] \
+        "Trim cascodes" [expr {([sizing::value trim_base] * 2 + 7) * [sizing::value reference_cascode_w] * [sizing::value reference_cascode_l]}] \
+        "PMOS mirror, lower devices" [expr {$pmos_fingers * $pmos}] \
+        "PMOS mirror, cascodes" [expr {$pmos_fingers * $cascode}] \
+        "Replica and output device" [expr {([sizing::value reference_replica_nf] + [sizing::value reference_output_nf]) * $replica}]]
 }
 
 proc reference::document {results corners} {
@@ -446,21 +936,34 @@ proc reference::document {results corners} {
     variable tail
     variable ringing
     variable supplies
+    variable supply_budget
+    variable budget_code
+    variable room_condition
+    variable room_codes
+    variable mismatch_conditions
+    variable mismatch_codes
+    variable vrp_limit
+    variable feedback_limit
+    variable hand_factor
+    variable startup_bands
+    variable ramp
+    variable startup_stop
+    variable startup_step
     set ibias [sizing::value ibias]
     set lines {}
 
     lappend lines ".. Generated by make reference-study (tclsh study/reference_study.tcl). Not edited by hand." ""
     title lines "Reference" =
-    lappend lines "This section gives the trim law, the load drop and the settling of the reference cell alf_reference on schematic."
+    lappend lines "This section gives the trim law, the operating points, the load drop, the mismatch, the power-up and the settling of the reference cell alf_reference on schematic, and the mismatch of the feedback current IF of the input network alf_input."
     lappend lines "The cell makes VRP = IR x RR for the SC converter, with VRN on VSS, from the trim input current IREF of $ibias uA."
-    lappend lines "The trim mirror alf_mirror_n sets IR = IBIAS x 8/(8 + code). A PMOS mirror feeds IR to a replica, an NMOS diode over the resistor tile alf_res_hpo, and k x IR to a flipped voltage follower whose output device copies the replica's gate-source voltage, so that VRP sits at the replica's source."
-    lappend lines "Every transistor line carries the junction areas that the netlist writer gives it. The corners are those of the specification, each with its own resistor and capacitor corner swapped into the kit section of its transistors."
+    lappend lines "The trim mirror alf_mirror_n sets IR = IBIAS x 8/(8 + code). A PMOS mirror feeds IR to RR, the resistor tile alf_res_hpo, and a copy of it to a flipped voltage follower whose output device copies the gate-source voltage of a replica device standing on RR, so that VRP sits at RR's top."
+    lappend lines "Every transistor line carries the junction areas that the netlist writer gives it, and mult equal to m. The corners are those of the specification, each with its own resistor and capacitor corner swapped into the kit section of its transistors."
     lappend lines ""
 
     title lines "1 Cell" -
     lappend lines "The ports of the cell are listed in the following table." ""
     lappend lines [study::table {Port Direction Description} {
-        {IREF input "trim input current of IBIAS, into the diode of the trim mirror"}
+        {IREF input "trim input current of IBIAS, into the bias resistor above the trim mirror's gate"}
         {T0 input "trim bit of the leg of 1 unit, high switches the leg into the diode"}
         {T1 input "trim bit of the leg of 2 units"}
         {T2 input "trim bit of the leg of 4 units"}
@@ -468,39 +971,70 @@ proc reference::document {results corners} {
         {VDD supply "supply, also the n-well"}
         {VSS supply "ground, also VRN and the substrate"}
     }] ""
-    lappend lines "A higher code switches more trim units into the diode, lowers IR and VRP, and so raises the frequency. The sizes of the cell are listed in the following table, as the sizing script wrote them for this study." ""
+    lappend lines "A higher code switches more trim units into the diode, lowers IR and VRP, and so raises the frequency."
+    lappend lines "Every leg of the trim mirror, its reference leg included, stands under a cascode of one finger of [sizing::value reference_cascode_w] um by [sizing::value reference_cascode_l] um for each unit, so the cascodes run at one density and the lower devices of the diode side and of the output share one drain voltage whatever the code. The trim switches connect the cascodes of legs 1 to 3 to the gate. IREF enters through a bias resistor of three segments of the Rin tile, whose drop of about 0.24 V at tt puts the cascode gates above the mirror's gate and leaves the lower devices about 0.15 V of drain voltage."
+    lappend lines "Each PMOS mirror device is a lower device under a cascode of [sizing::value reference_mirror_cascode_w] um by [sizing::value reference_mirror_cascode_l] um a finger whose gate it shares, so the diode and its copies hold their lower devices at one drain voltage. Of the [sizing::value reference_mirror_nf] fingers that copy the diode into RR, [sizing::value reference_direct_nf] feed RR's top directly and [sizing::value reference_share_nf] feed the replica device, which stands on RR's top. RR carries all of them, and the pair that the replica's gate-source voltage squeezes at ss_cold and 1.08 V holds only a quarter of IR. The output device has the replica's density at the feed current of [sizing::value reference_feed_nf] fingers, and a load source of one [sizing::value reference_load_w] um by [sizing::value reference_load_l] um PMOS finger on the mirror's gate supplies VRP beside it, so that the SC converter's current needs no large feed. The shunt device sinks what the output device and the load source bring and the converter does not take."
+    lappend lines "The start-up kick is a PMOS device that pulls the trim mirror's gate up while a copy of the PMOS mirror carries less than a weak hold sink of [sizing::value reference_hold_w] um by [sizing::value reference_hold_l] um. Once the mirror runs, the copy lifts the kick's gate to VDD and the kick is off."
+    lappend lines "The sizes of the cell are listed in the following table, as the sizing script wrote them for this study." ""
     set rows {}
     foreach name $shown {
         lappend rows [list $name [sizing::value $name] [dict get $sizing::table $name unit]]
     }
     lappend lines [study::table {Name Value Unit} $rows] ""
-    lappend lines "The output leg of the trim mirror sinks IR straight from the diode of the PMOS mirror, whose drain voltage lies above that of the trim diode. The output device of the follower has k times the replica's fingers and is fed with k times its current, so both run at one density. The shunt device sinks what the output device brings to VRP and the converter does not take. "
+    lappend lines "The gate area of the cell's groups, from the sizes, is listed in the following table. Matching sets most of it, and section 7 gives the spread that it buys." ""
+    set rows {}
+    set total 0.0
+    foreach {name area} [areas] {
+        lappend rows [list $name [format %.0f $area]]
+        set total [expr {$total + $area}]
+    }
+    lappend rows [list Total [format %.0f $total]]
+    lappend lines [study::table {Group "Gate area (um2)"} $rows] ""
     set charge [expr {[sizing::value cap_feedback] * [sizing::value vref] / 1e3}]
-    lappend lines [format "The decoupling capacitor of %.0f fF holds VRP while the converter takes the charge of one transfer within some tens of ps. At the tt code that charge is Cf x VRP = %.1f fC, which steps VRP by %.1f mV, %.1f%% of it. A smaller capacitor brings the step towards the 5%% that the load drop allows, and a larger one lowers the ripple and costs area in proportion, while the average VRP is set by the follower's DC loop. The follower needs no compensation capacitor. A capacitor at X, tried in exploratory runs that the project does not keep, only raised the peak of the output impedance, and section 5 shows the settling without it." \
+    lappend lines [format "The decoupling capacitor of %.0f fF holds VRP while the converter takes the charge of one transfer within some tens of ps. At the tt code that charge is Cf x VRP = %.1f fC, which steps VRP by %.1f mV, %.1f%% of it, while the average VRP is set by the follower's DC loop. The follower needs no compensation capacitor, and section 9 shows the settling without one." \
         [sizing::value reference_decap] $charge [expr {1e3 * $charge / [sizing::value reference_decap]}] \
         [expr {1e5 * $charge / [sizing::value reference_decap] / [sizing::value vref]}]]
     lappend lines ""
 
-    set law [dict get $results law sink]
-    set replica_law [dict get $results law replica]
+    set trims [dict get $results trims]
     title lines "2 Trim law" -
-    lappend lines "IR is measured as the current of a 0 V bench source in series with the output leg of the trim mirror, between the leg and the PMOS diode. The replica current is measured the same way between the replica and RR. The cell has no port on these branches, so the DC benches run a copy of the written netlist with these sources, and a third one in the feed of the follower, spliced in. The copy is written to build/reference_study/alf_reference_probe.spice."
-    lappend lines [format "The tolerance is %.0f%% of IBIAS x 8/(8 + code). In an exploratory run that the project does not keep, the trim mirror with its output leg held at the drain voltage of the diode met the formula within 0.2%% at code 7, the code at which the switches carry the most current. The tolerance of 2%% leaves room for the trim switches and the mirror's own mismatch of drain voltage at a fixed code." [expr {100 * $tolerance}]]
+    lappend lines "IR is measured as the current of a 0 V bench source between the output cascode of the trim mirror and the PMOS diode. The replica current is measured the same way between RR and the node of the direct fingers and the replica device, so it holds the whole current of RR. The cell has no port on these branches, so the DC benches run a copy of the written netlist with these sources, and a third one in the feed of the follower, spliced in. The copy is written to build/reference_study/alf_reference_probe.spice."
+    lappend lines [format "IR and the replica current are judged against IBIAS x 8/(8 + code) within %.0f%% at every code and at each of the fourteen conditions. The worst code of each condition is listed in the following table." [expr {100 * $tolerance}]] ""
+    set rows {}
+    foreach vdd $supplies {
+        foreach corner $corners {
+            set name [dict get $corner name]
+            set key "$name $vdd"
+            set row [list $name $vdd]
+            foreach kind {sink replica} {
+                set entry [dict get $results law $kind conditions $key]
+                lappend row [dict get $entry worst_code] [percent [dict get $entry worst_error]] \
+                    [met [dict get $entry met]]
+            }
+            lappend rows $row
+        }
+    }
+    lappend lines [study::table {Corner "VDD (V)" "IR code" "IR error" "IR verdict" "Replica code" "Replica error" "Replica verdict"} $rows] ""
+    foreach {kind text} {sink IR replica "The replica current"} {
+        set law [dict get $results law $kind]
+        set worst [dict get $law worst]
+        lappend lines [format "%s %s the tolerance at every code and condition. Its worst error is %s, at %s, %s V, code %d." \
+            [string totitle $text 0 0] [expr {[dict get $law met] ? "meets" : "does not meet"}] \
+            [percent [dict get $worst error]] [dict get $worst corner] [dict get $worst vdd] [dict get $worst code]]
+    }
+    lappend lines ""
     lappend lines "IR at $law_condition V and every code is listed in the following table, with the replica current and VRP." ""
     set rows {}
-    set found [trim::by_code [dict get $results trims] {*}$law_condition]
-    foreach {code error} [dict get $law errors] {
+    set found [trim::by_code $trims {*}$law_condition]
+    foreach code $trim::codes {
         set row [dict get $found $code]
-        lappend rows [list $code [format %.3f [trim::formula $ibias $code]] \
-            [format %.3f [dict get $row sink_ua]] [percent $error] \
-            [format %.3f [dict get $row replica_ua]] [percent [dict get [dict get $replica_law errors] $code]] \
+        set wanted [trim::formula $ibias $code]
+        lappend rows [list $code [format %.3f $wanted] \
+            [format %.3f [dict get $row sink_ua]] [percent [expr {[dict get $row sink_ua] / $wanted - 1}]] \
+            [format %.3f [dict get $row replica_ua]] [percent [expr {[dict get $row replica_ua] / $wanted - 1}]] \
             [format %.2f [dict get $row vrp_mv]]]
     }
     lappend lines [study::table {Code "Formula (uA)" "IR (uA)" "IR error" "Replica (uA)" "Replica error" "VRP (mV)"} $rows] ""
-    lappend lines [format "IR %s the tolerance at every code. The worst code is %d, at %s. The replica current has its worst code at %d, at %s, and is reported beside IR and not judged." \
-        [expr {[dict get $law met] ? "meets" : "does not meet"}] [dict get $law worst_code] [percent [dict get $law worst_error]] \
-        [dict get $replica_law worst_code] [percent [dict get $replica_law worst_error]]]
-    lappend lines ""
     lappend lines [format "The trim range IR(code 0)/IR(code 7) at the two extreme corners is listed in the following table against 15/8 = %.4f, with the same tolerance. The range of the replica current and of VRP is reported beside it." [expr {15.0 / 8}]] ""
     set rows {}
     foreach condition $range_conditions {
@@ -513,20 +1047,12 @@ proc reference::document {results corners} {
         lappend rows $row
     }
     lappend lines [study::table {Corner "VDD (V)" "IR range" "Error" "Replica range" "Error" "VRP range" "Error" "IR verdict"} $rows] ""
-    set shortfall [tcl::mathfunc::min {*}[lmap condition $range_conditions {
-        dict get $results range $condition vrp_mv error
-    }]]
-    lappend lines [format "The range of VRP, which is what the converter sees, falls short of 15/8 by up to %.1f%%." \
-        [expr {-100.0 * $shortfall}]]
-    lappend lines "The replica current falls short of IR at low codes because the PMOS mirror's diode and the replica's feed device see different source-drain voltages. The diode sits at its own gate-source voltage, and the feed device at VDD less the replica's gate, which follows IR x RR. At code 0 the feed device has the least room and the replica current is lowest against IR."
-    lappend lines ""
-
-    lappend lines "The errors of IR and of the replica current against the formula at codes 0, 3 and 7 at every condition are listed in the following table, with VRP. They are reported and not judged." ""
+    lappend lines "The errors of IR and of the replica current at codes 0, 3 and 7 at every condition are listed in the following table, with VRP and its departure from the replica current times the RR of the condition's code 3 operating point." ""
     set rows {}
     foreach vdd $supplies {
         foreach corner $corners {
             set name [dict get $corner name]
-            set found [trim::by_code [dict get $results trims] $name $vdd]
+            set found [trim::by_code $trims $name $vdd]
             set row [list $name $vdd]
             foreach code $current_codes {
                 set wanted [trim::formula $ibias $code]
@@ -543,11 +1069,38 @@ proc reference::document {results corners} {
         lappend header "IR $code" "Replica $code" "VRP $code (mV)"
     }
     lappend lines [study::table $header $rows] ""
-    lappend lines "The output leg of the trim mirror sits at the drain voltage of the PMOS diode, which rises as IR falls, while the trim diode's own voltage falls as the code adds units to it. The leg's drain voltage therefore moves away from the diode's with the code, and IR runs high by more at the higher codes. The cold corners and the lower supply show the largest errors of the replica current, where the PMOS mirror's diode takes more of the supply and leaves the replica's feed device the least room."
+
+    title lines "3 Operating points" -
+    lappend lines "The room of each transistor of the cell at $room_condition V, its drain-source voltage less its saturation voltage as ngspice gives them, is listed in the following table at codes [join $room_codes { and }], where IR is largest and least. The lower devices of the self-cascoded pairs and of the trim mirror work at small drain voltages by design, and the matching of their drain voltages rather than their room sets the law of section 2." ""
+    set rows {}
+    set first [lindex $room_codes 0]
+    foreach entry [dict get $results rooms $first] {
+        set device [dict get $entry device]
+        set row [list [string range $device 5 end]]
+        foreach code $room_codes {
+            set other [lsearch -inline -exact -index 1 [dict get $results rooms $code] $device]
+            lappend row [format %.3f [dict get $other vds]] [format %.3f [dict get $other vdsat]] \
+                [format %+.3f [dict get $other room]]
+        }
+        lappend rows $row
+    }
+    set header {Device}
+    foreach code $room_codes {
+        lappend header "Vds $code (V)" "Vdsat $code (V)" "Room $code (V)"
+    }
+    lappend lines [study::table $header $rows] ""
+    set pins [lmap condition [dict keys [dict get $results currents]] {
+        dict get $results currents $condition 0 iref
+    }]
+    set rooms [lmap condition [dict keys [dict get $results currents]] {
+        expr {[lindex $condition 1] - [dict get $results currents $condition 0 iref]}
+    }]
+    lappend lines [format "IREF's pin sits between %.3f and %.3f V over the fourteen conditions at code 0, so the bias mirror that feeds it from VDD keeps at least %.3f V." \
+        [tcl::mathfunc::min {*}$pins] [tcl::mathfunc::max {*}$pins] [tcl::mathfunc::min {*}$rooms]]
     lappend lines ""
 
     set drop [dict get $results drop]
-    title lines "3 Load drop and output resistance" -
+    title lines "4 Load drop and output resistance" -
     lappend lines [format "A bench sink draws %g uA from VRP, the largest current of the SC converter at the top of the control range, and the DC operating point is compared with the one with no load at every code, at the seven corners and at both supplies. VRP - VRN may move by no more than %.0f%%. The output resistance is the move over the load current, and its bound, VRP/(20 x %g uA), is the resistance at which the move would reach %.0f%%." \
         $load [expr {100 * $drop_limit}] $load [expr {100 * $drop_limit}]]
     set levels [lmap row [dict get $results loads] {dict get $row vrp_open_mv}]
@@ -581,8 +1134,8 @@ proc reference::document {results corners} {
         [dict get $largest code] [expr {1e3 * [dict get $largest bound]}]]
     lappend lines ""
 
-    title lines "4 Currents" -
-    lappend lines "The currents at $law_condition V with no load are listed in the following table. The feed is the current that the PMOS mirror gives the follower, which the output device carries and the shunt device sinks when the converter takes nothing. The supply current is that of the VDD port and leaves out IREF." ""
+    title lines "5 Currents" -
+    lappend lines "The currents at $law_condition V with no load are listed in the following table. The feed is the current that the PMOS mirror gives the follower's output device. The supply current is that of the VDD port and leaves out IREF, which the block's bias mirrors supply." ""
     set rows {}
     foreach code $current_codes {
         set current [dict get $results currents $law_condition $code]
@@ -590,8 +1143,100 @@ proc reference::document {results corners} {
             [format %.2f [dict get $current feed]] [format %.1f [dict get $current supply]]]
     }
     lappend lines [study::table {Code "IR (uA)" "Replica (uA)" "Feed (uA)" "Supply (uA)"} $rows] ""
+    set supply [supply $results]
+    set largest {}
+    dict for {condition codes} [dict get $results currents] {
+        dict for {code current} $codes {
+            if {$largest eq "" || [dict get $current supply] > [lindex $largest 0]} {
+                set largest [list [dict get $current supply] $condition $code]
+            }
+        }
+    }
+    lappend lines [format "At tt, 1.2 V and code %d, the tt code, the cell draws %.1f uA against the %g uA that the modulator's plan gives the reference, so the budget is %s. The largest supply current over all codes and conditions is %.1f uA, at %s V, code %d." \
+        $budget_code $supply $supply_budget [expr {$supply <= $supply_budget ? "met" : "unmet"}] \
+        [lindex $largest 0] [lindex $largest 1] [lindex $largest 2]]
+    lappend lines ""
 
-    title lines "5 Settling under the SC load" -
+    title lines "6 Feedback current of the input network" -
+    set wanted [sizing::value current_feedback]
+    lappend lines [format "IF is measured on alf_input with both summing nodes and both envelope inputs held at the summing-node level of %g V, so that the input resistors carry nothing. The sources that hold XA and XB take the common-mode sinks and IF, and IF is half the difference of their currents, which also holds the mismatch of the two common-mode sinks. IF at every condition is listed in the following table against the design value of %.3f uA. It is reported and not judged." [sizing::value input_level] $wanted] ""
+    set rows {}
+    foreach vdd $supplies {
+        foreach corner $corners {
+            set name [dict get $corner name]
+            set value [dict get $results feedback [list $name $vdd]]
+            lappend rows [list $name $vdd [format %.3f $value] [percent [expr {$value / $wanted - 1}]]]
+        }
+    }
+    lappend lines [study::table {Corner "VDD (V)" "IF (uA)" Error} $rows] ""
+
+    title lines "7 Mismatch" -
+    lappend lines [format "The reference and the input network run %d fixed seeds each, 1 to %d, at %s, with the kit's mismatch sections of the corner's process and the corner's resistor and capacitor. The kit draws a threshold offset for each transistor line and a sheet offset for each resistor segment, scaled by one over the square root of the device's area times mult. The samples are written to doc/reference_mismatch.csv, which the sizing report reads. The spread of VRP, IR and the replica current at codes %s and of IF is listed in the following table. VRP is judged against %.0f%% and IF against %.0f%%." \
+        [llength $mismatch::seeds] [llength $mismatch::seeds] \
+        [join [lmap condition $mismatch_conditions {string cat [lindex $condition 0] ", " [lindex $condition 1] " V"}] { and }] \
+        [join $mismatch_codes {, }] [expr {100 * $vrp_limit}] [expr {100 * $feedback_limit}]] ""
+    set rows {}
+    foreach condition $mismatch_conditions {
+        set spreads [dict get $results spreads $condition]
+        foreach code $mismatch_codes {
+            set row [list {*}$condition $code]
+            foreach figure [list vrp_mv_$code ir_ua_$code replica_ua_$code] {
+                set spread [dict get $spreads $figure]
+                lappend row [format %.3f [dict get $spread mean]] [format %.2f%% [expr {100 * [dict get $spread relative]}]]
+            }
+            lappend rows $row
+        }
+        set spread [dict get $spreads if_ua]
+        lappend rows [list {*}$condition IF - - - - - - [format "%.3f uA" [dict get $spread mean]] \
+            [format %.2f%% [expr {100 * [dict get $spread relative]}]]]
+    }
+    set rows [lmap row $rows {
+        if {[llength $row] == 9} { lappend row - - }
+        set row
+    }]
+    lappend lines [study::table {Corner "VDD (V)" Code "VRP (mV)" "VRP sigma" "IR (uA)" "IR sigma" "Replica (uA)" "Replica sigma" "IF" "IF sigma"} $rows] ""
+    lappend lines [format "The hand figure of the spread at %s V takes the gm/Id of the trim mirror, the PMOS mirror, the feed and the output device from their operating points and the kit's matching constants of the lvt nfet, the lvt pfet and res_high_po. The trim ratio sets IR, the PMOS mirror adds to the replica current, and VRP adds the offset of the replica device against the output device, the output device's density through the feed, and RR. It is listed in the following table beside the samples." $law_condition] ""
+    set rows {}
+    set ratios {}
+    set spreads [dict get $results spreads $law_condition]
+    foreach code $mismatch_codes {
+        set hand [dict get $results hand $code]
+        set row [list $code]
+        foreach {figure key} [list ir_ua_$code ir replica_ua_$code replica vrp_mv_$code vrp] {
+            set sampled [dict get $spreads $figure relative]
+            lappend row [format %.2f%% [expr {100 * [dict get $hand $key]}]] [format %.2f%% [expr {100 * $sampled}]]
+            lappend ratios [expr {$sampled / [dict get $hand $key]}]
+        }
+        lappend rows $row
+    }
+    lappend lines [study::table {Code "IR hand" "IR samples" "Replica hand" "Replica samples" "VRP hand" "VRP samples"} $rows] ""
+    set least [tcl::mathfunc::min {*}$ratios]
+    set greatest [tcl::mathfunc::max {*}$ratios]
+    lappend lines [format "The samples lie between %.2f and %.2f times the hand figure, %s the factor of %g that the test of the hand figure allows." \
+        $least $greatest [expr {$greatest <= $hand_factor && $least >= 1.0 / $hand_factor ? "within" : "outside"}] $hand_factor]
+    lappend lines "Sixteen samples give the sigma to about 18%, one standard error, so a sample spread close to its limit is no margin."
+    lappend lines ""
+
+    title lines "8 Power-up" -
+    lappend lines [format "VDD and the source of IREF ramp from 0 to their final value in %g ns, with the trim bits following VDD, and the transient runs for %g ns with a largest step of %g ns. The time is counted from VDD at 90%% of its final value until VRP stays within each band of its DC value at the same code and condition. The results are listed in the following table." \
+        $ramp $startup_stop $startup_step] ""
+    set rows {}
+    dict for {key startup} [dict get $results startup] {
+        set row [list {*}$key [format %.2f [expr {1e3 * [dict get $startup final]}]]]
+        foreach time [dict get $startup times] {
+            lappend row [format %.0f $time]
+        }
+        lappend rows $row
+    }
+    set header {Corner "VDD (V)" Code "VRP (mV)"}
+    foreach band $startup_bands {
+        lappend header "Within [format %g [expr {100 * $band}]]% (ns)"
+    }
+    lappend lines [study::table $header $rows] ""
+    lappend lines "The gates of the matched mirrors hold about ten times the capacitance of the first cell's, and IR alone would charge the PMOS gates in about a microsecond. The kick brings the trim mirror up within some tens of ns, and the rest is the settling of the PMOS mirror's gate, whose time constant is its capacitance over the diode's gm."
+    lappend lines ""
+
+    title lines "9 Settling under the SC load" -
     lappend lines [format "Two bench capacitors of %g fF take turns, each charged from 0 V to VRP through a switch of %g um by %g um in one half period at %g MHz and emptied to ground in the next, so the load draws the charge of one capacitor every half period. The phases leave a gap of %g ps between them, within the range of gaps that the ring study measures. The transient starts from the operating point, the load starts at %g ns and the run stops at %g ns, with a largest step of %g ps." \
         $cap_load [sizing::value switch_w] [sizing::value switch_l] $frequency $gap $start $stop $step]
     lappend lines [format "VRP is averaged over each whole period of the load. The settled value is the mean of the last %d periods, the dip is the deepest period under it, and the overshoot is the highest period after the dip, over the settled value. The response settles without ringing when the overshoot stays within %.0f%% of the dip. The ripple is the peak-to-peak VRP over the last %d periods and the average is taken over the same periods, against the DC value before the load starts." \
@@ -610,10 +1255,13 @@ proc reference::document {results corners} {
     lappend lines "The dip is the start of the load, which the follower takes up within some tens of ns, not a ripple of the running converter."
     lappend lines ""
 
-    title lines "6 Runs" -
-    lappend lines [format "The study ran %d ngspice runs, %d at a time with one thread each: one DC run at each of the fourteen conditions, which holds the 16 operating points of its eight codes, and %d transients. The tables that the judgements read are written to build/reference_study/trim.csv and load.csv." \
-        [dict get $results runs] [dict get $results jobs] [dict size [dict get $results settle]]]
-    lappend lines "The study does not run the cell with the SC converter, the ring or the loop, does not run mismatch, and has no extraction of a layout, because the cell has none yet. The trim law is judged at tt and the range at ss_hot and ff_cold, each at 1.2 V. The transients run at tt, 1.2 V and at ss_cold, 1.08 V only."
+    title lines "10 Runs" -
+    set runs [dict get $results runs]
+    lappend lines [format "The study ran %d ngspice runs, %d at a time with one thread each, in %d s: %d DC runs, one of the reference and one of the input network at each of the fourteen conditions, the reference's run holding the 16 operating points of its eight codes, %d mismatch runs, %d power-up transients and %d settling transients. The tables that the judgements read are written to build/reference_study/trim.csv and load.csv, and the trim table also to doc/reference.csv, which the sizing report reads." \
+        [expr {[dict get $runs dc] + [dict get $runs mismatch] + [dict get $runs startup] + [dict get $runs settle]}] \
+        [dict get $results jobs] [dict get $results seconds] [dict get $runs dc] [dict get $runs mismatch] \
+        [dict get $runs startup] [dict get $runs settle]]
+    lappend lines "The study does not run the cell with the SC converter, the ring or the loop, and has no extraction of a layout, because the cell has none yet. The bias mirrors that feed IREF and IB are ideal sources here, so their own mismatch is not in the spread of section 7. The transients run at tt, 1.2 V and at ss_cold, 1.08 V only."
     return "[join $lines \n]\n"
 }
 

@@ -158,6 +158,50 @@ proc trim::range {rows corner vdd tolerance name} {
     return [dict create ratio $ratio wanted $wanted error $error met [expr {abs($error) <= $tolerance}]]
 }
 
+# The first condition of the list, then the lower code, wins a tie for the
+# worst, whatever the row order.
+proc trim::errors {rows conditions ibias tolerance name} {
+    variable codes
+    if {$name ni {sink_ua replica_ua}} {
+        error "$name is not a current of the trim law, sink_ua or replica_ua"
+    }
+    if {[llength $conditions] == 0} {
+        error "no condition was given for the trim errors"
+    }
+    set judged  {}
+    set summary {}
+    set worst   {}
+    set count   0
+    foreach condition $conditions {
+        lassign $condition corner vdd
+        foreach earlier $judged {
+            if {[lindex $earlier 0] eq $corner && [lindex $earlier 1] == $vdd} {
+                error "$corner $vdd V is given twice in the conditions"
+            }
+        }
+        lappend judged $condition
+
+        # worst code of the condition
+        set law   [law $rows $corner $vdd $ibias $tolerance $name]
+        set code  [dict get $law worst_code]
+        set error [dict get $law worst_error]
+        dict set summary "$corner $vdd" [dict create worst_code $code worst_error $error \
+            met [dict get $law met]]
+        if {$worst eq "" || abs($error) > abs([dict get $worst error])} {
+            set worst [dict create corner $corner vdd $vdd code $code error $error]
+        }
+        incr count [llength $codes]
+    }
+
+    # coverage
+    set extra [expr {[llength $rows] - $count}]
+    if {$extra > 0} {
+        error "the trim table holds $extra rows outside the conditions judged"
+    }
+    return [dict create met [expr {abs([dict get $worst error]) <= $tolerance}] \
+        worst $worst conditions $summary]
+}
+
 # ------------------------------------------------------------------------------
 # Load drop
 # ------------------------------------------------------------------------------

@@ -251,11 +251,11 @@ test reference_probe_copy_splices_each_branch {
     set copy [reference::probe_copy [written_reference]]
     foreach expected {
         {^\.subckt alf_reference_probe IREF T0 T1 T2 VRP VDD VSS$}
-        {^XTRIM IREF LEG1 LEG2 LEG3 PG_PROBE VSS VSS alf_mirror_n$}
+        {^XCO PG_PROBE IREF MOUT VSS sky130_fd_pr__nfet_01v8_lvt }
         {^VSINK\s+PG PG_PROBE\s+0$}
         {^XRR RP_PROBE VSS VSS alf_res_hpo$}
         {^VREPLICA\s+RP RP_PROBE\s+0$}
-        {^XPF X_PROBE PG VDD VDD }
+        {^XPFC X_PROBE PG DF VDD }
         {^VFEED\s+X_PROBE X\s+0$}
     } {
         if {![regexp -line -- $expected $copy]} {
@@ -330,5 +330,100 @@ test reference_trim_law_of_the_cell_at_tt {
     set law [trim::law [trim::read $path trim] tt 1.2 [sizing::value ibias] 0.02 sink_ua]
     if {![dict get $law met]} {
         error "code [dict get $law worst_code] is off by [dict get $law worst_error]"
+    }
+}
+
+# The same run at the two ends of the corners, where the PMOS mirror has the
+# least room and where the cascodes' drain voltages differ most.
+test reference_trim_law_of_the_cell_at_the_extremes {
+    sizing::evaluate
+    set corners [study::corners [file join $::root signoff pfm.limits.toml]]
+    set base [file join $::root build reference_study test_extremes]
+    file delete -force $base
+    set conditions {{ss_cold 1.08} {ff_hot 1.2}}
+    lassign [reference::dc $corners $conditions 2 $base] trim_rows
+    set path [file join $base trim.csv]
+    reference::csv $path [dict get $trim::tables trim] $trim_rows
+    set rows [trim::read $path trim]
+    foreach name {sink_ua replica_ua} {
+        set law [trim::errors $rows $conditions [sizing::value ibias] 0.02 $name]
+        if {![dict get $law met]} {
+            error "$name misses at [dict get $law worst]"
+        }
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Power-up
+# ------------------------------------------------------------------------------
+
+proc startup_case {name} {
+    return [file join $::tests_dir cases $name]
+}
+
+# VRP is 0 V to 190 ns, 0.19 V to 290 ns and 0.2 V after, so the last
+# sample outside 1% of 0.2 V is at 290 ns, 200 ns after VDD at 90%.
+test startup_settle_after_a_step {
+    set time [reference::settle_time [startup_case startup_step.txt] 0.2 0.01 90]
+    expect_near "settle time" $time 200
+}
+
+# One sample at 500 ns sits 0.99% or 1.01% over 0.2 V, the rest as above.
+test startup_settle_just_inside_the_band {
+    set time [reference::settle_time [startup_case startup_inside.txt] 0.2 0.01 90]
+    expect_near "settle time" $time 200
+}
+test startup_settle_just_past_the_band {
+    set time [reference::settle_time [startup_case startup_past.txt] 0.2 0.01 90]
+    expect_near "settle time" $time 410
+}
+
+# Excursions of 2% over at 400 ns and 2% under at 600 ns, and the reverse.
+# The later one decides in either order.
+test startup_settle_takes_the_last_excursion_over_then_under {
+    set time [reference::settle_time [startup_case startup_over_under.txt] 0.2 0.01 90]
+    expect_near "settle time" $time 510
+}
+test startup_settle_takes_the_last_excursion_under_then_over {
+    set time [reference::settle_time [startup_case startup_under_over.txt] 0.2 0.01 90]
+    expect_near "settle time" $time 510
+}
+
+test startup_settle_refuses_a_run_that_ends_outside {
+    expect_error {reference::settle_time [startup_case startup_unsettled.txt] 0.2 0.01 90} \
+        "VRP ends outside 1% of 0.2 V in *, so it has not settled"
+}
+test startup_settle_refuses_a_garbled_sample {
+    expect_error {reference::settle_time [startup_case startup_garbled.txt] 0.2 0.01 90} \
+        "*startup_garbled.txt line 12 is '1.1e-07 0.1q9', not two numbers"
+}
+test startup_settle_refuses_a_missing_file {
+    expect_error {reference::settle_time [startup_case startup_none.txt] 0.2 0.01 90} \
+        "*startup_none.txt is missing, so its run printed nothing"
+}
+
+# ------------------------------------------------------------------------------
+# Mismatch against the hand figure
+# ------------------------------------------------------------------------------
+
+# The hand figure takes gm/Id from one DC run of the written cell at tt,
+# 1.2 V and the kit's matching constants, and the samples are those that the
+# study wrote. The two agree within a factor of 1.5 at codes 0, 3 and 7.
+test reference_mismatch_against_the_hand_figure {
+    sizing::evaluate
+    set corners [study::corners [file join $::root signoff pfm.limits.toml]]
+    set base [file join $::root build reference_study test_hand]
+    file delete -force $base
+    lassign [reference::dc $corners {{tt 1.2}} 1 $base] trim_rows load_rows currents rooms hands
+    set samples [mismatch::samples [file join $::root doc reference_mismatch.csv]]
+    set constants [reference::constants]
+    foreach code {0 3 7} row [lmap code {0 3 7} {lsearch -inline -index 2 $trim_rows $code}] {
+        set hand [reference::hand_sigma [dict get $hands $code] $code [lindex $row 5] $constants]
+        set spread [mismatch::statistics $samples reference tt 1.2 vrp_mv_$code $mismatch::seeds]
+        set ratio [expr {[dict get $spread relative] / [dict get $hand vrp]}]
+        if {$ratio > 1.5 || $ratio < 1 / 1.5} {
+            error "code $code: samples give [format %.2f%% [expr {100 * [dict get $spread relative]}]],\
+                hand [format %.2f%% [expr {100 * [dict get $hand vrp]}]]"
+        }
     }
 }

@@ -87,6 +87,15 @@ test mirror_zero_weight {
     expect_error {tiles::check alf_mirror_n [dict replace $mirror LEGS {11 0 2}]} \
         "alf_mirror_n: parameter LEGS = {11 0 2} holds 0, which is not a whole weight*"
 }
+test mirror_diode_flag_of_two {
+    expect_error {tiles::check alf_mirror_n [dict replace $mirror DIODE 2]} \
+        "alf_mirror_n: parameter DIODE = 2 is neither 0 nor 1"
+}
+test mirror_open_reference_leg_pins {
+    expect_equal "pins" [tiles::pins alf_mirror_n [dict replace $mirror DIODE 0]] \
+        {G D0 D1 D2 D3 D4 S B}
+    expect_equal "pins" [tiles::pins alf_mirror_n $mirror] {G D1 D2 D3 D4 S B}
+}
 test mirror_garbled_weight {
     expect_error {tiles::check alf_mirror_p [dict replace $mirror LEGS {2 1.5}]} \
         "alf_mirror_p: parameter LEGS = {2 1.5} holds 1.5, which is not a whole weight*"
@@ -260,10 +269,16 @@ test pair_p_extracts_six_units_each {
         sky130_fd_pr__pfet_01v8_lvt 0.84 0.35] {GA/DA 12 GB/DB 12 B/S 2}
 }
 
-# Four fingers for each unit of weight, the reference leg on G.
+# Four fingers for each unit of weight, the reference leg on G. The build
+# merges these parameters over the sizing table's, so DIODE is given.
 test mirror_n_extracts_trim_legs {
-    expect_fingers [extracted_fingers alf_mirror_n {W 0.5 L 0.35 LEGS {3 1 2 4 3}} \
+    expect_fingers [extracted_fingers alf_mirror_n {W 0.5 L 0.35 LEGS {3 1 2 4 3} DIODE 1} \
         sky130_fd_pr__nfet_01v8_lvt 0.5 0.35] {G/G 12 G/D1 4 G/D2 8 G/D3 16 G/D4 12 B/S 2}
+}
+# With DIODE 0 the reference leg drains to its own pin D0.
+test mirror_n_extracts_an_open_reference_leg {
+    expect_fingers [extracted_fingers alf_mirror_n {W 0.5 L 0.35 LEGS {3 1 2 4 3} DIODE 0} \
+        sky130_fd_pr__nfet_01v8_lvt 0.5 0.35] {G/D0 12 G/D1 4 G/D2 8 G/D3 16 G/D4 12 B/S 2}
 }
 test mirror_p_extracts_two_legs {
     expect_fingers [extracted_fingers alf_mirror_p {W 2.0 L 0.5 LEGS {1 2}} \

@@ -117,3 +117,46 @@ write_case load_garbled.csv $load_header $rows
 
 set rows [load {}]
 write_case load_missing_row.csv $load_header [lreplace $rows 3 3]
+
+# ------------------------------------------------------------------------------
+# Error tables
+# ------------------------------------------------------------------------------
+
+# Trim law at every corner and supply, each move given as a condition and
+# code with its relative error
+proc conditions_table {moves} {
+    global corners supplies
+    set rows {}
+    foreach vdd $supplies {
+        foreach corner $corners {
+            set errors {}
+            dict for {key error} $moves {
+                lassign $key moved_corner moved_vdd code
+                if {$moved_corner eq $corner && $moved_vdd eq $vdd} {
+                    dict set errors $code $error
+                }
+            }
+            lappend rows {*}[law $corner $vdd $errors]
+        }
+    }
+    return $rows
+}
+
+write_case errors_inside.csv $trim_header [conditions_table {{ss_cold 1.08 5} 0.019}]
+write_case errors_past.csv   $trim_header [conditions_table {{ss_cold 1.08 5} 0.021}]
+
+set rows [conditions_table {{tt_hot 1.2 1} -0.018 {ff_cold 1.08 6} 0.015}]
+write_case errors_worst_ab.csv $trim_header $rows
+write_case errors_worst_ba.csv $trim_header [lreverse $rows]
+write_case errors_worst_swap.csv $trim_header \
+    [conditions_table {{tt_hot 1.2 1} -0.015 {ff_cold 1.08 6} 0.018}]
+
+# ff_hot 1.08 holds the last eight rows
+set rows [conditions_table {}]
+write_case errors_missing_condition.csv $trim_header [lrange $rows 0 end-8]
+write_case errors_extra_condition.csv $trim_header [concat $rows [law ff_hot 1.32 {}]]
+
+# ss_hot 1.2 code 2 has its replica current typed with a letter o, on line 37
+set rows [conditions_table {}]
+lset rows 34 4 8.0o0000
+write_case errors_garbled.csv $trim_header $rows

@@ -69,7 +69,7 @@ The tiles drawn so far are listed in the following table. Their parameters come 
 | alf_finger_p    | pfet_01v8_lvt            | D G S B               | the same in n-well, in an n-well tap ring                        |
 | alf_pair_abba_n | nfet_01v8_lvt            | DA DB GA GB S B       | devices A and B of U units each in ABBA order, common source, end dummies, guard ring |
 | alf_pair_abba_p | pfet_01v8_lvt            | DA DB GA GB S B       | the same in n-well                                              |
-| alf_mirror_n    | nfet_01v8_lvt            | G D1 to D4 S B        | diode-connected reference leg and four output legs of the weights in LEGS, interdigitated about the centre, end dummies, guard ring |
+| alf_mirror_n    | nfet_01v8_lvt            | G D0 to D4 S B        | reference leg and four output legs of the weights in LEGS, each on its own drain pin, interdigitated about the centre, end dummies, guard ring |
 | alf_mirror_p    | pfet_01v8_lvt            | G D1 to D3 S B        | the same in n-well with three output legs                       |
 | alf_xpair_n     | nfet_01v8_lvt            | DA DB S B             | cross-coupled keeper pair, each gate on the other drain, U units each in ABBA order, end dummies, guard ring |
 | alf_xpair_p     | pfet_01v8_lvt            | DA DB S B             | the same in n-well                                              |
@@ -84,7 +84,7 @@ The follower tile holds three gate nets, which two poly buses cannot carry. Each
 
 The resistor tile draws its segments side by side, each a body of W by L between two contact heads of 2.16 um. Series straps on li join neighbouring heads, alternately at the top and at the bottom, and PLUS and MINUS are met1 pads beyond the first and last heads of the chain. Magic extracts each segment as the kit's fixed-width model, such as sky130_fd_pr__res_high_po_0p69, with l of L + 0.16 um, the span between its contact slots. The netlist has one line for each segment at that l, written by the generator because their count follows N.
 
-The pair has 2U fingers in each device. A mirror leg of weight w has w units on each side of the centre, which is 4w fingers, so that two legs of odd weight can both be centred. The trim mirror has a reference leg of B = 8 units, legs of 1, 2 and 4 units and an output leg of 8 units, so LEGS of alf_mirror_n is {8 1 2 4 8}. The resistor tile alf_res_hpo is sized from Rin, four segments of 15.7 um at W 0.69 um.
+The pair has 2U fingers in each device. A mirror leg of weight w has w units on each side of the centre, which is 4w fingers, so that two legs of odd weight can both be centred. The reference leg of a mirror is diode-connected unless DIODE is 0, when its drain is the pin D0, as in alf_mirror_n, where a cascode outside holds it. The trim mirror has a reference leg of B = 8 units, legs of 1, 2 and 4 units and an output leg of 8 units, so LEGS of alf_mirror_n is {8 1 2 4 8}. The resistor tile alf_res_hpo is sized from Rin, four segments of 15.7 um at W 0.69 um.
 
 The generators refuse a finger length under 0.35 um, a follower length outside 0.5 to 0.9 um, a resistor length under 0.5 um or a resistor width that is not one of the kit's widths, a segment count under 1, a finger width under 0.42 um, an odd finger count, an odd unit count in a pair or in the followers, a mirror with fewer than two legs or a weight that is not a whole number of 1 or more, a missing or non-numeric parameter, and a kit that is not installed. The dummies hold their gates on the body pin B and share the end source regions. The netlist writer refuses a netlist whose ports differ from the pins of its tile.
 
@@ -122,9 +122,9 @@ The device figures come from `make characterise`, which runs `sizing/characteris
 
 The drain capacitance of an off device is averaged over a swing of the whole supply and split in two figures per um of width. cjd is what the drain area and perimeter of an inner finger add, and cdo is what a device with no drain area already has, its gate-drain overlap and the junction along its gate edge, which the models take from W alone.
 
-`make sizing` prints, at every corner, x, the trim code that brings the centre nearest to 475 MHz, the centre frequency at that code, both band edges, the coverage margin and the reach ratio, the top of the band against the ring's frequency at IMIN + IT at 1.08 V. A margin under 25 MHz is unmet. It then judges the band bound at every corner at 1.2 V and 1.08 V, prints the report of the bound check, and prints the loop gain at both band edges at every condition with its spread and crossover range.
+`make sizing` prints, at every condition, x, the trim code that brings the centre nearest to 475 MHz, the VRP of the reference study at that code, the centre frequency, both band edges, the coverage margin and the reach ratio, the top of the band against the ring's frequency at IMIN + IT at the condition's supply. A margin under 25 MHz is unmet. It then prints the mismatch budget, the sigma of fc at ss_hot 1.08 V from the reference study's samples of VRP and IF and the kit's matching constants of Rin and Cf, which is unmet past a third of the least coverage margin at ss, 1.08 V. It judges the band bound at every corner at 1.2 V and 1.08 V, prints the report of the bound check, and prints the loop gain at both band edges at every condition with its spread and crossover range.
 
-The centre frequency is IF/(2 (Cf + Cp/2)(VRP - VRN)). It moves as 1/RR with the characterised sheet resistance, as Cf with the characterised MIM capacitance, and as (8 + code)/(8 + 3) with the trim code. Cp is the drain junction of the two switches on each plate of Cf, which the converter study measures as a gain of the transfer. The band bound is met when, at the best code, fc x (1 + x) is at most 0.97 x f(IMIN + IT) and f(IMIN) is at most 0.95 x fc x (1 - x).
+The centre frequency is IF/(2 (Cf + Cp/2)(VRP - VRN)). It moves as 1/VRP with the VRP that the reference study measures at the condition and code, which holds the characterised sheet resistance of RR, and as Cf with the characterised MIM capacitance. The loop gain still takes the code and VRP of the formula, in which VRP moves as 1/RR and as (8 + code)/(8 + 3) with the trim code. Cp is the drain junction of the two switches on each plate of Cf, which the converter study measures as a gain of the transfer. The band bound is met when, at the best code, fc x (1 + x) is at most 0.97 x f(IMIN + IT) and f(IMIN) is at most 0.95 x fc x (1 - x).
 
 The loop gain at a condition and band edge is dIS/dV x df/dIS x 2 (Cf + Cp/2)(VRP - VRN)/CI, with the corner's best code. dIS/dV comes from the control stage study, df/dIS from the ring study, and Cf and CI are MIM plates at the capacitor corner. The gain is printed as the crossover frequency of the loop, that product over 2 pi. The spread, the largest over the least crossover, is unmet above 2, and the largest crossover is unmet above a twelfth of the lowest band frequency at the best codes.
 
@@ -206,14 +206,14 @@ The reference cell `alf_reference` in `netlists/alf_reference.spice` makes VRP =
 
 | Port      | Direction | Description                                                        |
 |-----------|-----------|--------------------------------------------------------------------|
-| IREF      | input     | trim input current of 10 uA, into the diode of the trim mirror      |
+| IREF      | input     | trim input current of 10 uA, into the bias resistor above the trim mirror's gate |
 | T0 to T2  | input     | static trim bits of the legs of 1, 2 and 4 units; high switches a leg into the diode |
 | VRP       | output    | reference voltage IR x RR over VSS                                  |
 | VDD, VSS  | supply    | supply and ground; VSS is also VRN                                  |
 
-IREF enters the diode of the trim mirror tile alf_mirror_n, whose legs of 1, 2 and 4 units are switched into the diode by the trim bits, so IR = IBIAS x 8/(8 + code) and a higher code raises the frequency. The output leg sinks IR from the diode of a PMOS mirror, which feeds IR to a replica, an lvt diode over the resistor tile alf_res_hpo, and five times IR to a flipped voltage follower. The follower's output device has five times the replica's fingers, so its gate-source voltage cancels the replica's, and a shunt device absorbs the converter's current. A MIM capacitor of 2 pF, four plates, holds VRP while the converter takes the charge of one transfer. The sizes are the `reference_` rows of the sizing table.
+IREF crosses a bias resistor of three Rin segments into the gate of the trim mirror tile alf_mirror_n, whose legs of 1, 2 and 4 units are switched into the diode by the trim bits, so IR = IBIAS x 8/(8 + code) and a higher code raises the frequency. Every leg stands under a cascode of one finger a unit with its gate on IREF, so all lower devices share one drain voltage. The output cascode sinks IR from the diode of a PMOS mirror whose devices are each a lower device under a cascode on the same gate. Six of its eight copy fingers feed RR, the resistor tile alf_res_hpo, and two feed a replica device standing on RR's top, so RR carries IR. Sixteen fingers feed a flipped voltage follower whose output device has the replica's density, so its gate-source voltage cancels the replica's, and a load source on the PMOS gate and a shunt device carry the converter's current. A start-up kick pulls the trim mirror's gate up until a copy of the PMOS mirror conducts. A MIM capacitor of 2 pF, four plates, holds VRP while the converter takes the charge of one transfer. The sizes are the `reference_` rows of the sizing table.
 
-The reference study, `make reference-study`, runs `study/reference_study.tcl`. It runs one DC run at each of the fourteen conditions, which holds every code with and without a 16 uA load on VRP, and six transients under a switched 47 fF load at 700 MHz. Each corner runs with its resistor and capacitor corner swapped into the kit section of its transistors. It writes the datasheet section `doc/reference.rst`. The checks of `study/trim.tcl` judge IR against the formula within 2% at tt, the range IR(0)/IR(7) against 15/8 within 2% at ss_hot and ff_cold, the move of VRP under the load against 5% at every code and condition, and the overshoot of the transients against 10% of their dip. A missing or garbled table is an error, and the worst code or condition is picked the same in either order of the rows.
+The reference study, `make reference-study`, runs `study/reference_study.tcl`. It runs one DC run of the reference at each of the fourteen conditions, which holds every code with and without a 16 uA load on VRP and, at ss_cold 1.08 V, the operating point of every transistor, one DC run of the input network's IF at each condition, sixteen fixed-seed mismatch runs of each at tt 1.2 V and ss_hot 1.08 V, four power-up transients and six transients under a switched 47 fF load at 700 MHz. Each corner runs with its resistor and capacitor corner swapped into the kit section of its transistors, and a mismatch run takes the kit's mismatch section of the corner's process. It writes the datasheet section `doc/reference.rst`, the trim table `doc/reference.csv` and the mismatch samples `doc/reference_mismatch.csv`, which the sizing report reads. The checks of `study/trim.tcl` judge IR and the replica current against the formula within 2% at every code and condition, the range IR(0)/IR(7) against 15/8 within 2% at ss_hot and ff_cold, the move of VRP under the load against 5% at every code and condition, and the overshoot of the transients against 10% of their dip. The study also judges the supply current at tt, 1.2 V and code 3 against 60 uA, the sigma of VRP against 2% and the sigma of IF against 1%, each over the sixteen seeds that `study/mismatch.tcl` reads, and compares the sigma of VRP with a hand figure from the kit's matching constants. A missing or garbled table, a failed or missing sample, and a power-up record that ends outside its band are errors, and the worst code or condition is picked the same in either order of the rows.
 
 ## 12 OTA, CMFB and input network
 

@@ -177,3 +177,68 @@ The AC and operating-point cases of the OTA study's readers are written by `make
 
 `cmfb_crossed.patch` is written by hand. It swaps VCMSENSE and VCMREF at the error pair of `netlists/alf_cmfb.spice`, and its first lines say that it is a deliberate test bug. The test applies it to a copy of the source.
 
+## 11 Trim error and mismatch cases
+
+The trim error cases are also written by `make_trim_cases.tcl`. Each holds the trim law at all fourteen conditions, the seven corners at 1.2 V and 1.08 V, at the formula except where a case moves one code. They are listed in the following table.
+
+| Case                         | Content                                                           | Expected result                      |
+|------------------------------|-------------------------------------------------------------------|--------------------------------------|
+| errors_inside.csv            | ss_cold 1.08 code 5 1.9% high                                     | passes, worst ss_cold 1.08 code 5    |
+| errors_past.csv              | the same at 2.1%                                                  | fails at ss_cold 1.08 code 5         |
+| errors_worst_ab.csv          | tt_hot 1.2 code 1 1.8% low and ff_cold 1.08 code 6 1.5% high      | worst tt_hot 1.2 code 1              |
+| errors_worst_ba.csv          | rows of errors_worst_ab.csv in reverse order                      | worst tt_hot 1.2 code 1              |
+| errors_worst_swap.csv        | the two sizes exchanged                                           | worst ff_cold 1.08 code 6            |
+| errors_missing_condition.csv | the rows of ff_hot 1.08 left out                                  | fails, names ff_hot 1.08 and code 0  |
+| errors_extra_condition.csv   | the rows of ff_hot 1.32 added                                     | fails, 8 rows outside the conditions |
+| errors_garbled.csv           | replica current of ss_hot 1.2 code 2 typed as 8.0o0000 on line 37 | fails, names line 37                 |
+
+The mismatch cases are written by `make_mismatch_cases.tcl`, run by tclsh from the project root as its first lines say. A sample case holds one value for each of seeds 1 to 16. The sixteen values of VRP at code 3 are written in the generator, with a mean of 232.5 mV and a sample sigma of 0.8165 mV. The extremes cases hold IF at 4 uA for every seed except where a case moves one. The coefficient cases are short parameter files in the form of the kit's `models_global.spice`. The cases are listed in the following table.
+
+| Case                       | Content                                                                    | Expected result                               |
+|----------------------------|----------------------------------------------------------------------------|-----------------------------------------------|
+| mismatch_samples.csv       | VRP at tt 1.2 and 20 mV lower at ss_hot 1.08, and IF at tt 1.2             | mean 232.5 mV, sigma sqrt(10/15) mV at tt 1.2 |
+| mismatch_failed.csv        | seed 7 of VRP at tt 1.2 failed                                             | fails, names seed 7                           |
+| mismatch_missing_seed.csv  | seed 11 left out                                                           | fails, names seed 11                          |
+| mismatch_garbled.csv       | the value of seed 9 typed as 233.o on line 11                              | fails, names line 11                          |
+| mismatch_header.csv        | figure and value columns exchanged in the header                           | fails, names the header                       |
+| mismatch_twice.csv         | the row of seed 5 given again on line 19                                   | fails, names lines 19 and 7                   |
+| mismatch_extremes_ab.csv   | IF 3.9 uA at seed 3 and 4.2 uA at seed 12                                  | least seed 3, greatest seed 12                |
+| mismatch_extremes_ba.csv   | rows of mismatch_extremes_ab.csv in reverse order                          | least seed 3, greatest seed 12                |
+| mismatch_extremes_swap.csv | the two values exchanged                                                   | least seed 12, greatest seed 3                |
+| mismatch_tie.csv           | 3.9 uA at seeds 4 and 13, 4.2 uA at seeds 6 and 10, rows from seed 16 down | least seed 4, greatest seed 6                 |
+| models_expression.spice    | the lvt nfet constant given as an expression in braces                     | fails, not a plain number                     |
+| models_twice.spice         | the lvt nfet constant given twice, the second time in capitals             | fails, names lines 5 and 3                    |
+
+The tests also read a sample table that does not exist and fail it.
+
+## 12 Sizing report cases
+
+The sizing report cases are written by `make_sizing_cases.tcl`, run by tclsh from the project root as its first lines say. A reference case is a trim table of all fourteen conditions with IR and the replica current at the formula IBIAS x 8/(8 + code). Its VRP is IR x 32 kohm with RR at the corner's sheet resistance against tt, so it gives the formula's centre at every condition and code. The generator reads the sheet resistances from `sizing/devices.tcl`, so it is run again after `make characterise`. A sample case holds every figure a fixed part over its mean at odd seeds and the same part under it at even seeds. The part is 0.5% for VRP, 0.4% for IR and the replica current and 0.75% for IF, so each relative sigma is that part x sqrt(16/15). The cases are listed in the following table.
+
+| Case                          | Content                                                        | Expected result                                         |
+|-------------------------------|----------------------------------------------------------------|---------------------------------------------------------|
+| sizing_reference_formula.csv  | VRP at the formula                                             | fc of the formula, code 3 at tt, 6 at ss_cold, 7 at ss_hot and 0 at ff_cold |
+| sizing_reference_high.csv     | VRP of ss_hot 1.08 5% over the formula at every code           | fc 454.5 MHz at ss_hot 1.08, code 7                     |
+| sizing_reference_missing.csv  | the rows of ss_hot 1.08 left out                               | fails, names ss_hot 1.08 and code 0                     |
+| sizing_reference_garbled.csv  | VRP of tt 1.2 code 3 typed as 232.7o7273 on line 6             | fails, names line 6                                     |
+| sizing_reference_extra.csv    | the rows of tt 1.32 added                                      | fails, 8 rows outside the conditions                    |
+| sizing_samples.csv            | reference set at codes 0, 3 and 7 and input set, at tt 1.2 and ss_hot 1.08 | sigmas of 0.516% for VRP, 0.413% for IR and 0.775% for IF |
+| sizing_samples_failed.csv     | seed 9 of VRP at code 7 at ss_hot 1.08 failed                  | fails, names seed 9                                     |
+
+The tests also read a reference table that does not exist and fail it.
+
+## 13 Power-up cases
+
+The power-up cases are written by `make_startup_cases.tcl`, run by tclsh from the project root as its first lines say. Each is a VRP waveform in the two columns that ngspice's wrdata writes, a sample every 10 ns from 0 to 1000 ns. The base waveform is 0 V up to 190 ns, 0.19 V up to 290 ns and 0.2 V after, so with a band of 1% around 0.2 V and the count started at 90 ns it settles 200 ns after the start. The cases are listed in the following table.
+
+| Case                    | Content                                              | Expected result          |
+|-------------------------|------------------------------------------------------|--------------------------|
+| startup_step.txt        | the base waveform                                    | 200 ns                   |
+| startup_inside.txt      | 0.99% over at 500 ns                                 | 200 ns                   |
+| startup_past.txt        | 1.01% over at 500 ns                                 | 410 ns                   |
+| startup_over_under.txt  | 2% over at 400 ns and 2% under at 600 ns             | 510 ns                   |
+| startup_under_over.txt  | 2% under at 400 ns and 2% over at 600 ns             | 510 ns                   |
+| startup_unsettled.txt   | 0.21 V at the last sample                            | fails, not settled       |
+| startup_garbled.txt     | the value at 110 ns typed as 0.1q9 on line 12        | fails, names line 12     |
+
+The tests also read a waveform that does not exist and fail it.
