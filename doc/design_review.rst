@@ -775,9 +775,11 @@ following table. Each gives the run that showed it.
        IR discharges, and the replica's gate, which the quarter of IR in
        the follower's share charges. The startup row of the block allows
        500 ns from VDD to the frequency within 2%, so the reference needs a
-       faster start-up before the startup bench can pass. A kick that also
-       charges the replica's gate, sensed on the feed node, latched at
-       ss_cold, 1.08 V in a run that the project does not keep.
+       faster start-up before the startup bench can pass. In runs that the
+       project does not keep, a kick that also charges the replica's gate
+       through an inverter on the feed node latched at ss_cold, 1.08 V, and
+       a source follower from the feed node into the replica's gate cut the
+       worst case at ss_cold, 1.08 V only from 840 to 728 ns.
    * - Supply current at 550 MHz
      - Before the re-sizing of section 7 the converter study (Converter
        study, section 6) gave 891 uA for the ring with its clock drivers,

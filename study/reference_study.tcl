@@ -1047,7 +1047,7 @@ proc reference::document {results corners} {
         lappend rows $row
     }
     lappend lines [study::table {Corner "VDD (V)" "IR range" "Error" "Replica range" "Error" "VRP range" "Error" "IR verdict"} $rows] ""
-    lappend lines "The errors of IR and of the replica current at codes 0, 3 and 7 at every condition are listed in the following table, with VRP and its departure from the replica current times the RR of the condition's code 3 operating point." ""
+    lappend lines "The errors of IR and of the replica current at codes 0, 3 and 7 at every condition are listed in the following table, with VRP." ""
     set rows {}
     foreach vdd $supplies {
         foreach corner $corners {
@@ -1233,7 +1233,7 @@ proc reference::document {results corners} {
         lappend header "Within [format %g [expr {100 * $band}]]% (ns)"
     }
     lappend lines [study::table $header $rows] ""
-    lappend lines "The gates of the matched mirrors hold about ten times the capacitance of the first cell's, and IR alone would charge the PMOS gates in about a microsecond. The kick brings the trim mirror up within some tens of ns, and the rest is the settling of the PMOS mirror's gate, whose time constant is its capacitance over the diode's gm."
+    lappend lines "The mirrors sized for matching hold about seven times the gate area of the first cell's. In the power-up waveform at ss_cold, 1.08 V the kick lifts the trim mirror's gate within about 50 ns of the end of the ramp, the PMOS gate then comes down at the rate that the trim mirror's output current gives it, and the replica's gate charges last, from the quarter of IR that the follower's share of the replica fingers carries, which takes most of the time at code 7."
     lappend lines ""
 
     title lines "9 Settling under the SC load" -
