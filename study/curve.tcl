@@ -25,9 +25,8 @@ proc curve::decimal {text} {
 # Reading the study
 # ------------------------------------------------------------------------------
 
-proc curve::read {path} {
-    variable columns
-
+# whole text of a file, or an error that names it
+proc curve::text {path} {
     if {![file exists $path]} {
         error "$path: no such file"
     }
@@ -37,13 +36,19 @@ proc curve::read {path} {
     if {[catch {open $path r} channel]} {
         error "$path: cannot be read, $channel"
     }
-    # Inside the namespace read is this proc, so the core command is called
+    # Inside the namespace read is curve::read, so the core command is called
     # as ::read.
     set code [catch {::read $channel} text]
     close $channel
     if {$code} {
         error "$path: cannot be read, $text"
     }
+    return $text
+}
+
+proc curve::read {path} {
+    variable columns
+    set text [text $path]
 
     set number 0
     set header {}

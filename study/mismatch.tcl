@@ -2,7 +2,7 @@
 # mismatch.tcl : mismatch samples and the kit's matching constants
 # ==============================================================================
 
-source [file join [file dirname [file normalize [info script]]] curve.tcl]
+source [file join [file dirname [file normalize [info script]]] trim.tcl]
 
 namespace eval mismatch {
     variable seeds        {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16}
@@ -18,41 +18,10 @@ namespace eval mismatch {
 proc mismatch::samples {path} {
     variable columns
     variable text_columns
-    if {![file exists $path]} {
-        error "$path: no such file"
-    }
-    if {[catch {open $path r} channel]} {
-        error "$path: cannot be read, $channel"
-    }
-    set code [catch {::read $channel} text]
-    close $channel
-    if {$code} {
-        error "$path: cannot be read, $text"
-    }
-
-    # header and rows
-    set rows   {}
-    set seen   {}
-    set number 0
-    set header {}
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string match #* $line]} {
-            continue
-        }
-        set fields [lmap field [split $line ,] {string trim $field}]
-        set where "$path line $number"
-        if {$header eq ""} {
-            if {$fields ne $columns} {
-                error "$where: the header is {[join $fields ,]}, not {[join $columns ,]}"
-            }
-            set header $fields
-            continue
-        }
-        if {[llength $fields] != [llength $columns]} {
-            error "$where: [llength $fields] fields, not [llength $columns]"
-        }
+    set rows {}
+    set seen {}
+    foreach record [trim::records $path $columns] {
+        lassign $record number where fields
         set row {}
         foreach name $columns field $fields {
             if {$name in $text_columns} {
@@ -87,12 +56,6 @@ proc mismatch::samples {path} {
         }
         dict set seen $key $number
         lappend rows $row
-    }
-    if {$header eq ""} {
-        error "$path: the table is empty"
-    }
-    if {[llength $rows] == 0} {
-        error "$path: the table has a header and no rows"
     }
     return $rows
 }
@@ -201,18 +164,7 @@ proc mismatch::kit_file {} {
 # SPICE names carry no case, so a name written twice in different cases
 # counts as given twice.
 proc mismatch::coefficient {path name} {
-    if {![file exists $path]} {
-        error "$path: no such file"
-    }
-    if {[catch {open $path r} channel]} {
-        error "$path: cannot be read, $channel"
-    }
-    set code [catch {::read $channel} text]
-    close $channel
-    if {$code} {
-        error "$path: cannot be read, $text"
-    }
-
+    set text   [curve::text $path]
     set found  {}
     set number 0
     foreach line [split $text \n] {

@@ -133,6 +133,15 @@ IREF     bias   iref   [sizing::value ibias]u
 "
 }
 
+# trim bits at 0, which code_steps alters, and the probe copy of the cell
+proc reference::probe_bench {} {
+    return "VT0      t0     0      0
+VT1      t1     0      0
+VT2      t2     0      0
+XREF     iref t0 t1 t2 vrp vdd 0  alf_reference_probe
+"
+}
+
 proc reference::bits {code vdd} {
     return [lmap bit {0 1 2} {expr {(($code >> $bit) & 1) ? $vdd : 0}}]
 }
@@ -152,13 +161,10 @@ proc reference::print {name expression path} {
 }
 
 proc reference::printed {path} {
-    if {![file readable $path]} {
+    if {![file exists $path]} {
         error "$path is missing, so its run printed nothing"
     }
-    set channel [open $path]
-    set text [::read $channel]
-    close $channel
-    return $text
+    return [curve::text $path]
 }
 
 # the transistors of the cell as op.tcl names them, under instance XREF
@@ -212,12 +218,8 @@ proc reference::dc_deck {corner vdd probe dir} {
         append steps [print vrp_${code}_loaded "v(vrp) * 1e3" $figures]
     }
     return "[head "reference DC at [dict get $corner name], $vdd V" $corner $vdd $probe]
-VT0      t0     0      0
-VT1      t1     0      0
-VT2      t2     0      0
 ILOAD    vrp    0      0
-XREF     iref t0 t1 t2 vrp vdd 0  alf_reference_probe
-
+[probe_bench]
 .control
 set num_threads=1
 ${steps}.endc
@@ -247,11 +249,7 @@ proc reference::mismatch_deck {corner vdd seed probe dir} {
     set mm [mismatch_corner $corner]
     return "[head "reference mismatch at [dict get $corner name], $vdd V, seed $seed" $mm $vdd $probe]
 .option seed=$seed
-VT0      t0     0      0
-VT1      t1     0      0
-VT2      t2     0      0
-XREF     iref t0 t1 t2 vrp vdd 0  alf_reference_probe
-
+[probe_bench]
 .control
 set num_threads=1
 ${steps}.endc

@@ -18,30 +18,13 @@ namespace eval trim {
 # Tables
 # ------------------------------------------------------------------------------
 
-# table of kind trim or load as row dicts
-proc trim::read {path kind} {
-    variable tables
-    variable text_columns
-    if {![dict exists $tables $kind]} {
-        error "table kind $kind is neither trim nor load"
-    }
-    set columns [dict get $tables $kind]
-    if {![file exists $path]} {
-        error "$path: no such file"
-    }
-    if {[catch {open $path r} channel]} {
-        error "$path: cannot be read, $channel"
-    }
-    set code [catch {::read $channel} text]
-    close $channel
-    if {$code} {
-        error "$path: cannot be read, $text"
-    }
-
-    # header and rows
-    set rows   {}
-    set number 0
-    set header {}
+# The data lines of a table with a fixed header, as {number where fields},
+# after the header and the field count of each line are checked.
+proc trim::records {path columns} {
+    set text    [curve::text $path]
+    set records {}
+    set number  0
+    set header  {}
     foreach line [split $text \n] {
         incr number
         set line [string trim $line]
@@ -60,6 +43,28 @@ proc trim::read {path kind} {
         if {[llength $fields] != [llength $columns]} {
             error "$where: [llength $fields] fields, not [llength $columns]"
         }
+        lappend records [list $number $where $fields]
+    }
+    if {$header eq ""} {
+        error "$path: the table is empty"
+    }
+    if {[llength $records] == 0} {
+        error "$path: the table has a header and no rows"
+    }
+    return $records
+}
+
+# table of kind trim or load as row dicts
+proc trim::read {path kind} {
+    variable tables
+    variable text_columns
+    if {![dict exists $tables $kind]} {
+        error "table kind $kind is neither trim nor load"
+    }
+    set columns [dict get $tables $kind]
+    set rows {}
+    foreach record [records $path $columns] {
+        lassign $record number where fields
         set row {}
         foreach name $columns field $fields {
             if {$name in $text_columns} {
@@ -74,12 +79,6 @@ proc trim::read {path kind} {
             }
         }
         lappend rows $row
-    }
-    if {$header eq ""} {
-        error "$path: the table is empty"
-    }
-    if {[llength $rows] == 0} {
-        error "$path: the table has a header and no rows"
     }
     return $rows
 }

@@ -17,6 +17,23 @@ proc expect_equal {what got want} {
     }
 }
 
+proc expect_near {what got want} {
+    if {![string is double -strict $got] || abs($got - $want) > 1e-6} {
+        error "$what is $got, expected $want"
+    }
+}
+
+# the seven corners at 1.2 V, then at 1.08 V, as {corner vdd}
+proc fourteen_conditions {} {
+    set conditions {}
+    foreach vdd {1.2 1.08} {
+        foreach corner {tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot} {
+            lappend conditions [list $corner $vdd]
+        }
+    }
+    return $conditions
+}
+
 proc scratch_dir {name} {
     global root
     set dir [file join $root build tests $name]

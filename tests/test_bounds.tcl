@@ -40,7 +40,7 @@ proc expect_bound {results bound condition measured met} {
     expect_equal "$bound of $condition met" [dict get $result met] $met
 }
 
-proc expect_near {what got want} {
+proc bounds_near {what got want} {
     if {![string is double -strict $got] || abs($got - $want) > 1e-9} {
         error "$what is $got, expected $want"
     }
@@ -78,8 +78,8 @@ test curve_start_fails_when_nothing_starts {
 # Between 20 uA at 180 MHz and 30 uA at 300 MHz, 25 uA gives 240 MHz.
 test curve_freq_interpolates {
     set points {{10 0 0} {20 180 1} {30 300 1}}
-    expect_near "f(25)" [curve::freq_at $points 25] 240
-    expect_near "f(20)" [curve::freq_at $points 20] 180
+    bounds_near "f(25)" [curve::freq_at $points 25] 240
+    bounds_near "f(20)" [curve::freq_at $points 20] 180
 }
 test curve_freq_below_start_is_no_start {
     set points {{10 0 0} {20 180 1} {30 300 1}}
@@ -94,8 +94,8 @@ test curve_freq_above_range_names_the_current {
 # 240 MHz lies halfway from 180 to 300 MHz, at 25 uA. The first crossing of
 # a curve that dips is taken.
 test curve_current_interpolates {
-    expect_near "I(240)" [curve::current_at {{10 0 0} {20 180 1} {30 300 1}} 240] 25
-    expect_near "I(250)" [curve::current_at {{10 200 1} {20 300 1} {30 250 1} {40 400 1}} 250] 15
+    bounds_near "I(240)" [curve::current_at {{10 0 0} {20 180 1} {30 300 1}} 240] 25
+    bounds_near "I(250)" [curve::current_at {{10 200 1} {20 300 1} {30 250 1} {40 400 1}} 250] 15
 }
 test curve_current_never_reached_names_the_highest {
     expect_error {curve::current_at {{10 0 0} {20 180 1} {30 300 1}} 400} \
@@ -117,7 +117,7 @@ test curve_slope_of_a_quadratic_is_exact {
         list $current [expr {50 + 3.0 * $current + 0.02 * $current ** 2}] 1
     }]
     set current [curve::current_at $points 200]
-    expect_near "slope at 200 MHz" [curve::slope_at $points 200] \
+    bounds_near "slope at 200 MHz" [curve::slope_at $points 200] \
         [expr {3 + 0.04 * $current}]
 }
 
@@ -126,9 +126,9 @@ test curve_slope_of_a_quadratic_is_exact {
 # where the slope is 6 + 45 / 5 = 15 MHz/uA.
 test curve_slope_of_the_steep_case {
     set points [dict get [curve::read [study_case study_slopes_ab.csv]] {tt 1.2}]
-    expect_near "slope at 400 MHz" [curve::slope_at $points 400] 14
-    expect_near "slope at 475 MHz" [curve::slope_at $points 475] 15
-    expect_near "slope at 550 MHz" [curve::slope_at $points 550] 16
+    bounds_near "slope at 400 MHz" [curve::slope_at $points 400] 14
+    bounds_near "slope at 475 MHz" [curve::slope_at $points 475] 15
+    bounds_near "slope at 550 MHz" [curve::slope_at $points 550] 16
 }
 test curve_slope_needs_three_started_points {
     expect_error {curve::slope_at {{10 0 0} {20 180 1} {30 300 1}} 200} \
@@ -367,16 +367,16 @@ test bounds_spread_follows_the_steep_curve {
     set ab   [bounds::spread [bounds::slopes [study_case study_slopes_ab.csv]]]
     set ba   [bounds::spread [bounds::slopes [study_case study_slopes_ba.csv]]]
     set swap [bounds::spread [bounds::slopes [study_case study_slopes_swap.csv]]]
-    expect_near "spread" [dict get $ab spread] [expr {16.0 / 7}]
+    bounds_near "spread" [dict get $ab spread] [expr {16.0 / 7}]
     foreach {key want} {largest_condition {tt 1.2} largest_edge 550
                         smallest_condition {ss_hot 1.08} smallest_edge 400} {
         expect_equal $key [dict get $ab $key] $want
         expect_equal "$key with rows reversed" [dict get $ba $key] $want
     }
-    expect_near "largest" [dict get $ab largest_value] 16
-    expect_near "smallest" [dict get $ab smallest_value] 7
-    expect_near "spread with rows reversed" [dict get $ba spread] [dict get $ab spread]
-    expect_near "spread with curves swapped" [dict get $swap spread] [dict get $ab spread]
+    bounds_near "largest" [dict get $ab largest_value] 16
+    bounds_near "smallest" [dict get $ab smallest_value] 7
+    bounds_near "spread with rows reversed" [dict get $ba spread] [dict get $ab spread]
+    bounds_near "spread with curves swapped" [dict get $swap spread] [dict get $ab spread]
     expect_equal "largest with curves swapped" [dict get $swap largest_condition] {ss_hot 1.08}
     expect_equal "smallest with curves swapped" [dict get $swap smallest_condition] {tt 1.2}
 }
@@ -393,7 +393,7 @@ test bounds_spread_ignores_slope_order {
     expect_equal "spread" $backward $forward
     expect_equal "largest" [dict get $forward largest_condition] {ff_cold 1.2}
     expect_equal "smallest" [dict get $forward smallest_condition] {ss_cold 1.08}
-    expect_near "spread value" [dict get $forward spread] 4
+    bounds_near "spread value" [dict get $forward spread] 4
 }
 test bounds_spread_needs_two_slopes {
     expect_error {bounds::spread {{tt 1.2} {400 12 550 {reaches only 500 MHz}}}} \

@@ -12,22 +12,6 @@ proc trim_rows {name kind} {
     return [trim::read [trim_case $name] $kind]
 }
 
-proc expect_near {what got want} {
-    if {![string is double -strict $got] || abs($got - $want) > 1e-6} {
-        error "$what is $got, expected $want"
-    }
-}
-
-proc load_conditions {} {
-    set conditions {}
-    foreach vdd {1.2 1.08} {
-        foreach corner {tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot} {
-            lappend conditions [list $corner $vdd]
-        }
-    }
-    return $conditions
-}
-
 # ------------------------------------------------------------------------------
 # Trim law
 # ------------------------------------------------------------------------------
@@ -115,7 +99,7 @@ test trim_table_of_the_wrong_kind_fails {
 # Every row moves by 1% but ss_cold 1.08 code 7, whose VRP of 180 mV moves by
 # 4.9% in the inside case and 5.1% in the past case.
 test load_drop_just_inside_limit {
-    set drop [trim::drop [trim_rows load_inside.csv load] [load_conditions] 0.05]
+    set drop [trim::drop [trim_rows load_inside.csv load] [fourteen_conditions] 0.05]
     set worst [dict get $drop worst]
     expect_equal "met" [dict get $drop met] 1
     expect_equal "worst" [list [dict get $worst corner] [dict get $worst vdd] [dict get $worst code]] \
@@ -123,7 +107,7 @@ test load_drop_just_inside_limit {
     expect_near "worst drop" [dict get $worst drop] 0.049
 }
 test load_drop_just_past_limit {
-    set drop [trim::drop [trim_rows load_past.csv load] [load_conditions] 0.05]
+    set drop [trim::drop [trim_rows load_past.csv load] [fourteen_conditions] 0.05]
     set worst [dict get $drop worst]
     expect_equal "met" [dict get $drop met] 0
     expect_near "worst drop" [dict get $worst drop] 0.051
@@ -135,7 +119,7 @@ test load_drop_just_past_limit {
 # 4% of 320 mV, 0.8 kohm. The swap case exchanges the parts, so the worst
 # drop and the largest resistance fall on different rows.
 test load_drop_worst_in_row_order {
-    set drop [trim::drop [trim_rows load_worst_ab.csv load] [load_conditions] 0.05]
+    set drop [trim::drop [trim_rows load_worst_ab.csv load] [fourteen_conditions] 0.05]
     set worst [dict get $drop worst]
     expect_equal "worst" [list [dict get $worst corner] [dict get $worst vdd] [dict get $worst code]] \
         {ff_hot 1.2 0}
@@ -143,14 +127,14 @@ test load_drop_worst_in_row_order {
     expect_near "largest resistance" [dict get $drop largest resistance] 0.8
 }
 test load_drop_worst_in_reverse_order {
-    set drop [trim::drop [trim_rows load_worst_ba.csv load] [load_conditions] 0.05]
+    set drop [trim::drop [trim_rows load_worst_ba.csv load] [fourteen_conditions] 0.05]
     set worst [dict get $drop worst]
     expect_equal "worst" [list [dict get $worst corner] [dict get $worst vdd] [dict get $worst code]] \
         {ff_hot 1.2 0}
     expect_near "largest resistance" [dict get $drop largest resistance] 0.8
 }
 test load_drop_worst_follows_the_larger_drop {
-    set drop [trim::drop [trim_rows load_worst_swap.csv load] [load_conditions] 0.05]
+    set drop [trim::drop [trim_rows load_worst_swap.csv load] [fourteen_conditions] 0.05]
     set worst [dict get $drop worst]
     set largest [dict get $drop largest]
     expect_equal "worst" [list [dict get $worst corner] [dict get $worst vdd] [dict get $worst code]] \
@@ -163,7 +147,7 @@ test load_drop_worst_follows_the_larger_drop {
 
 test load_drop_missing_row_fails {
     set rows [trim_rows load_missing_row.csv load]
-    expect_error {trim::drop $rows [load_conditions] 0.05} "tt 1.2 V has no row for code 3"
+    expect_error {trim::drop $rows [fourteen_conditions] 0.05} "tt 1.2 V has no row for code 3"
 }
 test load_drop_extra_rows_fail {
     set rows [trim_rows load_inside.csv load]
