@@ -2,7 +2,7 @@
 # layout_lib.tcl : finger rows, centroids and guard ring of flat tiles
 # ==============================================================================
 
-source [file join [file dirname [file normalize [info script]]] loop.tcl]
+source [file join [file dirname [file normalize [info script]]] ring_sides.tcl]
 
 namespace eval layout {
     variable unit_nm      5
@@ -562,15 +562,23 @@ proc layout::check_ring {rects} {
         } elseif {$escape ne ""} {
             return [list FAIL "the guard ring does not enclose the tile centre, it covers $escape"]
         }
-        return [list pass "one tap piece encloses the tile centre"]
+        set enclosed "one tap piece encloses the tile centre"
+    } else {
+        set reached [loop_reach $walls $devices]
+        if {$reached ne ""} {
+            lassign $reached x y
+            return [list FAIL "the guard ring is open, device diffusion near [um $x] [um $y] um\
+                reaches the outside"]
+        }
+        set enclosed "one tap piece encloses every device"
     }
-    set reached [loop_reach $walls $devices]
-    if {$reached ne ""} {
-        lassign $reached x y
-        return [list FAIL "the guard ring is open, device diffusion near [um $x] [um $y] um\
-            reaches the outside"]
+
+    # contacts along the sides
+    lassign [sides::check $rects $taps] status message
+    if {$status ne "pass"} {
+        return [list FAIL "the guard ring is not strapped along its sides, $message"]
     }
-    return [list pass "one tap piece encloses every device"]
+    return [list pass "$enclosed, $message"]
 }
 
 # ------------------------------------------------------------------------------

@@ -65,20 +65,27 @@ proc loop_escape {boxes} {
     return [loop_reach $boxes [list $centre]]
 }
 
-# Flood fills the space between walls from outside their bounding box on a
-# compressed grid. Returns "" when no target box is reached, or the lower left
-# corner of the first reached grid cell of the first target box that is.
-proc loop_reach {walls targets} {
+# Compressed grid of a set of boxes, one step wider than their bounds on each
+# side. Returns the sorted x and y grid lines.
+proc loop_grid {boxes} {
     set xs {}
     set ys {}
-    foreach box [concat $walls $targets] {
+    foreach box $boxes {
         lassign $box x0 y0 x1 y1
         lappend xs $x0 $x1
         lappend ys $y0 $y1
     }
-    lassign [loop_bounds [concat $walls $targets]] xmin ymin xmax ymax
+    lassign [loop_bounds $boxes] xmin ymin xmax ymax
     set xs [lsort -integer -unique [concat $xs [expr {$xmin - 1}] [expr {$xmax + 1}]]]
     set ys [lsort -integer -unique [concat $ys [expr {$ymin - 1}] [expr {$ymax + 1}]]]
+    return [list $xs $ys]
+}
+
+# Flood fills the space between walls from the outer corner of a grid. Fills
+# the caller's arrays column and line, from grid line to index, and covered
+# and reached, keyed by the cell indices i,j.
+proc loop_flood {walls xs ys} {
+    upvar 1 column column line line covered covered reached reached
     set nx [expr {[llength $xs] - 1}]
     set ny [expr {[llength $ys] - 1}]
     set index 0
@@ -102,7 +109,7 @@ proc loop_reach {walls targets} {
         }
     }
 
-    # fill from the outer corner, the queue is read by index to stay linear
+    # fill, the queue is read by index to stay linear
     set queue [list 0 0]
     set head 0
     set reached(0,0) 1
@@ -122,7 +129,14 @@ proc loop_reach {walls targets} {
             }
         }
     }
+}
 
+# Tells whether a fill from outside the walls reaches any target box. Returns
+# "" when none is reached, or the lower left corner of the first reached grid
+# cell of the first target box that is.
+proc loop_reach {walls targets} {
+    lassign [loop_grid [concat $walls $targets]] xs ys
+    loop_flood $walls $xs $ys
     foreach box $targets {
         lassign $box x0 y0 x1 y1
         for {set i $column($x0)} {$i < $column($x1)} {incr i} {
@@ -134,4 +148,27 @@ proc loop_reach {walls targets} {
         }
     }
     return ""
+}
+
+# Bounding box of the space that the walls enclose, the cells that are neither
+# covered nor reached from outside, or "" when they enclose none.
+proc loop_hole {walls} {
+    lassign [loop_grid $walls] xs ys
+    loop_flood $walls $xs $ys
+    set box {}
+    for {set i 0} {$i < [llength $xs] - 1} {incr i} {
+        for {set j 0} {$j < [llength $ys] - 1} {incr j} {
+            if {[info exists covered($i,$j)] || [info exists reached($i,$j)]} {
+                continue
+            }
+            set cell [list [lindex $xs $i] [lindex $ys $j] \
+                [lindex $xs [expr {$i + 1}]] [lindex $ys [expr {$j + 1}]]]
+            if {$box eq ""} {
+                set box $cell
+            } else {
+                set box [loop_bounds [list $box $cell]]
+            }
+        }
+    }
+    return $box
 }

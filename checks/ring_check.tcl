@@ -1,10 +1,10 @@
 # ==============================================================================
-# ring_check.tcl : one body net and a closed tap ring
+# ring_check.tcl : one body net, a closed and strapped tap ring
 # ==============================================================================
 # The loop test reads the .mag itself. The well and the substrate join the two
 # sides of a broken ring into one net, so extraction alone cannot see a gap.
 
-source [file join [file dirname [file normalize [info script]]] loop.tcl]
+source [file join [file dirname [file normalize [info script]]] ring_sides.tcl]
 
 array set loop_layers {
     tap   {psubdiff psubdiffcont nsubdiff nsubdiffcont}
@@ -107,6 +107,13 @@ proc check_ring {layout} {
         }
     }
     pass $cell closed "tap, li and met1 each close a loop"
+
+    # contacts along the sides
+    lassign [sides::check $rects $loop_layers(tap)] status message
+    if {$status ne "pass"} {
+        fail $cell contacts $message
+    }
+    pass $cell contacts $message
 }
 
 if {![info exists env(ALF_LAYOUT)]} {

@@ -202,7 +202,12 @@ its CMFB alf_cmfb on schematic with their studies, and their Tcl tests under
        the guard ring. The layout check itself is covered by
        ``tests/test_layout_check.tcl``, whose test
        ``layout_check_ring_gap_fails`` fails a ring with a gap of one grid
-       step. The other faults are not written yet.
+       step. The entries ring_tap_columns_deleted and
+       ring_mcon_rows_deleted came with the check of the cuts along the
+       sides of the ring. They leave out the licon columns of the left and
+       right sides and the mcon rows of the top and bottom sides, and the
+       faults check of the signoff run --only faults counted both as
+       caught. The other faults are not written yet.
 
 3 Second review cases
 =====================

@@ -65,7 +65,7 @@ set case_names {
     pair_limit pair_over pair_order_ab pair_order_ba follower_over res_untied_dummy
     res_ten_nm_grid
     finger_no_right_dummy finger_no_left_dummy finger_untied_dummy finger_ring_gap
-    empty garbled no_such_layout
+    finger_bare_columns empty garbled no_such_layout
 }
 set case_verdicts ""
 
@@ -141,6 +141,12 @@ test layout_check_ring_gap_fails {
     case_verdict finger_ring_gap dummies "pass *"
 }
 
+test layout_check_ring_without_licon_columns_fails {
+    case_verdict finger_bare_columns ring \
+        "FAIL *not strapped*left side has no licon*right side has no licon*"
+    case_verdict finger_bare_columns centroid "pass *"
+}
+
 test layout_check_empty_file_fails {
     case_verdict empty layout "FAIL *empty*"
 }
@@ -213,7 +219,15 @@ test layout_centroid_by_hand {
     expect_equal "centroid verdict" [expr {[dict get $found centroid] eq
         {FAIL {GA/DA lies 100 nm from the tile centroid, over the 5 nm limit}}}] 1
     expect_equal "dummies status" [lindex [dict get $found dummies] 0] pass
-    expect_equal "ring status" [lindex [dict get $found ring] 0] pass
+
+    # The hand ring is closed and has no cuts. Its sides of 0.40 um need none,
+    # while its top and bottom of 0.87 um do.
+    lassign [dict get $found ring] status message
+    expect_equal "ring status" $status FAIL
+    if {![string match "*the bottom side has no licon over 0.870 um from x -0.100 um*" $message]
+            || [string match "*left side*" $message]} {
+        error "the hand ring gives '$message'"
+    }
 }
 
 test layout_dummy_definition {

@@ -6,6 +6,7 @@
 
 source [file join [pwd] layout tiles.tcl]
 source [file join [pwd] checks loop.tcl]
+source [file join [pwd] tests cases ring_deletions.tcl]
 set cases   [file join [pwd] tests cases]
 set scratch [file join [pwd] build tests layout_cases]
 file mkdir $scratch
@@ -181,5 +182,8 @@ set strip [draw::internal $ring::tap_width]
 box values $middle [expr {$y0 - 1}] [expr {$middle + 1}] [expr {$y0 + $strip + 1}]
 erase psd,psc
 write_case finger_ring_gap
+
+without_ring_command $ring_columns {draw_case finger_bare_columns alf_finger_n}
+write_case finger_bare_columns
 
 quit -noprompt

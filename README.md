@@ -98,13 +98,23 @@ The netlist writer gives every transistor line its drain and source areas and pe
 |----------|-----------------------------------------------------------------------------------------------|
 | centroid | every matched device has its gate-area centroid within one grid step of 5 nm of the tile's centroid, in x and in y |
 | dummies  | every finger row and every row of resistor segments begins and ends in a dummy that is tied off |
-| ring     | the tap is one piece that encloses all device diffusion and resistor bodies, or the tile's centre in a tile with no device |
+| ring     | the tap is one piece that encloses all device diffusion and resistor bodies, or the tile's centre in a tile with no device, and each of its four sides carries licon and mcon along its length |
 
 The tile's centroid is the centre of the bounding box of all device diffusion, dummies included, because the buses and the ring need not be symmetric about the devices. A finger is a dummy when its gate lies on its body net, or on the one net of both its sides. The other fingers form matched devices, one for each gate net and pair of diffusion nets.
 
 A resistor segment is a dummy when both its heads lie on one net. Segments that lie along one axis with overlapping lengths form one row, whose ends are the outermost segments across that axis. The segments of a series resistor are not matched devices within the tile, so the centroid line of a tile with resistors and no transistor passes and says so.
 
-The fault `ring_guard_deleted` in `tests/faults/` removes the guard ring from the ABBA drawing that the pair and keeper tiles share. Signoff plants it in a copy, rebuilds the tiles and expects `make check-layout` to fail with a line about the guard ring.
+A side of the ring is the band of tap between the outer edge of the tap and the space that it encloses, corners included. A cut counts for a side when it overlaps the side's band, so the cut of a corner counts for both sides that meet there. The side fails where a stretch of its length without a cut is at least one cut and two spaces long, because the rules would fit another cut there. That is 0.51 um for licon (licon.1 and licon.2), 1.5 pitches, and 0.55 um for mcon (ct.1 and ct.2), 1.53 pitches. The failing line names the side, the layer, the length of the stretch and where it starts, and the passing line gives the longest stretch of each layer. On the built tiles, `make check-layout` gives at most 0.320 um of licon and 0.355 um of mcon.
+
+The tap ring tiles alf_ring_ptap and alf_ring_ntap hold no device, so `make test` also runs `checks/ring_check.tcl` on them. It extracts the tile and expects one net B with port B, confirms that tap, li and met1 each close a loop, and judges the cuts along the sides by the same rule.
+
+The faults in `tests/faults/` that the following table lists are planted by signoff in a copy. It rebuilds the tiles and expects `make check-layout` to fail with the line given.
+
+| Fault                     | Patch                                                                     | Line           |
+|---------------------------|---------------------------------------------------------------------------|----------------|
+| ring_guard_deleted        | the ABBA drawing that the pair and keeper tiles share leaves out the guard ring | guard ring |
+| ring_tap_columns_deleted  | the ring drawing leaves out the licon columns of the left and right sides | side has no licon |
+| ring_mcon_rows_deleted    | the ring drawing leaves out the mcon rows of the top and bottom sides     | side has no mcon |
 
 ## 7 Sizing
 

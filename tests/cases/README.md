@@ -4,13 +4,18 @@ The layouts in this folder are the cases of the project's own layout checks. Eac
 
 ## 1 Ring check cases
 
-The ring check cases are written by `make_cases.tcl`, run by Magic from the project root as its first lines say. They are listed in the following table.
+The ring check cases are written by `make_cases.tcl`, run by Magic from the project root as its first lines say. Every ring has an inner box of 2 um unless the table gives another. Two cases are drawn by `ring::draw` with one command taken out of its body, as the deletion of that line from `layout/tiles/ring.tcl` would leave it. `ring_deletions.tcl` takes the command out and names the two patterns. The cases are listed in the following table.
 
-| Case                    | Defect                                                       | Expected result     |
-|-------------------------|--------------------------------------------------------------|---------------------|
-| ring_gap_ptap.mag       | gap of one grid step across tap, li and met1 of one side     | fails, tap open     |
-| ring_split_ntap.mag     | two such gaps, two pieces joined only by the n-well          | fails, tap open     |
-| ring_gap_met1_ptap.mag  | gap of one grid step in met1 only                            | fails, met1 open    |
+| Case                          | Defect                                                       | Expected result     |
+|-------------------------------|--------------------------------------------------------------|---------------------|
+| ring_gap_ptap.mag             | gap of one grid step across tap, li and met1 of one side     | fails, tap open     |
+| ring_split_ntap.mag           | two such gaps, two pieces joined only by the n-well          | fails, tap open     |
+| ring_gap_met1_ptap.mag        | gap of one grid step in met1 only                            | fails, met1 open    |
+| ring_bare_columns_ptap.mag    | licon columns of the left and right sides not drawn          | fails contacts, left and right side licon |
+| ring_bare_mcon_rows_ptap.mag  | mcon rows of the top and bottom sides not drawn              | fails contacts, bottom and top side mcon |
+| ring_missing_licon_ntap.mag   | the licon nearest the middle of the bottom side erased, tap and li painted over its place | fails contacts, bottom side licon, 0.510 um |
+| ring_missing_mcon_ptap.mag    | the mcon nearest the middle of the right side erased, li and met1 painted over its place | fails contacts, right side mcon, 0.550 um |
+| ring_least_ptap.mag           | none, inner box of 0.27 um, the tap-to-diffusion space, too short for a column of cuts | passes |
 | garbled.mag             | a rectangle with a word for a coordinate                     | fails               |
 | empty.mag               | no content                                                   | fails               |
 
@@ -30,10 +35,11 @@ The layout check cases are written by `make_layout_cases.tcl`, run by Magic from
 | finger_no_left_dummy.mag   | left dummy gate filled with diffusion                      | fails dummies, left end active    |
 | finger_untied_dummy.mag    | poly contact of the left dummy tie-off erased              | fails dummies and centroid        |
 | finger_ring_gap.mag        | gap of one grid step across the tap of the bottom side     | fails ring, guard ring open       |
+| finger_bare_columns.mag    | ring drawn without the licon columns of its left and right sides, as in `ring_bare_columns_ptap.mag` | fails ring, left and right side licon |
 
 The layout check also reads `empty.mag`, `garbled.mag` and a file that does not exist, and fails each of them.
 
-The hand case `hand_pair.mag` with its extraction `hand_pair.ext` is written by hand and read by the check's Tcl procedures without Magic. It holds two devices with fingers of unequal width, and the test that reads it works their centroids in its comments. The folder's `.gitignore` keeps `hand_pair.ext`, which the project's ignore list would otherwise leave out with the built extractions.
+The hand case `hand_pair.mag` with its extraction `hand_pair.ext` is written by hand and read by the check's Tcl procedures without Magic. It holds two devices with fingers of unequal width, and the test that reads it works their centroids in its comments. Its tap ring is closed and has no cuts, so its ring property fails on the top and bottom sides of 0.87 um and not on the sides of 0.40 um. The folder's `.gitignore` keeps `hand_pair.ext`, which the project's ignore list would otherwise leave out with the built extractions.
 
 ## 3 Simulation output cases
 
