@@ -155,8 +155,8 @@ its CMFB alf_cmfb on schematic with their studies, and their Tcl tests under
        schematic, before the block layout exists.
      - The ring study measures the cost per simulated ns of the ring cell
        on schematic at tt and the time each run spends loading the kit,
-       and ``doc/ring_study.rst``, section 6, gives both. A timed whole
-       signoff run on 2 cores is not written yet.
+       and the Ring study, section 8, gives both. A timed whole signoff run
+       on 2 cores is not written yet.
    * - R11 CMFB amplifier tail room at ff, 85 C
      - medium
      - The drop of the native follower falls from 0.13 V at ss, -40 C to
@@ -173,7 +173,7 @@ its CMFB alf_cmfb on schematic with their studies, and their Tcl tests under
        plan is read as the tail node's voltage, as in its headroom table,
        and the study gives both. The followers drop 0.03 V at ss, -40 C and
        sit 0.22 V above their gates at ff, 85 C. The common-mode error is at
-       most 9.9 mV and the CMFB loop gain at least 34.3 dB at every
+       most 9.95 mV and the CMFB loop gain at least 34.3 dB at every
        condition.
    * - R12 The Monte Carlo row narrowed its corners without a reason
      - low
@@ -205,9 +205,9 @@ its CMFB alf_cmfb on schematic with their studies, and their Tcl tests under
        step. The entries ring_tap_columns_deleted and
        ring_mcon_rows_deleted came with the check of the cuts along the
        sides of the ring. They leave out the licon columns of the left and
-       right sides and the mcon rows of the top and bottom sides, and the
-       faults check of the signoff run --only faults counted both as
-       caught. The other faults are not written yet.
+       right sides and the mcon rows of the top and bottom sides. In the CI
+       run the faults check of signoff counted three entries of three as
+       caught, these two among them. The other faults are not written yet.
 
 3 Second review cases
 =====================
@@ -241,10 +241,11 @@ state in this project.
      - Start bound built. The ring study measures the start current from
        rest at every condition, and the bound check of ``make sizing``
        requires IMIN of at least 1.3 times it. The ring study with junction
-       areas (Ring study, section 2) found the largest start current 5.50 uA
-       at ss, -40 C, 1.08 V, and IMIN is 10 uA. The startup bench at
-       both envelope ends is not written yet and stands in the pending row
-       ``pfm:spec:startup*``.
+       areas (Ring study, section 2) gives the largest start current,
+       2.75 uA, at ss, -40 C, 1.08 V. IMIN is 4.5 uA, so the start bound of
+       ``make sizing`` allows at most 3.46 uA, and it is met at every
+       condition. The startup bench at both envelope ends is not written yet
+       and stands in the pending row ``pfm:spec:startup*``.
    * - S2 Ring and span chosen without ss_hot at 1.08 V
      - The mc_coverage row runs at ss_hot and 1.08 V. The budgets take Rin
        from ss_hot but the ring from ss, -40 C, and no f(I) curve is planned
@@ -326,9 +327,9 @@ test or run of this project that covers each.
        envelope through resistors, currents and the SC charge.
      - The sweep bench's linearity row and the lock frequency against the
        formula at tt. Not built yet. The ring study of this project measures
-       the curves that the loop steers, and its tables in
-       ``doc/ring_study.rst`` show the same bend, with df/dIS falling by
-       about a third from 400 to 550 MHz at every condition.
+       the curves that the loop steers, and its tables (Ring study,
+       sections 2, 5 and 6) show the same bend. The slope df/dIS falls by 22
+       to 52% from 400 to 550 MHz, most at ss, 85 C, 1.08 V.
    * - R14 The SC reference sags with frequency
      - high
      - Fed only by IR, the reference drop falls as the SC current rises, and
@@ -337,14 +338,15 @@ test or run of this project that covers each.
        follower-driven references. The reference alf_reference holds VRN at
        VSS and drives VRP with a flipped voltage follower whose replica
        carries IR in RR (R20), with 2 pF of MIM on VRP.
-     - The reference study (Reference, section 3) loads VRP with 16 uA at
-       every code and condition. VRP moves by at most 1.36%, and the output
-       resistance is at most 144 ohm against a bound of at least 450 ohm.
-       The converter study (Converter study, sections 2 and 3) measures the
-       SC current at tt against 2 f Cf (VRP - VRN) at 400 and 550 MHz,
-       within 0.4% of the sizing's law, and VRP 0.23%, 0.31% and 0.59%
-       under the ring stopped at 400 MHz, 550 MHz and the top of the
-       control range. The sweep's linearity is not built yet.
+     - The reference study (Reference, section 4) loads VRP with 16 uA at
+       every code and condition. VRP moves by at most 0.82%, at ff_hot,
+       1.08 V, code 7. The output resistance is at most 95 ohm, at ss_hot,
+       1.08 V, code 7, against a bound of at least 452 ohm. The converter
+       study (Converter study, sections 2 and 3) measures the SC current at
+       tt against 2 f Cf (VRP - VRN) at 400 and 550 MHz, within 0.42% of the
+       sizing's law. VRP lies 0.12%, 0.17% and 0.37% under its value with the
+       ring stopped, at 400 MHz, 550 MHz and the top of the control range.
+       The sweep's linearity is not built yet.
    * - R15 The transfer law counted the envelope current twice
      - high
      - Sized to x = 0.2/(Rin IF), the block would reach only a frequency
@@ -367,7 +369,7 @@ test or run of this project that covers each.
        in the table that follows this one. The OTA's headroom column at the
        same corner is given in the second table after this one (OTA, CMFB
        and input network study, section 7), and no device of the input
-       network, the OTA, the CMFB or the control stage has less than 60 mV
+       network, the OTA, the CMFB or the control stage has less than 84 mV
        of room at any of the fourteen conditions.
    * - R17 starve_halved could not fail coverage in the loop
      - high
@@ -387,10 +389,10 @@ test or run of this project that covers each.
      - The ring study measures df/dIS at both band edges at every
        condition, and the bound check prints the spread. With junction areas
        and the wiring estimate of R25 the ring study (Ring study, section 2)
-       found a spread of 4.91, from 11.16 MHz/uA at ff, 85 C, 1.2 V and
-       400 MHz to 2.28 MHz/uA at ss, -40 C, 1.08 V and 550 MHz. The control
-       stage alf_control, an NMOS pair in strong inversion, brings the whole
-       loop gain to a spread of 2.98 in ``make sizing``, unmet against 2
+       gives a spread of 3.33, from 27.14 MHz/uA at ff, -40 C, 1.2 V and
+       400 MHz to 8.16 MHz/uA at ss, -40 C, 1.08 V and 550 MHz. With the
+       control stage alf_control, an NMOS pair in strong inversion, the whole
+       loop gain spreads by 3.04 in ``make sizing``, unmet against 2
        (R23 and section 5).
    * - R19 The trim range did not cover the resistor and capacitor corners
      - high
@@ -401,11 +403,11 @@ test or run of this project that covers each.
        IR = IBIAS x 8/(8 + code) and the range is 15/8. The span target is
        x = 0.30 at tt with the tt code at 3. RR is drawn as the Rin tile, so
        both follow one resistor corner.
-     - ``make sizing`` (span and trim table) gives a coverage margin of at
-       least 43.0 MHz at the best code at every corner, the least at tt_hot
-       with code 3, and 44.4 MHz at ss_hot with code 7 and x = 0.255. The
-       highest frequency asked of the loop is at most 0.854 of the ring's
-       reach at 1.08 V, at ss_cold. The cover bench and the Monte Carlo row
+     - ``make sizing`` (span and trim table at the measured VRP) gives a
+       coverage margin of at least 39.4 MHz at the predicted code at every
+       condition, the least at ss_hot, 1.08 V with code 7 and x = 0.255. The
+       highest frequency asked of the loop is at most 0.834 of the ring's
+       reach at 1.08 V, at ss_hot. The cover bench and the Monte Carlo row
        are not built yet.
    * - R20 A reference fed by IR alone costs half a milliampere
      - high
@@ -416,11 +418,14 @@ test or run of this project that covers each.
        device has five times the fingers of the replica, an lvt diode over
        RR, and is fed with five times IR, so its gate-source voltage cancels
        the replica's at every code. A shunt device absorbs the SC current.
-     - The reference study (Reference, sections 3 to 5): VRP moves by at
-       most 1.36% under 16 uA, the follower settles without ringing, and
-       the cell draws 39.0 to 70.4 uA from code 7 to code 0 at tt, IREF left
-       out. The trim law of IR, 2.4 to 5.0% high at tt, and the range of
-       VRP, up to 6.9% short of 15/8, are unmet and followed in section 5.
+     - In the reference study VRP moves by at most 0.82% under 16 uA
+       (Reference, section 4), and the follower settles without ringing
+       (Reference, section 9). At tt, 1.2 V the cell draws 44.5 uA at code 7
+       to 69.3 uA at code 0 with IREF, which the study now counts in the
+       reference's supply as the converter study does (Reference, section 5).
+       The trim law of IR is met at every code and condition, with a worst
+       error of +0.84% at ff_hot, 1.2 V, code 7, and the range of VRP falls
+       short of 15/8 by at most 1.27% (Reference, section 2).
    * - R21 The bottom of the band lies below the ring's floor at the fast
        corners
      - high
@@ -431,10 +436,10 @@ test or run of this project that covers each.
        IMIN is 4.5 uA, 1.64 times the highest start current, 2.75 uA at
        ss, -40 C, 1.08 V, since the re-sizing of section 7.
      - ``make sizing`` (band bound table) judges both ratios at all fourteen
-       conditions. All are met. The bottom ratio is largest at ff_hot,
-       1.2 V, where f(IMIN) of 241.8 MHz is 0.81 of the band bottom of
-       300.4 MHz, against 0.95. The sweep at ff_hot and ff_cold is not built
-       yet.
+       conditions at the code predicted from the measured VRP. All are met.
+       The bottom ratio is largest at ff_hot, 1.2 V, code 1, where f(IMIN) of
+       241.8 MHz is 0.732 of the band bottom of 330.2 MHz, against 0.95. The
+       sweep at ff_hot and ff_cold is not built yet.
    * - R22 A cover bench that starts at code 0 picks the wrong code at the
        slow corners
      - high
@@ -443,9 +448,9 @@ test or run of this project that covers each.
        too low a code.
      - The cover bench starts at the code that the sizing script predicts
        and steps the code by one when an end is clipped.
-     - Not built yet. ``make sizing`` prints the predicted code at every
-       corner, 7 at ss_hot, 6 at ss_cold, 3 at tt and 0 at ff_cold and
-       ff_hot.
+     - Not built yet. ``make sizing`` prints the code predicted from the
+       measured VRP at every condition, 7 at ss_hot, 6 at ss_cold, 3 at tt,
+       0 at ff_cold and 1 at ff_hot, at both supplies.
    * - R23 The loop-gain bound left out the converter's gain
      - medium
      - 2 Cf (VRP - VRN)/CI spreads by about 1.40 over the best codes and
@@ -459,9 +464,9 @@ test or run of this project that covers each.
        sizing's VRP - VRN, with Cf and CI as MIM plates at the same corner.
        The spread is 3.04, unmet, from ff, -40 C, 1.2 V at 550 MHz to ss,
        85 C, 1.08 V at 550 MHz. With CI of 1.5 pF the crossover runs from
-       9.7 to 29.4 MHz, past a twelfth of the lowest band frequency,
-       300.4 MHz at ff_hot, since the re-sizing of section 7. Section 5
-       gives the analysis.
+       9.7 to 29.4 MHz, past a twelfth of the lowest band frequency at the
+       formula's best code, 300.4 MHz at ff_hot, since the re-sizing of
+       section 7. Section 5 gives the analysis.
    * - R24 The loop was to close before the buffer existed
      - medium
      - The ring's reach had 3.8% over the reach row without the buffer's
@@ -495,9 +500,10 @@ test or run of this project that covers each.
 The SC converter alf_sc has eight switches, nfet_01v8_lvt of 14 um by
 0.35 um, four on each phase, and two MIM plates of 4.6 um, 45.1 fF at tt.
 Their headroom at ss, -40 C, 1.08 V, with the clock phases at VDD, is listed
-in the following table. The levels are those of the converter study at
-ss_cold with code 6 (Converter study, section 4), and the on-resistance is
-the characterised 8261 ohm um at 0.3 V scaled to 14 um.
+in the following table. The levels are those of ss_cold with code 6, VRP from
+the trim table of the reference study (Reference, section 2) and the half
+period from the converter study's top run (Converter study, section 4). The
+on-resistance is the characterised 8261 ohm um at 0.3 V scaled to 14 um.
 
 .. list-table::
    :header-rows: 1
@@ -512,12 +518,12 @@ the characterised 8261 ohm um at 0.3 V scaled to 14 um.
      - 0.78 V
      - 590 ohm each, so two switches and Cf of 52.8 fF at the high MIM
        corner give 62 ps, 0.43 ns for 0.1%, against a half period of
-       0.71 ns at IMIN + IT
+       0.67 ns at IMIN + IT, where the ring runs at 743 MHz
    * - VRP
-     - 0.180 V
-     - 0.90 V
-     - the reference at code 6, 11% under IR x RR there, where the PMOS
-       mirror has the least room
+     - 0.198 V
+     - 0.88 V
+     - the reference at code 6, 197.9 mV, held at its law IR x RR there,
+       where the PMOS mirror has the least room
    * - VRN
      - 0 V
      - 1.08 V
@@ -536,25 +542,25 @@ section 7.1 stands beside it.
      - Measured
      - Plan's budget
    * - XA, XB
-     - 0.289 V with 2.3 uA drawn by the converter stand-in
+     - 0.288 V with 2.3 uA drawn by the converter stand-in
      - 0.30 V
    * - ICM sinks and IF sink
-     - Vds 0.289 V, 0.186 V over Vdsat
+     - Vds 0.288 V, at least 0.154 V over Vdsat
      - 0.30 V, saturation at 0.15 V
    * - PMOS input pair, 80/0.5 um a side, n-well on its source
      - Vsg 0.610 V at 12.7 uA a side, common source 0.899 V
      - Vsg 0.59 V at 5 uA, common source 0.89 V
    * - Input pair's tail
-     - Vsd 0.181 V, 0.088 V over Vdsat
+     - Vsd 0.181 V, 0.089 V over Vdsat
      - 0.19 V
    * - Folding node and sinks
-     - 0.213 V, 0.113 V over Vdsat
+     - 0.214 V, 0.113 V over Vdsat
      - 0.24 V in the fifth feasibility run
    * - VOP, VON common mode
-     - 0.830 V, loads keep 0.146 V over Vdsat
+     - 0.830 V, loads keep at least 0.152 V over Vdsat
      - about 0.9 V, loads keep 0.18 V
    * - NMOS control pair's tail
-     - 0.183 V, 0.107 V over Vdsat
+     - 0.221 V, 0.145 V over Vdsat
      - 0.25 V
    * - Follower outputs
      - VCMSENSE 0.800 V, VCMREF 0.796 V
@@ -577,16 +583,17 @@ following table. Each gives the run that showed it.
      - Finding
      - State
    * - Trim range against the R and C corners
-     - ``make sizing`` takes the centre frequency as 1/(RR Cf) from the
+     - ``make sizing`` took the centre frequency as 1/(RR Cf) from the
        characterised sheet resistance and MIM capacitance. At ss_hot RR is
        1.177 and Cf 1.156 times nominal, and at ff_cold 0.828 and 0.856
-       times, so the centre spreads by 1.92 to 1 while the trim range is
-       1.61 to 1. At ss_hot code 7 leaves the centre at 445 MHz, and with
-       x = 0.221 f(ENV min) reaches only 543 MHz against 550 MHz. The plan
-       expected a spread of about 1.3 each way.
+       times, so the centre spread by 1.92 to 1 while the trim range was 1.61
+       to 1. At ss_hot code 7 left the centre at 445 MHz, and with x = 0.221
+       f(ENV min) reached only 543 MHz against 550 MHz. The plan expected a
+       spread of about 1.3 each way.
      - Closed in the sizing by R19. The trim has a base of 8 units and a
        range of 1.875, and x is 0.30 at tt. ``make sizing`` gives a margin
-       of at least 43.0 MHz at the best code at every corner. The reference
+       of at least 39.4 MHz at the code predicted from the measured VRP at
+       every condition, the least at ss_hot, 1.08 V, code 7. The reference
        cell's own errors are followed in the row on the trim mirror's
        output leg.
    * - Keeper pair at the tile's smallest size
@@ -619,7 +626,10 @@ following table. Each gives the run that showed it.
        to the rails.
      - The NAND latch is 6/6 um, and the buffer, predriver and driver have
        three times as much PMOS as NMOS width. The ring study (Ring study,
-       section 2) finds no failure up to 240 uA at any condition.
+       section 2) finds the phases failing at 240 uA, the top of its grid, at
+       tt_hot, ss_hot and ff_hot at 1.08 V, and no failure up to 240 uA at
+       the other conditions. That current is more than three times IMIN + IT,
+       74.5 uA.
    * - Reach at the slow 1.08 V corners
      - With junctions and 12 fF of wiring on every stage output, and since
        the re-sizing of section 7, the slowest 1.08 V corner at the top of
@@ -667,9 +677,11 @@ following table. Each gives the run that showed it.
        diode's transconductance is at most 0.36 mS and the pole at node S
        lies at or below about 44 MHz, falling with IS. The lower devices
        leave the composite diode less transconductance than one device. This
-       is a hand figure, not a run.
-     - Open for the control stage, whose loop crossover of 12 to 25 MHz
-       must keep its phase margin with this pole at the bottom of the band.
+       is a hand figure from about 1.3 pF of gate on S, not a run.
+     - Open for the control stage, whose loop crossover runs from 9.7 to
+       29.4 MHz in ``make sizing`` and must keep its phase margin with this
+       pole, at or below about 44 MHz by the hand figure, at the bottom of
+       the band.
    * - Loop gain with a square-law control pair
      - ``make sizing`` gives a loop gain spread of 3.04 with the control
        stage alf_control at the OTA's output common mode and CI of 1.5 pF,
@@ -702,16 +714,18 @@ following table. Each gives the run that showed it.
        CI is left to the block's phase budget, which takes the integrator's
        response with the hold capacitors in place.
    * - Plate junctions of the SC switches
-     - The converter study (Converter study, section 2) measures the SC
+     - The converter study (Converter study, section 2) measured the SC
        current at tt at 1.040 and 1.042 times 2 f Cf (VRP - VRN) at 400 and
-       550 MHz, with Cf as drawn. The plates carry the drain junctions of
-       two 14 um switches each, Cp of 3.85 fF by the characterised
-       0.1375 fF/um, and the plate that leaves VRP for XA and the one that
-       leaves VRN for XB move them by VRP between them. That adds
-       Cp x VRP/2 to each transfer, 4.3% by hand.
+       550 MHz with the first reference, with Cf as drawn. The plates carry
+       the drain junctions of two 14 um switches each, Cp of 3.85 fF by the
+       characterised 0.1375 fF/um, and the plate that leaves VRP for XA and
+       the one that leaves VRN for XB move them by VRP between them. That
+       adds Cp x VRP/2 to each transfer, 4.3% by hand.
      - The sizing takes Cf + Cp/2 as the converter's capacitance, so Cf is
-       45.19 fF, and the study meets that law within 0.3%. The comparison
-       with Cf as drawn is a listed miss of ``make test``.
+       45.19 fF. With the rebuilt reference the study gives 1.0383 and 1.0391
+       times the drawn figure, and 0.9958 and 0.9966 times that law, so it
+       meets the law within 0.42% (Converter study, section 2). The
+       comparison with Cf as drawn is a listed miss of ``make test``.
    * - Settling at the top of the control range
      - The converter study (Converter study, sections 4 and 5) compares the
        charge per transfer at IMIN + IT with a slow clock at IMIN. With the
@@ -721,42 +735,42 @@ following table. Each gives the run that showed it.
        carried 0.47% less, past it. With the reference rebuilt by R27 and
        R38 they carry 0.14% and 0.62% less, both past the bound. The first
        reference ran about 9% low at ss, -40 C, 1.08 V, and the rebuilt one
-       gives VRP at its law, 197 mV at code 6, so the switches have less
+       gives VRP at its law, 197.9 mV at code 6, so the switches have less
        gate drive. In runs that the project does not keep, the same pair at
        code 7, where VRP is 184 mV, gave 0.04%, while a decoupling capacitor
        of 3 pF, a feed of 40 fingers or a shunt of one finger left code 6
-       between 0.14% and 0.16%.
-       Across the control range at ff, -40 C the charge rises by 0.4% from
-       185 to 729 MHz, as a DC current of some tens of nA in the summing
-       nodes would make it, and falls by 1.2% from 729 to 1245 MHz, where
-       the clock phases are still rising when they fall. The charge falls
-       by only 0.5% at the top, so the loop keeps its sign there. Before the
-       re-sizing of section 7 the top ran at 1108 MHz and both bounds were
-       unmet. A run at ff, -40 C, 1.2 V and 1108 MHz, which the project does
-       not keep, showed the two plates within 0.1 mV of each other at the
-       end of the transfer, and 0.9 mV over VRP at the end of the charge,
-       where the phase was still rising.
+       between 0.14% and 0.16%. Across the control range at ff, -40 C the
+       charge over VRP - VRN rises by 0.26%, from 39.152 fF at 184 MHz to
+       39.254 fF at 729 MHz, as a DC current of some tens of nA in the
+       summing nodes would make it (Converter study, section 5). It falls by
+       1.2% from 729 to 1245 MHz, where the clock phases are still rising
+       when they fall. At the top, at ff, -40 C, 1.2 V, the charge falls by
+       only 0.62% against the slow clock (Converter study, section 4), so the
+       loop keeps its sign there. Before the re-sizing of section 7 the top
+       ran at 1108 MHz and both bounds were unmet. A run at ff, -40 C, 1.2 V
+       and 1108 MHz, which the project does not keep, showed the two plates
+       within 0.1 mV of each other at the end of the transfer, and 0.9 mV
+       over VRP at the end of the charge, where the phase was still rising.
      - Open at both corners, where the bound is unmet in ``make sizing``
        and stands in the sizing row of ``signoff/pending``. The slow clock
        at IMIN mixes the DC current into the comparison, and a bench that
        takes it out from two slow clocks would judge the settling alone.
    * - Trim mirror's output leg and the PMOS mirror of the reference
-     - The output leg of alf_mirror_n sinks IR from the PMOS diode, whose
-       drain voltage lies above the trim diode's and moves away from it as
-       the code rises. The reference study (Reference, section 2) gives IR
-       2.4% high at code 0 and 5.0% high at code 7 at tt, against a
-       tolerance of 2%, and a range IR(0)/IR(7) 2.4% short of 15/8 at
-       ss_hot and 2.5% at ff_cold. The PMOS mirror's replica feed sees less
-       source-drain voltage than its diode, so the range of VRP falls short
-       by up to 6.9%. A native cascode on the output leg, with its gate on
-       the trim diode, brought IR within 1.4% at tt in the reference study
-       of that earlier netlist, whose output the project does not keep. A
-       fresh review of it, working by hand and by runs of its own that the
-       project does not keep, found it in triode at ss, -40 C, 1.08 V and at
-       tt, and the plan keeps native devices to the CMFB. The same review
-       put lvt cascodes of 1/0.5 um on the diode and output legs, with their
-       gates on a 0.42/4 um diode fed 1.25 uA, and kept IR within -0.3 to
-       +1.4% at every corner that it ran.
+     - The output leg of alf_mirror_n sank IR from the PMOS diode, whose
+       drain voltage lay above the trim diode's and moved away from it as the
+       code rose. The reference study of the first cell gave IR 2.4% high at
+       code 0 and 5.0% high at code 7 at tt, against a tolerance of 2%, and a
+       range IR(0)/IR(7) 2.4% short of 15/8 at ss_hot and 2.5% at ff_cold.
+       The PMOS mirror's replica feed saw less source-drain voltage than its
+       diode, so the range of VRP fell short by up to 6.9%. A native cascode
+       on the output leg, with its gate on the trim diode, brought IR within
+       1.4% at tt in the reference study of that earlier netlist, whose
+       output the project does not keep. A fresh review of it, working by
+       hand and by runs of its own that the project does not keep, found it
+       in triode at ss, -40 C, 1.08 V and at tt, and the plan keeps native
+       devices to the CMFB. The same review put lvt cascodes of 1/0.5 um on
+       the diode and output legs, with their gates on a 0.42/4 um diode fed
+       1.25 uA, and kept IR within -0.3 to +1.4% at every corner that it ran.
      - Closed by R27 of section 7. Every leg of the trim mirror and of the
        PMOS mirror now stands under a cascode of equal density, and the
        reference study gives IR within +0.84% and the replica current
@@ -810,23 +824,25 @@ following table. Each gives the run that showed it.
        near 100 MHz with under 10 degrees of margin.
      - The loads are fixed on the tail's bias, and the CMFB drives half of
        each folding sink, 10 of 20 uA. The OTA study gives a common-mode
-       error of at most 9.9 mV and a CMFB phase margin of at least 57.4
-       degrees at every condition (OTA, CMFB and input network study,
+       error of at most 9.95 mV, at ff, -40 C, 1.08 V, and a CMFB phase
+       margin of at least 62.7 degrees, at ff, -40 C, 1.2 V, over the
+       fourteen conditions (OTA, CMFB and input network study,
        sections 4 and 5).
    * - Right-half-plane zero of the Miller integrator
      - With CI from each summing node to its output, the current that CI
        feeds forward into the output puts a zero at gm/(2 pi CI) in the
        right half plane. At tt the input pair's gm of 0.23 mS puts it near
-       25 MHz, inside the crossover window of 12 to 25 MHz. The OTA study's
-       bare bench gives a lag beyond 1/(s CI) of 25 to 37 degrees at 12 MHz
-       and 48 to 63 degrees at 25 MHz over the fourteen conditions.
+       25 MHz, inside the plan's crossover window of 12 to 25 MHz. The OTA
+       study's bare bench gives a lag beyond 1/(s CI) of 25 to 38 degrees at
+       12 MHz and 49 to 65 degrees at 25 MHz over the fourteen conditions.
      - A segment of the Rin tile, 8 kohm at tt and about twice 1/gm, runs in
        series with each CI and moves the zero into the left half plane at
-       every corner. The integrator then leads 1/(s CI) by 3.0 to 37 degrees
-       at 25 MHz (OTA, CMFB and input network study, section 3). The CMFB
-       bench holds the same series resistor, and 200 fF across each
-       averaging resistor of the CMFB keeps its margin. The loop margin is
-       judged by the probe bench of the block, not built yet.
+       every corner. The integrator then leads 1/(s CI) by 0.94 to
+       35.3 degrees at 25 MHz, least at ff, 85 C, 1.08 V (OTA, CMFB and input
+       network study, section 3). The CMFB bench holds the same series
+       resistor, and 200 fF across each averaging resistor of the CMFB keeps
+       its margin. The loop margin is judged by the probe bench of the block,
+       not built yet.
 
 6 Review of the OTA and CMFB arrangement
 =========================================
@@ -864,7 +880,7 @@ the following table.
        integrator's lead and the CMFB margin with the resistor in place.
    * - Control stage tail under 50 mV of room
      - medium
-     - VCMIN holds the outputs at 0.70 to 0.83 V, not near 0.9 V. At
+     - VCMIN held the outputs at 0.70 to 0.83 V, not near 0.9 V. At
        ff, 85 C, 1.2 V the control stage's tail had 29 mV over its Vdsat at
        Vod = 0, and at ss, 85 C, 1.08 V the OTA loads had 72 mV and the
        control tail 62 mV, so the window is a few tens of mV either way.
@@ -872,21 +888,25 @@ the following table.
        control study ran at 0.9 V.
      - The control stage's tail fingers are 8 um wide instead of 4 um, the
        control study runs at the OTA's output common mode of each condition
-       from ``doc/ota.csv``, and the operating points hold the control
-       stage. The least room over the fourteen conditions is 60 mV, on the
-       control tail at ff, 85 C, 1.08 V, and the loads keep 142 mV at
-       ss, 85 C, 1.08 V. The reviewer's other fixes, a replica at the control
-       pair's 13.1 uA a finger and a drop that tracks the tail's Vdsat, were
-       not taken, because they raise the outputs at ss, 85 C, 1.08 V where
-       the loads have the least room.
+       from the OTA study, and the operating points hold the control stage.
+       The least room over the fourteen conditions is 84 mV, on the input
+       network's IF sink at ss, 85 C, 1.08 V (OTA, CMFB and input network
+       study, section 7). The control tail has 111 mV at ff, 85 C, 1.08 V,
+       its least over the fourteen conditions (Control stage study,
+       section 2), and the loads keep 142 mV at ss, 85 C, 1.08 V. The
+       reviewer's other fixes, a replica at the control pair's 13.1 uA a
+       finger and a drop that tracks the tail's Vdsat, were not taken,
+       because they raise the outputs at ss, 85 C, 1.08 V where the loads
+       have the least room.
    * - Cascode bias source short of room
      - low
      - At ss, 85 C, 1.08 V the PMOS source of the cascode bias had 23 mV
        over its Vdsat, with VCASN at 0.925 V.
      - The cascode bias diode is 0.8 um wide and the cascodes have four
        fingers of 4/0.5 um, which lowers VCASN and keeps the folding node.
-       The source keeps 137 mV there and the folding sinks at least 113 mV
-       at every condition (OTA, CMFB and input network study, section 7).
+       The source keeps 137 mV there. The folding sinks keep 111 mV at tt,
+       -40 C, 1.08 V, the least room of any device there, and 113 mV at ss,
+       -40 C, 1.08 V (OTA, CMFB and input network study, section 7).
    * - Plan wording
      - low
      - The plan's tail room of R11 is not defined. The native followers sit
@@ -918,16 +938,18 @@ resistor, the bypass capacitors and the wider control tail went in.
 7 Findings of the closed loops of the project's cells
 ======================================================
 
-Two closed loops of the project's own cells, written apart from the project,
-and a split of the ring cell's supply current, were run for the plan's review
-and gave it findings R26 to R40. This section follows the five that the
-re-sizing of the ring and the control stage answers, and the two that the
-rebuilt reference and input network answer. The others come with the block
-and its benches. The figures of the state column are those of the ring,
-control stage, OTA, converter and reference studies run on the new sizes
-(Ring study, sections 2 to 4 and 7, Control stage study, sections 2 and 4,
-Converter study, sections 4 and 6, Reference, sections 2 to 8), of
-``make sizing`` and of the tests of ``make test``.
+Two closed loops of the project's own cells and a split of the ring cell's
+supply current were run for the plan's review and gave it findings R26 to
+R40. These runs were written apart from the project, which does not keep
+them, and the figures of the failing-case column rest on them alone. This
+section follows the five findings that the re-sizing of the ring and the
+control stage answers, and the two that the rebuilt reference and input
+network answer. The others come with the block and its benches. The figures
+of the state column are those of the ring, control stage, OTA, converter and
+reference studies run on the new sizes (Ring study, sections 2 to 4 and 7,
+Control stage study, sections 2 and 4, Converter study, sections 4 and 6,
+Reference, sections 2, 3, 5 and 7), of ``make sizing`` and of the tests of
+``make test``.
 
 .. list-table::
    :header-rows: 1
@@ -940,8 +962,9 @@ Converter study, sections 4 and 6, Reference, sections 2 to 8), of
      - State
    * - R27 VRP follows IR x RR only to about 10% over the corners
      - high
-     - The reference study's own table gave the replica current 11.8% low
-       at ss_cold 1.08 V and IR 10.4% high at ff_hot, because the PMOS
+     - The first reference study's own table gave the replica current 17.1%
+       low at ss_cold, 1.08 V and code 0, and 11.8% low there at code 3, and
+       IR 10.4% high at ff_hot, 1.2 V and code 7, because the PMOS
        diode and its copies, and the trim diode and its output leg, sat at
        different drain voltages. In a closed loop of the project's cells
        VRP ran 5% high at ss_hot and code 7, the top code, so the frequency
@@ -981,19 +1004,20 @@ Converter study, sections 4 and 6, Reference, sections 2 to 8), of
      - Done. The reference study runs sixteen seeds at tt, 1.2 V and at
        ss_hot, 1.08 V with the kit's mismatch sections. The sigma of VRP is
        1.37% at tt and 1.16% at ss_hot, 1.08 V, at its worst code, against
-       2%, and lies 0.86 to 1.18 times a hand figure from the kit's
-       matching constants and the operating points, which a test of
-       ``make test`` holds within a factor of 1.5. The input network's IF
-       spreads by 0.95% and 0.86% against 1%, with its devices in strong
-       inversion at long lengths. The trim mirror stays in weak inversion,
-       because 10 uA over 92 fingers of one row leaves no room for long
-       fingers, and its fingers grew to 24/0.5 um instead. ``make sizing``
-       gives a sigma of fc of 1.37%, 6.65 MHz, at ss_hot, 1.08 V, code 7,
-       against 13.1 MHz, a third of the 39.4 MHz margin. The bias mirrors
-       that feed IREF and IB are not drawn yet, and their spread is not in
-       the budget. The area and the slower power-up that the matching costs
-       are followed in section 5, and so is the converter's settle error at
-       ss, -40 C, 1.08 V, which the accurate VRP there raises.
+       2%. The samples of VRP lie 0.87 to 1.05 times a hand figure from the
+       kit's matching constants and the operating points (Reference,
+       section 7), which a test of ``make test`` holds within a factor of
+       1.5. The input network's IF spreads by 0.95% and 0.86% against 1%,
+       with its devices in strong inversion at long lengths. The trim mirror
+       stays in weak inversion, because 10 uA over 92 fingers of one row
+       leaves no room for long fingers, and its fingers grew to 24/0.5 um
+       instead. ``make sizing`` gives a sigma of fc of 1.37%, 6.65 MHz, at
+       ss_hot, 1.08 V, code 7, against 13.1 MHz, a third of the 39.4 MHz
+       margin. The bias mirrors that feed IREF and IB are not drawn yet, and
+       their spread is not in the budget. The area and the slower power-up
+       that the matching costs are followed in section 5, and so is the
+       converter's settle error at ss, -40 C, 1.08 V, which the accurate VRP
+       there raises.
    * - R29 The ring cell spends its current in keepers, bias copies and
        drivers
      - medium
@@ -1034,9 +1058,10 @@ Converter study, sections 4 and 6, Reference, sections 2 to 8), of
        start later, run faster at the floor and need more current for the
        reach, and the pair of four units needs 179 uA for the reach and
        880 uA at 550 MHz. With the held copy the floor at ff, 85 C, 1.2 V is
-       241.8 MHz at IMIN = 4.5 uA, under 340 MHz and 0.81 of the band
-       bottom, and IMIN is 1.64 times the start current, or 1.43 times with
-       the 3.92 uA that the floor device carries at ss, -40 C, 1.08 V.
+       241.8 MHz at IMIN = 4.5 uA, under 340 MHz and 0.732 of the band bottom
+       of 330.2 MHz at code 1 in ``make sizing``, and IMIN is 1.64 times the
+       start current, or 1.43 times with the 3.92 uA that the floor device
+       carries at ss, -40 C, 1.08 V.
    * - R32 The listed levers do not reach the supply target
      - medium
      - With one-finger keepers, the 4:1 ratio and IT halved, the parts

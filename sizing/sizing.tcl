@@ -208,7 +208,7 @@ sizing::rows {
 # Control range
 # ------------------------------------------------------------------------------
 
-# IMIN holds 1.3 times the highest start current of the ring study, at
+# IMIN holds at least 1.3 times the highest start current of the ring study, at
 # ss, -40 C, 1.08 V, where the floor device also carries least, and keeps
 # f(IMIN) at ff, 85 C, 1.2 V well under 0.95 of the bottom of the band. IT
 # brings the slower of ss, -40 C and ss, 85 C at 1.08 V over the reach limit
@@ -723,7 +723,6 @@ proc sizing::budget {items fc margins} {
 # ------------------------------------------------------------------------------
 # Outputs
 # ------------------------------------------------------------------------------
-# ------------------------------------------------------------------------------
 
 proc sizing::header {path comment} {
     set name [file tail $path]
@@ -805,6 +804,31 @@ proc sizing::ratio {numerator denominator} {
         }
     }
     return [format %.3f [expr {$numerator / $denominator}]]
+}
+
+# Loop gain lines at the formula's best code, from a control stage table and
+# a ring study, and the count of unmet figures among them
+proc sizing::loop_report {devices control study} {
+    variable corners
+    set converter [dict create]
+    foreach corner $corners {
+        dict set converter $corner [converter_term $devices $corner]
+    }
+    set entries [loop::crossovers [loop::read $control] [bounds::slopes $study] $converter]
+    set lines [list "Loop gain at the formula's best code, CI [format %.4g [value cap_integrator]] fF" ""]
+    set layout "%-13s %-6s %-15s %-15s %-16s %s"
+    lappend lines [format $layout condition edge "dIS/dV uA/V" "df/dIS MHz/uA" "2 Cf dV/CI mV" \
+        "crossover MHz"]
+    foreach entry $entries {
+        dict with entry {}
+        lappend lines [format $layout $condition $edge [format %.1f $gain] \
+            [expr {[string is double -strict $slope] ? [format %.3f $slope] : $slope}] \
+            [format %.2f [expr {$term * 1e3}]] \
+            [expr {[string is double -strict $crossover] ? [format %.2f $crossover] : $crossover}]]
+    }
+    lappend lines ""
+    lassign [loop::judge $entries [lowest_frequency $devices]] judged count
+    return [list [concat $lines $judged] $count]
 }
 
 # Every table is read and the budget worked out before the first line is
@@ -912,25 +936,7 @@ proc sizing::report {devices study control converter reference samples} {
     puts ""
 
     # loop gain
-    set converter [dict create]
-    foreach corner $corners {
-        dict set converter $corner [converter_term $devices $corner]
-    }
-    set entries [loop::crossovers [loop::read $control] [bounds::slopes $study] $converter]
-    puts "Loop gain at the formula's best code, CI [format %.4g [value cap_integrator]] fF"
-    puts ""
-    set layout "%-13s %-6s %-15s %-15s %-16s %s"
-    puts [format $layout condition edge "dIS/dV uA/V" "df/dIS MHz/uA" "2 Cf dV/CI mV" \
-        "crossover MHz"]
-    foreach entry $entries {
-        dict with entry {}
-        puts [format $layout $condition $edge [format %.1f $gain] \
-            [expr {[string is double -strict $slope] ? [format %.3f $slope] : $slope}] \
-            [format %.2f [expr {$term * 1e3}]] \
-            [expr {[string is double -strict $crossover] ? [format %.2f $crossover] : $crossover}]]
-    }
-    puts ""
-    lassign [loop::judge $entries [lowest_frequency $devices]] lines count
+    lassign [loop_report $devices $control $study] lines count
     puts [join $lines \n]
     incr unmet $count
     puts ""

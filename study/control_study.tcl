@@ -172,21 +172,8 @@ proc control::main {jobs} {
 proc control::loop_report {} {
     variable root
     set devices [characterise::read_table [file join $root sizing devices.tcl]]
-    set converter [dict create]
-    foreach corner $sizing::corners {
-        dict set converter $corner [sizing::converter_term $devices $corner]
-    }
-    set entries [loop::crossovers [loop::read [file join $root doc control_study.csv]] \
-        [bounds::slopes [file join $root doc ring_study.csv]] $converter]
-    set layout "%-13s %-6s %-15s %-15s %s"
-    set lines [list [format $layout condition edge "dIS/dV uA/V" "df/dIS MHz/uA" "crossover MHz"]]
-    foreach entry $entries {
-        dict with entry {}
-        lappend lines [format $layout $condition $edge [format %.1f $gain] \
-            [study::cell $slope %.3f] [study::cell $crossover %.2f]]
-    }
-    lappend lines ""
-    lappend lines {*}[lindex [loop::judge $entries [sizing::lowest_frequency $devices]] 0]
+    set lines [lindex [sizing::loop_report $devices [file join $root doc control_study.csv] \
+        [file join $root doc ring_study.csv]] 0]
     return [join $lines \n]
 }
 
@@ -213,7 +200,7 @@ proc control::write_rst {path lines ranges} {
     lappend out [study::table {Name Value Unit} $rows] ""
 
     lappend out "2 Control range" "---------------" ""
-    lappend out "The ring current at both ends of the sweep is listed in the following table. It must lie at IMIN = [sizing::value imin] uA and at IMIN + IT = [expr {[sizing::value imin] + [sizing::value it]}] uA."
+    lappend out "The ring current at both ends of the sweep is listed in the following table. Its design values are IMIN = [sizing::value imin] uA and IMIN + IT = [expr {[sizing::value imin] + [sizing::value it]}] uA. The study reports both ends and does not judge them. The sizing report takes the ring at IMIN + IT itself, so a top end short of it is judged nowhere yet and stays open for the loop study of the block."
     lappend out "The room of the tail device is its drain-source voltage less its saturation voltage, as the model gives it. The table gives the least room over the whole sweep and the room at its top end, where the pair steers all of IT into S. A positive room keeps the tail in saturation." ""
     set rows [lmap range $ranges {
         lassign $range corner vdd low high least top

@@ -465,7 +465,7 @@ proc converter::write_rst {path cost} {
     lappend out [study::table {Corner "IS (uA)" "f (MHz)" "Q/(VRP - VRN) (fF)" "Cf (fF)" Ratio "Common mode (uA)"} $rows] ""
 
     lappend out "6 Supply current at 550 MHz" "---------------------------" ""
-    lappend out "The supply current of each part with the control stage set to the Vod at which the control stage study gives the 550 MHz current is listed in the following table, against the budget of the modulator's plan at tt. The control stage's share holds its bias current of [sizing::value control_bias] uA and the reference's share holds IREF, because both come from the block's bias mirrors. The ring's share holds its clock drivers under the switch load. The shares of the OTA, its CMFB and the input network come from the OTA study at the same condition, and hold their bias currents too."
+    lappend out "The supply current of each part with the control stage set to the Vod at which the control stage study gives the 550 MHz current is listed in the following table, against the budget of the modulator's plan at tt. A part is over its budget when either of its two figures is. The control stage's share holds its bias current of [sizing::value control_bias] uA and the reference's share holds IREF, because both come from the block's bias mirrors. The ring's share holds its clock drivers under the switch load. The shares of the OTA, its CMFB and the input network come from the OTA study at the same condition, and hold their bias currents too."
     lappend out "The buffer and the bias mirrors are not drawn yet, so their lines are hand figures. The buffer line is the rated load of 2 x [format %g $buffer_load] fF switched at 550 MHz and VDD, and the buffer's own stages, two pseudo-differential stages and an output inverter pair that rise by a taper of [format %g $buffer_taper] towards the load, each node holding the gate of the next stage and a drain of [format %.2f [buffer_drain_share]] times its own gate, the kit's drain and gate figures at tt. The bias-mirror line is the PMOS master leg that carries IBIAS from VDD, because every output leg is already counted in the part that it feeds." ""
     set tt  [result supply_tt]
     set hot [result supply_ss_hot]
@@ -491,11 +491,14 @@ proc converter::write_rst {path cost} {
     lappend out [study::table {Part "tt, 1.2 V (uA)" "ss_hot, 1.08 V (uA)" "Budget at tt (uA)"} $rows] ""
     lappend out [format "The runs ran at %.1f MHz at tt, 1.2 V and at %.1f MHz at ss_hot, 1.08 V." \
         [dict get $tt average freq_mhz] [dict get $hot average freq_mhz]]
-    lappend out [format "The total is %.0f uA at tt and %.0f uA at ss_hot, 1.08 V, %s the target of %.0f uA on schematic." \
-        [dict get $judged tt] [dict get $judged hot] [dict get $judged verdict] $supply_target]
-    if {[llength [dict get $judged over]] > 0} {
-        lappend out "The parts over their budget are the following:\
-            [join [lmap label [dict get $judged over] {string tolower $label 0 0}] {, }]."
+    lappend out [format "The total is %.0f uA at tt and %.0f uA at ss_hot, 1.08 V. The larger of the two is %s the target of %.0f uA on schematic, and the budgets add up to %s uA." \
+        [dict get $judged tt] [dict get $judged hot] [dict get $judged verdict] $supply_target \
+        [dict get $judged budget]]
+    set over [lmap label [dict get $judged over] {string tolower $label 0 0}]
+    if {[llength $over] == 1} {
+        lappend out "The [lindex $over 0] is over its budget."
+    } elseif {[llength $over] > 1} {
+        lappend out "The [join [lrange $over 0 end-1] {, the }] and the [lindex $over end] are over their budgets."
     }
     lappend out ""
 

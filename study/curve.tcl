@@ -197,7 +197,7 @@ proc curve::freq_at {points current} {
         }
         if {$current < $at} {
             return [expr {$below_freq + ($freq - $below_freq)
-                * ($current - $below_current) / ($at - $below_current)}]
+                * ($current - $below_current) / double($at - $below_current)}]
         }
         set below_current $at
         set below_freq    $freq
@@ -221,7 +221,7 @@ proc curve::current_at {points freq} {
         lassign $point at reached
         if {$reached >= $freq} {
             return [expr {$below_current + ($at - $below_current)
-                * ($freq - $below_freq) / ($reached - $below_freq)}]
+                * ($freq - $below_freq) / double($reached - $below_freq)}]
         }
         set below_current $at
         set below_freq    $reached

@@ -20,32 +20,21 @@ proc mismatch::samples {path} {
     variable text_columns
     set rows {}
     set seen {}
-    foreach record [trim::records $path $columns] {
-        lassign $record number where fields
-        set row {}
-        foreach name $columns field $fields {
-            if {$name in $text_columns} {
-                if {$field eq ""} {
-                    error "$where: column $name is empty"
-                }
-                dict set row $name $field
-            } elseif {$name eq "vdd"} {
-                if {[catch {curve::decimal $field} value]} {
-                    error "$where: column vdd is '$field', not a number"
-                }
-                dict set row vdd $value
-            } elseif {$name eq "seed"} {
-                if {![regexp {^[0-9]+$} $field] || [scan $field %d seed] != 1 || $seed < 1} {
-                    error "$where: column seed is '$field', not a whole number of 1 or more"
-                }
-                dict set row seed $seed
-            } elseif {$field eq "failed"} {
-                dict set row value failed
-            } elseif {[catch {curve::decimal $field} value]} {
+    foreach record [trim::parsed $path $columns [concat $text_columns seed value]] {
+        lassign $record number where row
+
+        # seed and value
+        set field [dict get $row seed]
+        if {![regexp {^[0-9]+$} $field] || [scan $field %d seed] != 1 || $seed < 1} {
+            error "$where: column seed is '$field', not a whole number of 1 or more"
+        }
+        dict set row seed $seed
+        set field [dict get $row value]
+        if {$field ne "failed"} {
+            if {[catch {curve::decimal $field} value]} {
                 error "$where: column value is '$field', neither a number nor failed"
-            } else {
-                dict set row value $value
             }
+            dict set row value $value
         }
 
         # one row per sample
@@ -124,6 +113,11 @@ proc mismatch::statistics {rows set corner vdd figure seeds} {
     set sigma [expr {sqrt($sum / ($count - 1))}]
     if {$mean == 0} {
         error "$condition has a mean $figure of 0, so its relative sigma is not defined"
+    }
+
+    # Equal samples mean that the seeds never reached the models' mismatch.
+    if {$sigma == 0} {
+        error "$condition has $figure [lindex $values 0] at all $count seeds, so the runs held no mismatch"
     }
 
     # extremes

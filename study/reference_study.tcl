@@ -14,7 +14,6 @@ namespace eval reference {
     variable range_conditions {{ss_hot 1.2} {ff_cold 1.2}}
     variable current_codes    {0 3 7}
     variable supply_budget    60
-    variable budget_code      3
     variable room_condition   {ss_cold 1.08}
     variable room_codes       {0 7}
 
@@ -118,7 +117,8 @@ proc reference::netlists {} {
 # Decks
 # ------------------------------------------------------------------------------
 
-proc reference::head {title corner vdd cell} {
+# supply is the value of VDD and of the source of IREF, a level or a ramp
+proc reference::head {title corner supply cell} {
     set netlists [netlists]
     return "* $title
 [spice::library $corner]
@@ -127,8 +127,8 @@ proc reference::head {title corner vdd cell} {
 .include $cell
 .temp [dict get $corner temp]
 
-VDD      vdd    0      $vdd
-VBIAS    bias   0      $vdd
+VDD      vdd    0      $supply
+VBIAS    bias   0      $supply
 IREF     bias   iref   [sizing::value ibias]u
 "
 }
@@ -204,7 +204,7 @@ proc reference::dc_deck {corner vdd probe dir} {
                 sink_$code           "i(v.xref.vsink) * 1e6" \
                 replica_$code        "i(v.xref.vreplica) * 1e6" \
                 feed_$code           "i(v.xref.vfeed) * 1e6" \
-                supply_$code         "-i(vdd) * 1e6" \
+                supply_$code         "-(i(vdd) + i(vbias)) * 1e6" \
                 iref_$code           "v(iref)"] {
             append steps [print $name $expression $figures]
         }
@@ -298,16 +298,8 @@ proc reference::startup_deck {corner vdd code cell dir} {
         expr {$level > 0 ? "pwl 0 0 ${ramp}n $vdd" : "0"}
     }]
     lassign $pulses b0 b1 b2
-    return "* reference power-up at [dict get $corner name], $vdd V, code $code
-[spice::library $corner]
-.include [dict get [netlists] alf_mirror_n]
-.include [dict get [netlists] alf_res_hpo]
-.include $cell
-.temp [dict get $corner temp]
-
-VDD      vdd    0      pwl 0 0 ${ramp}n $vdd
-VBIAS    bias   0      pwl 0 0 ${ramp}n $vdd
-IREF     bias   iref   [sizing::value ibias]u
+    return "[head "reference power-up at [dict get $corner name], $vdd V, code $code" $corner \
+        "pwl 0 0 ${ramp}n $vdd" $cell]
 VT0      t0     0      $b0
 VT1      t1     0      $b1
 VT2      t2     0      $b2
@@ -398,38 +390,23 @@ proc reference::windows {} {
 # ------------------------------------------------------------------------------
 
 # The time in ns after from of the last sample outside final x (1 +- band),
-# from the two columns time and value that wrdata writes. A run that ends
+# from rows of time and value as edges::load gives them. A run that ends
 # outside the band has not settled, and that is an error.
-proc reference::settle_time {path final band from} {
-    set text [printed $path]
+proc reference::settle_time {rows final band from} {
     set last ""
-    set count 0
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} {
-            continue
-        }
-        if {[llength $fields] != 2} {
-            error "$path line $number holds [llength $fields] fields, not a time and a value"
-        }
-        lassign $fields time value
-        if {![string is double -strict $time] || ![string is double -strict $value]} {
-            error "$path line $number is '$line', not two numbers"
-        }
-        incr count
-        set outside [expr {abs($value - $final) > $band * abs($final)}]
-        if {$outside} {
+    set end 0
+    foreach row $rows {
+        lassign $row time value
+        set end [expr {abs($value - $final) > $band * abs($final)}]
+        if {$end} {
             set last $time
         }
-        set end $outside
     }
-    if {$count == 0} {
-        error "$path holds no sample"
+    if {[llength $rows] == 0} {
+        error "the run holds no sample"
     }
     if {$end} {
-        error "VRP ends outside [format %g [expr {100 * $band}]]% of [format %.4g $final] V in $path, so it has not settled"
+        error "VRP ends outside [format %g [expr {100 * $band}]]% of [format %.4g $final] V, so it has not settled"
     }
     if {$last eq ""} {
         return 0.0
@@ -444,12 +421,9 @@ proc reference::settle_time {path final band from} {
 # the output device and the density of the output device through the feed
 # add to VRP with the resistor.
 proc reference::hand_sigma {points code vrp constants} {
-    set n  [dict get $constants nfet]
-    set p  [dict get $constants pfet]
-    set r  [dict get $constants resistor]
-    set trim_area [expr {4.0 * [sizing::value reference_trim_w] * [sizing::value reference_trim_l]}]
-    set pmos_area [expr {[sizing::value reference_mirror_w] * [sizing::value reference_mirror_l]}]
-    set replica_area [expr {[sizing::value reference_replica_w] * [sizing::value reference_replica_l]}]
+    set n [dict get $constants nfet]
+    set p [dict get $constants pfet]
+    set r [dict get $constants resistor]
     foreach name {trim_diode trim_output mirror feed output} {
         if {![dict exists $points $name]} {
             error "the hand figure has no operating point of $name"
@@ -461,29 +435,35 @@ proc reference::hand_sigma {points code vrp constants} {
         set ratio($name) [expr {$gm / $id}]
     }
 
-    # trim mirror
-    set base [sizing::value trim_base]
-    set output [expr {$n / sqrt($trim_area * $base)}]
-    set diode  [expr {$n / sqrt($trim_area * ($base + $code))}]
-    set ir [expr {0.5 * ($ratio(trim_diode) + $ratio(trim_output)) * hypot($output, $diode)}]
+    # trim mirror, four fingers a unit
+    set base    [sizing::value trim_base]
+    set trim_w  [sizing::value reference_trim_w]
+    set trim_l  [sizing::value reference_trim_l]
+    set output  [mismatch::device_sigma $n $trim_w $trim_l [expr {4 * $base}]]
+    set diode   [mismatch::device_sigma $n $trim_w $trim_l [expr {4 * ($base + $code)}]]
+    set ir      [expr {0.5 * ($ratio(trim_diode) + $ratio(trim_output)) * hypot($output, $diode)}]
 
     # PMOS mirror
-    set fingers [sizing::value reference_mirror_nf]
-    set group [expr {$p / sqrt($pmos_area * $fingers)}]
-    set mirror [expr {$ratio(mirror) * hypot($group, $group)}]
+    set pmos_w  [sizing::value reference_mirror_w]
+    set pmos_l  [sizing::value reference_mirror_l]
+    set group   [mismatch::device_sigma $p $pmos_w $pmos_l [sizing::value reference_mirror_nf]]
+    set mirror  [expr {$ratio(mirror) * hypot($group, $group)}]
     set replica [expr {hypot($ir, $mirror)}]
 
     # follower and resistor
-    set offset [expr {$n * sqrt(1.0 / ($replica_area * [sizing::value reference_replica_nf])
-        + 1.0 / ($replica_area * [sizing::value reference_output_nf]))}]
-    set feed [expr {$ratio(feed) * $p * sqrt(1.0 / ($pmos_area * [sizing::value reference_feed_nf])
-        + 1.0 / ($pmos_area * [sizing::value reference_share_nf]))}]
-    set density [expr {$feed / $ratio(output)}]
-    set segments [sizing::value rin_segments]
-    set resistor [expr {$r / sqrt([sizing::value rin_width] * [sizing::value rin_length]) / sqrt($segments)}]
-    set vrp_sigma [expr {sqrt($replica ** 2 + $resistor ** 2 + (hypot($offset, $density) / ($vrp * 1e-3)) ** 2)}]
-    return [dict create ir $ir replica $replica vrp $vrp_sigma resistor $resistor \
-        offset [expr {hypot($offset, $density) / ($vrp * 1e-3)}]]
+    set replica_w [sizing::value reference_replica_w]
+    set replica_l [sizing::value reference_replica_l]
+    set offset [expr {hypot(
+        [mismatch::device_sigma $n $replica_w $replica_l [sizing::value reference_replica_nf]],
+        [mismatch::device_sigma $n $replica_w $replica_l [sizing::value reference_output_nf]])}]
+    set feed [expr {$ratio(feed) * hypot(
+        [mismatch::device_sigma $p $pmos_w $pmos_l [sizing::value reference_feed_nf]],
+        [mismatch::device_sigma $p $pmos_w $pmos_l [sizing::value reference_share_nf]])}]
+    set density  [expr {$feed / $ratio(output)}]
+    set resistor [mismatch::device_sigma $r [sizing::value rin_width] [sizing::value rin_length] \
+        [sizing::value rin_segments]]
+    set follower [expr {hypot($offset, $density) / ($vrp * 1e-3)}]
+    return [dict create ir $ir replica $replica vrp [expr {sqrt($replica ** 2 + $resistor ** 2 + $follower ** 2)}]]
 }
 
 proc reference::constants {} {
@@ -659,9 +639,14 @@ proc reference::startups {corners trims jobs base} {
         lassign $job key deck dir
         lassign $key name vdd code
         set final [expr {[dict get [trim::by_code $trims $name $vdd] $code vrp_mv] * 1e-3}]
+        set path [file join $dir vrp.txt]
+        set rows [edges::load $path 1]
         set times {}
         foreach band $startup_bands {
-            lappend times [settle_time [file join $dir vrp.txt] $final $band [expr {0.9 * $ramp}]]
+            if {[catch {settle_time $rows $final $band [expr {0.9 * $ramp}]} time]} {
+                error "$path: $time"
+            }
+            lappend times $time
         }
         dict set results $key [dict create final $final times $times]
     }
@@ -753,11 +738,10 @@ proc reference::main {jobs} {
     set base [file join $root build reference_study]
     file mkdir $base
     lassign [dc $corners $conditions $jobs $base] trim_rows load_rows currents rooms hands
-    set trim_path [file join $base trim.csv]
+    set trim_path [file join $root doc reference.csv]
     set load_path [file join $base load.csv]
     csv $trim_path [dict get $trim::tables trim] $trim_rows
     csv $load_path [dict get $trim::tables load] $load_rows
-    csv [file join $root doc reference.csv] [dict get $trim::tables trim] $trim_rows
 
     set trims [trim::read $trim_path trim]
     set loads [trim::read $load_path load]
@@ -816,8 +800,7 @@ proc reference::percent {value} {
 
 proc reference::supply {results} {
     variable law_condition
-    variable budget_code
-    return [dict get $results currents $law_condition $budget_code supply]
+    return [dict get $results currents $law_condition [sizing::value trim_code_tt] supply]
 }
 
 # judged lines with met or unmet
@@ -831,7 +814,6 @@ proc reference::verdicts {results} {
     variable supply_budget
     variable vrp_limit
     variable feedback_limit
-    variable budget_code
     set lines {}
     foreach {name text} {sink IR replica "the replica current"} {
         set law [dict get $results law $name]
@@ -858,8 +840,10 @@ proc reference::verdicts {results} {
     }
     set supply [supply $results]
     lappend lines [format "supply current at tt 1.2 V code %d within %g uA: %s, %.1f uA" \
-        $budget_code $supply_budget [met [expr {$supply <= $supply_budget}]] $supply]
+        [sizing::value trim_code_tt] $supply_budget [met [expr {$supply <= $supply_budget}]] $supply]
     foreach condition $mismatch_conditions {
+
+        # worst code, a tie keeping the first figure of the spreads
         set worst {}
         dict for {figure spread} [dict get $results spreads $condition] {
             if {[string match vrp_mv_* $figure]
@@ -935,7 +919,6 @@ proc reference::document {results corners} {
     variable ringing
     variable supplies
     variable supply_budget
-    variable budget_code
     variable room_condition
     variable room_codes
     variable mismatch_conditions
@@ -1099,7 +1082,7 @@ proc reference::document {results corners} {
 
     set drop [dict get $results drop]
     title lines "4 Load drop and output resistance" -
-    lappend lines [format "A bench sink draws %g uA from VRP, the largest current of the SC converter at the top of the control range, and the DC operating point is compared with the one with no load at every code, at the seven corners and at both supplies. VRP - VRN may move by no more than %.0f%%. The output resistance is the move over the load current, and its bound, VRP/(20 x %g uA), is the resistance at which the move would reach %.0f%%." \
+    lappend lines [format "A bench sink draws %g uA from VRP, a third over the 12.0 uA that the converter study measures at 550 MHz, the top of the band, at tt and 1.2 V. At the top of the control range, which the loop passes only while it slews, the converter study measures 21.3 uA at tt with a drop of 0.37%%. The DC operating point is compared with the one with no load at every code, at the seven corners and at both supplies. VRP - VRN may move by no more than %.0f%%. The output resistance is the move over the load current, and its bound, VRP/(20 x %g uA), is the resistance at which the move would reach %.0f%%." \
         $load [expr {100 * $drop_limit}] $load [expr {100 * $drop_limit}]]
     set levels [lmap row [dict get $results loads] {dict get $row vrp_open_mv}]
     lappend lines [format "With no load VRP lies between %.1f and %.1f mV over all codes and conditions, so the nodes that the converter's switches touch stay at or below that." \
@@ -1133,7 +1116,7 @@ proc reference::document {results corners} {
     lappend lines ""
 
     title lines "5 Currents" -
-    lappend lines "The currents at $law_condition V with no load are listed in the following table. The feed is the current that the PMOS mirror gives the follower's output device. The supply current is that of the VDD port and leaves out IREF, which the block's bias mirrors supply." ""
+    lappend lines "The currents at $law_condition V with no load are listed in the following table. The feed is the current that the PMOS mirror gives the follower's output device. The supply current is that of the VDD port with IREF added, as the converter study counts the reference." ""
     set rows {}
     foreach code $current_codes {
         set current [dict get $results currents $law_condition $code]
@@ -1142,6 +1125,8 @@ proc reference::document {results corners} {
     }
     lappend lines [study::table {Code "IR (uA)" "Replica (uA)" "Feed (uA)" "Supply (uA)"} $rows] ""
     set supply [supply $results]
+
+    # largest supply, a tie keeping the first condition and code of the runs
     set largest {}
     dict for {condition codes} [dict get $results currents] {
         dict for {code current} $codes {
@@ -1150,8 +1135,8 @@ proc reference::document {results corners} {
             }
         }
     }
-    lappend lines [format "At tt, 1.2 V and code %d, the tt code, the cell draws %.1f uA against the %g uA that the modulator's plan gives the reference, so the budget is %s. The largest supply current over all codes and conditions is %.1f uA, at %s V, code %d." \
-        $budget_code $supply $supply_budget [expr {$supply <= $supply_budget ? "met" : "unmet"}] \
+    lappend lines [format "At tt, 1.2 V and code %d, the tt code, the cell draws %.1f uA with IREF against the %g uA that the modulator's plan gives the reference, so the budget is %s. The largest supply current over all codes and conditions is %.1f uA, at %s V, code %d." \
+        [sizing::value trim_code_tt] $supply $supply_budget [met [expr {$supply <= $supply_budget}]] \
         [lindex $largest 0] [lindex $largest 1] [lindex $largest 2]]
     lappend lines ""
 
@@ -1210,7 +1195,7 @@ proc reference::document {results corners} {
     lappend lines [study::table {Code "IR hand" "IR samples" "Replica hand" "Replica samples" "VRP hand" "VRP samples"} $rows] ""
     set least [tcl::mathfunc::min {*}$ratios]
     set greatest [tcl::mathfunc::max {*}$ratios]
-    lappend lines [format "The samples lie between %.2f and %.2f times the hand figure, %s the factor of %g that the test of the hand figure allows." \
+    lappend lines [format "The samples lie between %.2f and %.2f times the hand figure over the nine figures, %s a factor of %g. The test of the hand figure holds VRP at codes 0, 3 and 7 to that factor." \
         $least $greatest [expr {$greatest <= $hand_factor && $least >= 1.0 / $hand_factor ? "within" : "outside"}] $hand_factor]
     lappend lines "Sixteen samples give the sigma to about 18%, one standard error, so a sample spread close to its limit is no margin."
     lappend lines ""
@@ -1231,7 +1216,7 @@ proc reference::document {results corners} {
         lappend header "Within [format %g [expr {100 * $band}]]% (ns)"
     }
     lappend lines [study::table $header $rows] ""
-    lappend lines "The mirrors sized for matching hold about seven times the gate area of the first cell's. In the power-up waveform at ss_cold, 1.08 V the kick lifts the trim mirror's gate within about 50 ns of the end of the ramp, the PMOS gate then comes down at the rate that the trim mirror's output current gives it, and the replica's gate charges last, from the quarter of IR that the follower's share of the replica fingers carries, which takes most of the time at code 7."
+    lappend lines "The mirrors sized for matching hold about seven times the gate area of the first cell's. In a power-up run at ss_cold, 1.08 V that also wrote the gates, which the project does not keep, the kick lifted the trim mirror's gate within about 50 ns of the end of the ramp, the PMOS gate then came down at the rate that the trim mirror's output current gives it, and the replica's gate charged last, from the quarter of IR that the follower's share of the replica fingers carries, which took most of the time at code 7."
     lappend lines ""
 
     title lines "9 Settling under the SC load" -
@@ -1255,7 +1240,7 @@ proc reference::document {results corners} {
 
     title lines "10 Runs" -
     set runs [dict get $results runs]
-    lappend lines [format "The study ran %d ngspice runs, %d at a time with one thread each, in %d s: %d DC runs, one of the reference and one of the input network at each of the fourteen conditions, the reference's run holding the 16 operating points of its eight codes, %d mismatch runs, %d power-up transients and %d settling transients. The tables that the judgements read are written to build/reference_study/trim.csv and load.csv, and the trim table also to doc/reference.csv, which the sizing report reads." \
+    lappend lines [format "The study ran %d ngspice runs, %d at a time with one thread each, in %d s: %d DC runs, one of the reference and one of the input network at each of the fourteen conditions, the reference's run holding the 16 operating points of its eight codes, %d mismatch runs, %d power-up transients and %d settling transients. The judgements read the trim table from doc/reference.csv, which the sizing report also reads, and the load table from build/reference_study/load.csv." \
         [expr {[dict get $runs dc] + [dict get $runs mismatch] + [dict get $runs startup] + [dict get $runs settle]}] \
         [dict get $results jobs] [dict get $results seconds] [dict get $runs dc] [dict get $runs mismatch] \
         [dict get $runs startup] [dict get $runs settle]]

@@ -201,18 +201,12 @@ proc study::drain {jobs} {
 # Start current
 # ------------------------------------------------------------------------------
 
-# Between the highest current that does not start and the next one up, the
-# interval is halved a fixed number of times.
-proc study::bracket {corner vdd} {
-    variable runs
-    set name [dict get $corner name]
-    set points [lsort -real -index 0 [lmap key [dict keys $runs] {
-        if {[lrange $key 0 1] ne [list $name $vdd]} continue
-        list [lindex $key 2] [dict get $runs $key started]
-    }]]
+# The highest current that does not start and the next one up that does,
+# from points of current and started. Either is empty where there is none.
+proc study::interval {points} {
     set low {}
     set high {}
-    foreach point $points {
+    foreach point [lsort -real -index 0 $points] {
         lassign $point current started
         if {!$started} {
             set low $current
@@ -222,6 +216,17 @@ proc study::bracket {corner vdd} {
         }
     }
     return [list $low $high]
+}
+
+# Between the highest current that does not start and the next one up, the
+# interval is halved a fixed number of times.
+proc study::bracket {corner vdd} {
+    variable runs
+    set name [dict get $corner name]
+    return [interval [lmap key [dict keys $runs] {
+        if {[lrange $key 0 1] ne [list $name $vdd]} continue
+        list [lindex $key 2] [dict get $runs $key started]
+    }]]
 }
 
 proc study::bisect {corners jobs} {
@@ -413,6 +418,44 @@ proc study::keeper_grid {corners candidate netlist grids jobs} {
     return $points
 }
 
+# Start, least IMIN, floor and reach of one keeper candidate from its points
+# by condition. A start at the lowest point of the ss_cold grid is only a
+# bound, and the study stops there. A floor past the top of the ff_hot grid
+# and a reach past the top of the reach grid are shown as such, and every
+# other failure of a curve stops the study.
+proc study::keeper_figures {points grid_top} {
+    variable keeper_reach
+    foreach condition [concat {{ss_cold 1.08} {ff_hot 1.2}} $keeper_reach] {
+        if {![dict exists $points $condition]} {
+            error "the keeper grid has no points at $condition V"
+        }
+    }
+    set cold [dict get $points {ss_cold 1.08}]
+    lassign [interval [lmap point $cold {lreplace $point 1 1}]] low high
+    set start [curve::start $cold]
+    if {$low eq ""} {
+        error "the keeper starts at [format %g $start] uA, the lowest point of the ss_cold 1.08 V grid,\
+            so its start current lies under the grid"
+    }
+    set least [expr {$bounds::start_margin * $start}]
+    try {
+        set floor [curve::freq_at [dict get $points {ff_hot 1.2}] $least]
+    } trap {CURVE RANGE} {} {
+        set floor "not measured"
+    } trap {CURVE NO_START} {} {
+        set floor "no start"
+    }
+    set reach {}
+    foreach condition $keeper_reach {
+        try {
+            lappend reach [curve::current_at [dict get $points $condition] $bounds::reach_high]
+        } trap {CURVE NOT_REACHED} {} {
+            lappend reach "over [format %g $grid_top]"
+        }
+    }
+    return [list $start $least $floor $reach]
+}
+
 proc study::keepers {corners jobs} {
     variable keepers
     variable keeper_grids
@@ -421,6 +464,7 @@ proc study::keepers {corners jobs} {
     variable bisection
     variable supply_frequency
     set keeper_results {}
+    set study::keeper_runs 0
     foreach candidate $keepers {
         set netlist [keeper_netlist $candidate]
         set grids $keeper_grids
@@ -433,18 +477,7 @@ proc study::keepers {corners jobs} {
         # start by halving above the highest stop
         set cold {ss_cold 1.08}
         for {set round 0} {$round < $bisection} {incr round} {
-            set sorted [lsort -real -index 0 [dict get $points $cold]]
-            set low {}
-            set high {}
-            foreach point $sorted {
-                lassign $point current freq started
-                if {!$started} {
-                    set low $current
-                    set high {}
-                } elseif {$high eq ""} {
-                    set high $current
-                }
-            }
+            lassign [interval [lmap point [dict get $points $cold] {lreplace $point 1 1}]] low high
             if {$low eq "" || $high eq ""} {
                 break
             }
@@ -452,18 +485,8 @@ proc study::keepers {corners jobs} {
                 [list $cold [list [format %g [expr {($low + $high) / 2.0}]]]] $jobs]
             dict lappend points $cold {*}[dict get $extra $cold]
         }
-        set start [curve::start [dict get $points $cold]]
-        set least [expr {$bounds::start_margin * $start}]
-        if {[catch {curve::freq_at [dict get $points {ff_hot 1.2}] $least} floor]} {
-            set floor "not measured"
-        }
-        set reach {}
-        foreach condition $keeper_reach {
-            if {[catch {curve::current_at [dict get $points $condition] $bounds::reach_high} current]} {
-                set current "over [lindex [dict get $keeper_grids {ss_hot 1.08}] end]"
-            }
-            lappend reach $current
-        }
+        lassign [keeper_figures $points [lindex [dict get $keeper_grids {ss_hot 1.08}] end]] \
+            start least floor reach
         set band [curve::current_at [dict get $points {tt 1.2}] $supply_frequency]
         set tt [lsearch -inline -exact -index 1 $corners tt]
         set supply [supply_runs [list [list {tt 1.2 band} $tt 1.2 [format %.2f $band] $netlist]] \
@@ -779,7 +802,7 @@ proc study::write_rst {path csv corners cost} {
 
     lappend lines "4 Keeper candidates" "-------------------" ""
     lappend lines "The keeper sizes that the study ran are listed in the following table, each with the sizing's width of [sizing::value ring_keeper_w] um and U units of two fingers a side. Each candidate ran the grids of its own from the same symmetric power-up."
-    lappend lines "The start is the start current at ss_cold and 1.08 V, found as in section 2. The floor is the frequency at ff_hot and 1.2 V at 1.3 times that start current, the least IMIN that the start bound allows there, against the reach_low limit of $bounds::reach_low MHz and the band bound. The reach columns give the control current for $bounds::reach_high MHz at ss_cold and at ss_hot, both at 1.08 V. The supply is the whole cell at the current that gives $study::supply_frequency MHz at tt and 1.2 V."
+    lappend lines "The start is the start current at ss_cold and 1.08 V, found as in section 2. The floor is the frequency at ff_hot and 1.2 V at $bounds::start_margin times that start current, the least IMIN that the start bound allows there, against the reach_low limit of $bounds::reach_low MHz and the band bound. The reach columns give the control current for $bounds::reach_high MHz at ss_cold and at ss_hot, both at 1.08 V. The supply is the whole cell at the current that gives $study::supply_frequency MHz at tt and 1.2 V."
     lappend lines "The tile draws a pair of at least two units, so no candidate has fewer fingers than the first." ""
     set rows {}
     foreach result $study::keeper_results {
@@ -790,7 +813,10 @@ proc study::write_rst {path csv corners cost} {
             [cell [dict get $result floor] %.1f] [cell $cold %.1f] [cell $hot %.1f] \
             [format %.1f [dict get $result band]] [format %.0f [dict get $result whole]]]
     }
-    lappend lines [table {U "L (um)" "Start (uA)" "1.3 x start (uA)" "Floor (MHz)" "700 MHz, ss_cold (uA)" "700 MHz, ss_hot (uA)" "I550 (uA)" "Cell at 550 MHz (uA)"} $rows] ""
+    set margin [format %g $bounds::start_margin]
+    set reach  [format %g $bounds::reach_high]
+    lappend lines [table [list U "L (um)" "Start (uA)" "$margin x start (uA)" "Floor (MHz)" \
+        "$reach MHz, ss_cold (uA)" "$reach MHz, ss_hot (uA)" "I550 (uA)" "Cell at 550 MHz (uA)"] $rows] ""
 
     set section 5
     foreach vdd $supplies {
@@ -834,7 +860,7 @@ proc study::write_rst {path csv corners cost} {
 
     set title "$section Simulation cost"
     lappend lines $title [string repeat - [string length $title]] ""
-    lappend lines "The study ran [dict get $cost runs] transients on its grids, [dict size $study::supplied] at 550 MHz and at IMIN and $study::keeper_runs for the keeper candidates, each of $stop ns with a largest time step of $step ps, [dict get $cost jobs] at a time with one ngspice thread each, with the junction areas and the wiring capacitors in every run."
+    lappend lines "The study ran [dict get $cost runs] transients on its grids, and besides them [dict size $study::supplied] at 550 MHz and at IMIN and $study::keeper_runs for the keeper candidates, each of $stop ns with a largest time step of $step ps, [dict get $cost jobs] at a time with one ngspice thread each, with the junction areas and the wiring capacitors in every run."
     lappend lines "Its cost was then measured at tt, 1.2 V and 40 uA by two runs alone on one thread, of 2 ns and of 300 ns."
     lappend lines "Their difference gives [format %.4f [dict get $cost per_ns]] s per simulated ns, and each run spends a further [format %.1f [dict get $cost load]] s loading the kit library, whatever its length."
 

@@ -54,15 +54,11 @@ proc trim::records {path columns} {
     return $records
 }
 
-# table of kind trim or load as row dicts
-proc trim::read {path kind} {
-    variable tables
-    variable text_columns
-    if {![dict exists $tables $kind]} {
-        error "table kind $kind is neither trim nor load"
-    }
-    set columns [dict get $tables $kind]
-    set rows {}
+# The records of a fixed-header table with each line's fields as a row dict,
+# as {number where row}. A text column must not be empty, and every other
+# column must be a number.
+proc trim::parsed {path columns text_columns} {
+    set parsed {}
     foreach record [records $path $columns] {
         lassign $record number where fields
         set row {}
@@ -78,9 +74,21 @@ proc trim::read {path kind} {
                 dict set row $name $value
             }
         }
-        lappend rows $row
+        lappend parsed [list $number $where $row]
     }
-    return $rows
+    return $parsed
+}
+
+# table of kind trim or load as row dicts
+proc trim::read {path kind} {
+    variable tables
+    variable text_columns
+    if {![dict exists $tables $kind]} {
+        error "table kind $kind is neither trim nor load"
+    }
+    return [lmap record [parsed $path [dict get $tables $kind] $text_columns] {
+        lindex $record 2
+    }]
 }
 
 # rows of one condition by code

@@ -65,6 +65,16 @@ test mismatch_seed_outside_the_list_fails {
     expect_error {mismatch::statistics $rows reference tt 1.2 vrp_mv_3 [lrange $mismatch::seeds 0 14]} \
         "reference tt 1.2 V has vrp_mv_3 for seed 16, which is not one of the seeds judged"
 }
+test mismatch_equal_samples_fail {
+    set rows [lmap seed {1 2 3} {
+        dict create set reference corner tt vdd 1.2 seed $seed figure vrp_mv_3 value 232.5
+    }]
+    expect_error {mismatch::statistics $rows reference tt 1.2 vrp_mv_3 {1 2 3}} \
+        "reference tt 1.2 V has vrp_mv_3 232.5 at all 3 seeds, so the runs held no mismatch"
+    lset rows 2 [dict replace [lindex $rows 2] value 232.6]
+    mismatch_near "sigma (mV)" [dict get [mismatch::statistics $rows reference tt 1.2 vrp_mv_3 {1 2 3}] sigma] \
+        [expr {0.1 / sqrt(3.0)}]
+}
 test mismatch_one_seed_fails {
     set rows [mismatch_rows mismatch_samples.csv]
     expect_error {mismatch::statistics $rows reference tt 1.2 vrp_mv_3 {1}} \

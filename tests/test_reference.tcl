@@ -301,15 +301,25 @@ test corners_refuse_a_corner_without_name {
 # Cell
 # ------------------------------------------------------------------------------
 
-# One DC run of the written cell at tt, 1.2 V, all eight codes, judged as the
-# study judges it.
+# One DC run of the written cell at tt, 1.2 V, all eight codes, made by the
+# first test that asks for it and read by the law and hand-figure tests.
+set tt_cell_run ""
+proc tt_cell_run {} {
+    global tt_cell_run
+    if {$tt_cell_run eq ""} {
+        sizing::evaluate
+        set corners [study::corners [file join $::root signoff pfm.limits.toml]]
+        set base [file join $::root build reference_study test]
+        file delete -force $base
+        set tt_cell_run [reference::dc $corners {{tt 1.2}} 1 $base]
+    }
+    return $tt_cell_run
+}
+
+# the run judged as the study judges it
 test reference_trim_law_of_the_cell_at_tt {
-    sizing::evaluate
-    set corners [study::corners [file join $::root signoff pfm.limits.toml]]
-    set base [file join $::root build reference_study test]
-    file delete -force $base
-    lassign [reference::dc $corners {{tt 1.2}} 1 $base] trim_rows
-    set path [file join $base trim.csv]
+    lassign [tt_cell_run] trim_rows
+    set path [file join $::root build reference_study test trim.csv]
     reference::csv $path [dict get $trim::tables trim] $trim_rows
     set law [trim::law [trim::read $path trim] tt 1.2 [sizing::value ibias] 0.02 sink_ua]
     if {![dict get $law met]} {
@@ -341,49 +351,50 @@ test reference_trim_law_of_the_cell_at_the_extremes {
 # Power-up
 # ------------------------------------------------------------------------------
 
-proc startup_case {name} {
-    return [file join $::tests_dir cases $name]
+proc startup_rows {name} {
+    return [edges::load [file join $::tests_dir cases $name] 1]
 }
 
 # VRP is 0 V to 190 ns, 0.19 V to 290 ns and 0.2 V after, so the last
 # sample outside 1% of 0.2 V is at 290 ns, 200 ns after VDD at 90%.
 test startup_settle_after_a_step {
-    set time [reference::settle_time [startup_case startup_step.txt] 0.2 0.01 90]
+    set time [reference::settle_time [startup_rows startup_step.txt] 0.2 0.01 90]
     expect_near "settle time" $time 200
 }
 
 # One sample at 500 ns sits 0.99% or 1.01% over 0.2 V, the rest as above.
 test startup_settle_just_inside_the_band {
-    set time [reference::settle_time [startup_case startup_inside.txt] 0.2 0.01 90]
+    set time [reference::settle_time [startup_rows startup_inside.txt] 0.2 0.01 90]
     expect_near "settle time" $time 200
 }
 test startup_settle_just_past_the_band {
-    set time [reference::settle_time [startup_case startup_past.txt] 0.2 0.01 90]
+    set time [reference::settle_time [startup_rows startup_past.txt] 0.2 0.01 90]
     expect_near "settle time" $time 410
 }
 
 # Excursions of 2% over at 400 ns and 2% under at 600 ns, and the reverse.
 # The later one decides in either order.
 test startup_settle_takes_the_last_excursion_over_then_under {
-    set time [reference::settle_time [startup_case startup_over_under.txt] 0.2 0.01 90]
+    set time [reference::settle_time [startup_rows startup_over_under.txt] 0.2 0.01 90]
     expect_near "settle time" $time 510
 }
 test startup_settle_takes_the_last_excursion_under_then_over {
-    set time [reference::settle_time [startup_case startup_under_over.txt] 0.2 0.01 90]
+    set time [reference::settle_time [startup_rows startup_under_over.txt] 0.2 0.01 90]
     expect_near "settle time" $time 510
 }
 
 test startup_settle_refuses_a_run_that_ends_outside {
-    expect_error {reference::settle_time [startup_case startup_unsettled.txt] 0.2 0.01 90} \
-        "VRP ends outside 1% of 0.2 V in *, so it has not settled"
+    expect_error {reference::settle_time [startup_rows startup_unsettled.txt] 0.2 0.01 90} \
+        "VRP ends outside 1% of 0.2 V, so it has not settled"
 }
 test startup_settle_refuses_a_garbled_sample {
-    expect_error {reference::settle_time [startup_case startup_garbled.txt] 0.2 0.01 90} \
-        "*startup_garbled.txt line 12 is '1.1e-07 0.1q9', not two numbers"
+    expect_error {startup_rows startup_garbled.txt} "*startup_garbled.txt line 12: '0.1q9' is not a number"
+}
+test startup_settle_refuses_time_that_does_not_rise {
+    expect_error {startup_rows startup_backwards.txt} "*startup_backwards.txt line 13: time does not rise"
 }
 test startup_settle_refuses_a_missing_file {
-    expect_error {reference::settle_time [startup_case startup_none.txt] 0.2 0.01 90} \
-        "*startup_none.txt is missing, so its run printed nothing"
+    expect_error {startup_rows startup_none.txt} "waveform *startup_none.txt is missing"
 }
 
 # ------------------------------------------------------------------------------
@@ -394,18 +405,14 @@ test startup_settle_refuses_a_missing_file {
 # 1.2 V and the kit's matching constants, and the samples are those that the
 # study wrote. The two agree within a factor of 1.5 at codes 0, 3 and 7.
 test reference_mismatch_against_the_hand_figure {
-    sizing::evaluate
-    set corners [study::corners [file join $::root signoff pfm.limits.toml]]
-    set base [file join $::root build reference_study test_hand]
-    file delete -force $base
-    lassign [reference::dc $corners {{tt 1.2}} 1 $base] trim_rows load_rows currents rooms hands
+    lassign [tt_cell_run] trim_rows load_rows currents rooms hands
     set samples [mismatch::samples [file join $::root doc reference_mismatch.csv]]
     set constants [reference::constants]
     foreach code {0 3 7} row [lmap code {0 3 7} {lsearch -inline -index 2 $trim_rows $code}] {
         set hand [reference::hand_sigma [dict get $hands $code] $code [lindex $row 5] $constants]
         set spread [mismatch::statistics $samples reference tt 1.2 vrp_mv_$code $mismatch::seeds]
         set ratio [expr {[dict get $spread relative] / [dict get $hand vrp]}]
-        if {$ratio > 1.5 || $ratio < 1 / 1.5} {
+        if {$ratio > $reference::hand_factor || $ratio < 1.0 / $reference::hand_factor} {
             error "code $code: samples give [format %.2f%% [expr {100 * [dict get $spread relative]}]],\
                 hand [format %.2f%% [expr {100 * [dict get $hand vrp]}]]"
         }

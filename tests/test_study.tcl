@@ -444,3 +444,60 @@ test spice_batch_returns_every_output {
         }
     }
 }
+
+# ------------------------------------------------------------------------------
+# Keeper candidates
+# ------------------------------------------------------------------------------
+
+# Points of {current freq started}. The ss_cold grid starts at 3 uA, so the
+# least IMIN is 3.9 uA, where ff_hot runs at 100 + 100 x 1.9/2 = 195 MHz. The
+# reach curve passes 700 MHz at 60 + 30 x 50/110 uA, and the second reach
+# curve stops at 600 MHz.
+proc keeper_points {} {
+    return [dict create \
+        {ss_cold 1.08} {{1 0 0} {2 0 0} {3 100 1} {4 150 1}} \
+        {ff_hot 1.2}   {{2 100 1} {4 200 1} {6 300 1}} \
+        {ss_hot 1.08}  {{30 500 1} {60 600 1}}]
+}
+
+proc keeper_reach_points {points} {
+    set cold [concat [dict get $points {ss_cold 1.08}] {{30 500 1} {60 650 1} {90 760 1}}]
+    return [dict replace $points {ss_cold 1.08} $cold]
+}
+
+test keeper_figures_by_hand {
+    lassign [study::keeper_figures [keeper_reach_points [keeper_points]] 200] start least floor reach
+    expect_near "start (uA)" $start 3
+    expect_near "least (uA)" $least 3.9
+    expect_near "floor (MHz)" $floor 195
+    expect_near "reach at ss_cold (uA)" [lindex $reach 0] [expr {60 + 30 * 50 / 110.0}]
+    expect_equal "reach at ss_hot" [lindex $reach 1] "over 200"
+}
+test keeper_start_at_the_lowest_point_fails {
+    set points [dict replace [keeper_reach_points [keeper_points]] {ss_cold 1.08} \
+        {{3 100 1} {4 150 1} {30 500 1} {60 650 1} {90 760 1}}]
+    expect_error {study::keeper_figures $points 200} "*start current lies under the grid"
+}
+test keeper_floor_past_the_grid_is_not_measured {
+    set points [dict replace [keeper_reach_points [keeper_points]] {ff_hot 1.2} {{1 100 1} {2 150 1}}]
+    expect_equal "floor" [lindex [study::keeper_figures $points 200] 2] "not measured"
+}
+test keeper_floor_under_the_ff_hot_start {
+    set points [dict replace [keeper_reach_points [keeper_points]] {ff_hot 1.2} {{2 0 0} {4 200 1} {6 300 1}}]
+    expect_equal "floor" [lindex [study::keeper_figures $points 200] 2] "no start"
+}
+test keeper_reach_with_a_ring_over_the_limit_fails {
+    set points [dict replace [keeper_reach_points [keeper_points]] {ss_hot 1.08} {{30 720 1} {60 800 1}}]
+    expect_error {study::keeper_figures $points 200} "the ring starts at 720 MHz, above 700 MHz"
+}
+test keeper_without_a_condition_fails {
+    set points [dict remove [keeper_reach_points [keeper_points]] {ff_hot 1.2}]
+    expect_error {study::keeper_figures $points 200} "the keeper grid has no points at ff_hot 1.2 V"
+}
+test start_interval_in_either_order {
+    set points {{1 0} {2 0} {3 1} {4 0} {5 1} {6 1}}
+    expect_equal "rising" [study::interval $points] {4 5}
+    expect_equal "falling" [study::interval [lreverse $points]] {4 5}
+    expect_equal "all started" [study::interval {{1 1} {2 1}}] {{} 1}
+    expect_equal "none started" [study::interval {{1 0} {2 0}}] {2 {}}
+}

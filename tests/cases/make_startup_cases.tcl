@@ -42,3 +42,7 @@ write_case startup_unsettled.txt  [waveform {1000 0.21}]
 set lines [waveform {}]
 lset lines 11 "1.1e-07 0.1q9"
 write_case startup_garbled.txt $lines
+
+set lines [waveform {}]
+lset lines 12 [lindex $lines 10]
+write_case startup_backwards.txt $lines

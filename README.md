@@ -182,7 +182,7 @@ The control stage `alf_control` in `netlists/alf_control.spice` turns the OTA ou
 | IB        | input     | bias current of 10 uA flowing into the cell                        |
 | VDD, VSS  | supply    | supply and ground, also the bodies                                  |
 
-An NMOS pair of 8 fingers of 8/0.5 um a side shares a tail of IT = 70 uA. One drain sinks from S and the other returns its share to VDD. A floor device beside the pair sinks IMIN = 4.5 uA from S, so IS stays within [IMIN, IMIN + IT] whatever the OTA does. The tail and the floor are copies of the bias current in devices of L = 1 um. The pair's gain rises with the current it sinks. IMIN is 1.3 times the ring's highest start current, and IT brings the slowest 1.08 V corner over the reach limit of 700 MHz with the top that the stage reaches there.
+An NMOS pair of 8 fingers of 8/0.5 um a side shares a tail of IT = 70 uA. One drain sinks from S and the other returns its share to VDD. A floor device beside the pair sinks IMIN = 4.5 uA from S, so IS stays within [IMIN, IMIN + IT] whatever the OTA does. The tail and the floor are copies of the bias current in devices of L = 1 um. The pair's gain rises with the current it sinks. IMIN is 1.64 times the ring's highest start current, 2.75 uA at ss_cold and 1.08 V in the ring study, against the bound of 1.3 times. IT brings the slowest 1.08 V corner over the reach limit of 700 MHz at IMIN + IT, 728.2 MHz at ss_hot and 1.08 V in `make sizing`. The control stage study gives a top end up to 6% short of IMIN + IT, which the sizing report does not take.
 
 The control stage study, `make control-study`, runs `study/control_study.tcl`. At every corner at 1.2 V and 1.08 V it sweeps Vod = VOP - VON from -0.6 to 0.6 V in 2 mV steps about the OTA's output common mode at the same condition, read from `doc/ota.csv`, with a copy of the ring's bias diode, upper and lower device, as the load. At the ring currents that give 400 and 550 MHz in the ring study it takes the gain dIS/dV by a central difference over 10 mV either side, against the swing of one output, which is half of Vod. It also records IS at both ends of the sweep and the tail device's room over its saturation voltage, least over the sweep and at the top end. It writes `doc/control_study.csv` and the datasheet section `doc/control_study.rst`, which the sizing script reads for the loop gain and which also holds the loop gain report of the sizing script. A test compares the gain at tt, 1.2 V and 400 MHz with 2 gmA gmB/(gmA + gmB) from the operating point of the pair.
 

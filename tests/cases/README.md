@@ -16,8 +16,8 @@ The ring check cases are written by `make_cases.tcl`, run by Magic from the proj
 | ring_missing_licon_ntap.mag   | the licon nearest the middle of the bottom side erased, tap and li painted over its place | fails contacts, bottom side licon, 0.510 um |
 | ring_missing_mcon_ptap.mag    | the mcon nearest the middle of the right side erased, li and met1 painted over its place | fails contacts, right side mcon, 0.550 um |
 | ring_least_ptap.mag           | none, inner box of 0.27 um, the tap-to-diffusion space, too short for a column of cuts | passes |
-| garbled.mag             | a rectangle with a word for a coordinate                     | fails               |
-| empty.mag               | no content                                                   | fails               |
+| garbled.mag                   | a rectangle with a word for a coordinate                     | fails               |
+| empty.mag                     | no content                                                   | fails               |
 
 ## 2 Layout check cases
 
@@ -246,5 +246,6 @@ The power-up cases are written by `make_startup_cases.tcl`, run by tclsh from th
 | startup_under_over.txt  | 2% under at 400 ns and 2% over at 600 ns             | 510 ns                   |
 | startup_unsettled.txt   | 0.21 V at the last sample                            | fails, not settled       |
 | startup_garbled.txt     | the value at 110 ns typed as 0.1q9 on line 12        | fails, names line 12     |
+| startup_backwards.txt   | line 13 repeats the time of line 11, 100 ns          | fails, time does not rise on line 13 |
 
-The tests also read a waveform that does not exist and fail it.
+The waveforms are read by the edge counter's waveform reader, as the study reads its runs. The tests also read a waveform that does not exist and fail it.
