@@ -231,7 +231,7 @@ The input network `alf_input`, the OTA `alf_ota` and its common-mode feedback `a
 
 | Cell      | Port          | Direction | Description                                                        |
 |-----------|---------------|-----------|--------------------------------------------------------------------|
-| alf_input | ENVP, ENVN    | input     | envelope, common mode 0.45 V                                        |
+| alf_input | ENVP, ENVN    | input     | envelope, common mode 0.45 V, ENVP - ENVN from -0.2 to +0.2 V       |
 | alf_input | XA, XB        | output    | summing nodes near 0.3 V                                            |
 | alf_ota   | XA, XB        | input     | gates of the PMOS input pair                                        |
 | alf_ota   | VOP, VON      | output    | OTA outputs; VOP falls as XA rises                                  |
